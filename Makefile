@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+
+.PHONY: all netlists rtl system tests clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, even with an empty HOME
+$(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(BUILD)/cells $${HOME:-/tmp}/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o ../$(BUILD)/cells -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+rtl: $(BUILD)/rtl/atitherm_ctrl.vvp
+
+# the clock gate comes from the kit's functional models
+SC_VERILOG := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/verilog
+
+$(BUILD)/rtl/atitherm_ctrl.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s atitherm_ctrl -o $@ \
+		$(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v $(wildcard rtl/*.sv)
+
+system: all
+	signoff sim signoff/atitherm.toml system --corner tt
+
+tests: all
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

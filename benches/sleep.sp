@@ -1,0 +1,36 @@
+* atitherm sleep current, macro in power-down with the bench clock running
+.include ../spice/atitherm_macro.spice
+
+xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit atitherm_macro
+
+* supplies, reference on its own source so that it is left out
+vdda vdda 0 {vdd}
+vref vref 0 {vdd}
+iref vref ibias 1u
+
+* bench clock and pins through a source impedance
+vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclk clk_src clk 1k
+ven en_src 0 0
+ren en_src en 1k
+vboost boost_src 0 0
+rboost boost_src boost 1k
+vrst rst_src 0 0
+rrst rst_src rst_int 1k
+vtrim4 trim4_src 0 {vdd}
+rtrim4 trim4_src trim4 1k
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+cbit bit 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save time i(vdda) i(vref)
+tran 2n 40u
+wrdata sleep_supply.txt i(vdda) i(vref)
+.endc
+.end

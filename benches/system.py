@@ -1,0 +1,266 @@
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import system as measure
+from measure.wrdata import MeasureError, emit, read_table, window_mean
+from model.loop import BlockValues, loaded_front_end, refined_count, run
+
+ROOT = Path.cwd()
+DECISIONS = 200
+TRIM = 16
+STOP = 222e-6
+WAVES = ["v(clk)", "v(bit)", "v(en)", "v(rst_int)", "v(xdut.out)", "v(xdut.vcm)", "v(xdut.vbeh)", "v(xdut.vbel)",
+         "v(xdut.strobe)", "v(xdut.p2d)", "v(xdut.p2v)", "i(vdda)", "i(vccd)", "i(vref)"]
+
+FRONT_END_DECK = """* atitherm front end at {corner}, operating point for the model
+.include {header}
+.include {netlist}
+xbias vdda 0 ibias vdda 0 0 vpm vcasp iota vcm atitherm_bias
+xcore vdda 0 vpm vcasp vbeh vbel atitherm_core
+vdda vdda 0 {vdd}
+vref vref 0 {vdd}
+iref vref ibias 1u
+* the OTA's bias diode stands on iota
+xiota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
+.control
+set num_threads=1
+op
+print v(vbeh) v(vbel)
+.endc
+.end
+"""
+
+CAPACITOR_DECK = """* mim capacitors of the converter at {corner}
+.include {header}
+.include {netlist}
+{instances}
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+print {currents}
+.endc
+.end
+"""
+
+SYSTEM_DECK = """* atitherm whole circuit at {corner}, {decisions} decisions after the integrator reset
+.include {header}
+.include {netlist}
+.include {root}/spice/atitherm_macro.spice
+.include {root}/spice/atitherm_ctrl_cosim.spice
+
+xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit atitherm_macro
+xctrl vccd 0 clk rst_n start bit en boost rst_int done busy
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 atitherm_ctrl
+
+* supplies, reference on its own source
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vref vref 0 {vdd}
+iref vref ibias 1u
+
+* bench pins through a source impedance
+vclk clk_src 0 pulse(0 {vccd} 0.5u 1n 1n 499n 1u)
+rclk clk_src clk 1k
+vrstn rstn_src 0 pwl(0 0 1.2u 0 1.201u {vccd})
+rrstn rstn_src rst_n 1k
+vstart start_src 0 pwl(0 0 2.2u 0 2.201u {vccd} 3.2u {vccd} 3.201u 0)
+rstart start_src start 1k
+{trims}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {waves}
+tran 2n {stop}
+wrdata system_wave.txt {waves}
+.endc
+.end
+"""
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not set: {', '.join(missing)}")
+    settings = {name[8:].lower(): os.environ[name] for name in names}
+    settings["vccd"] = os.environ.get("SIGNOFF_VCCD", settings["vdd"])
+    return settings
+
+
+def ngspice(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"ngspice failed on {path.name}, see {log}")
+    return text
+
+
+def printed(text, name):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise MeasureError(f"ngspice printed no {name}")
+    return float(match.group(1))
+
+
+def front_end(settings, folder):
+    text = ngspice(folder, "front_end", FRONT_END_DECK.format(**settings))
+    vbe_high = printed(text, "v(vbeh)")
+    vbe_low = printed(text, "v(vbel)")
+    return vbe_high, vbe_high - vbe_low
+
+
+def converter_capacitors(settings, folder):
+    """Each MIM of atitherm_sc with its value at this corner, grouped by role."""
+    netlist = Path(settings["netlist"]).read_text()
+    body = re.search(r"^\.subckt atitherm_sc .*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise MeasureError("no atitherm_sc in the netlist")
+    text = body.group(0).replace("\n+", " ")
+    mims = re.findall(r"^(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not mims:
+        raise MeasureError("atitherm_sc holds no MIM capacitor")
+    instances, currents = [], []
+    for index, (name, top, bottom, parameters) in enumerate(mims):
+        width = re.search(r"\bw\s*=\s*(\S+)", parameters, re.IGNORECASE)
+        length = re.search(r"\bl\s*=\s*(\S+)", parameters, re.IGNORECASE)
+        if not width or not length:
+            raise MeasureError(f"{name} has no W or L")
+        instances.append(f"v{index} n{index} 0 dc 0 ac 1\n"
+                         f"x{index} n{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width.group(1)} l={length.group(1)}")
+        currents.append(f"imag(i(v{index}))")
+    text = ngspice(folder, "capacitors",
+                   CAPACITOR_DECK.format(instances="\n".join(instances), currents=" ".join(currents), **settings))
+    values = {}
+    for index, (name, top, bottom, _) in enumerate(mims):
+        current = printed(text, f"imag(i(v{index}))")
+        values[name.lower()] = (top.lower(), bottom.lower(), abs(current) / (2 * math.pi * 1e6))
+    return values
+
+
+def block_values(capacitors, vbe_high, delta_vbe):
+    """Sum the MIMs of each set: xcv the VBE unit Cu, xcd the ΔVBE set, xct trim units, xcint."""
+    sums = {"cv": 0.0, "cd": 0.0, "cint": 0.0}
+    trim_units = []
+    for name, (_, _, value) in capacitors.items():
+        role = re.match(r"x(cint|cv|cd|ct)", name)
+        if not role:
+            raise MeasureError(f"MIM {name} of atitherm_sc has no known role")
+        if role.group(1) == "ct":
+            trim_units.append(value)
+        else:
+            sums[role.group(1)] += value
+    if not trim_units or not all(sums.values()):
+        raise MeasureError(f"atitherm_sc lacks a capacitor set: {sums}, {len(trim_units)} trim units")
+    return BlockValues(vbe_high=vbe_high, delta_vbe=delta_vbe, c_unit=sums["cv"], c_delta=sums["cd"],
+                       c_trim=float(np.mean(trim_units)), c_int=sums["cint"], trim=TRIM)
+
+
+def trim_sources(vdd):
+    lines = []
+    for bit in range(5):
+        level = vdd if (TRIM >> bit) & 1 else "0"
+        lines.append(f"vtrim{bit} trim{bit}_src 0 {level}\nrtrim{bit} trim{bit}_src trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def transistor_run(settings, folder):
+    for name in ("atitherm_macro.spice", "atitherm_ctrl_cosim.spice"):
+        if not (ROOT / "spice" / name).is_file():
+            raise MeasureError(f"spice/{name} is missing")
+    model = ROOT / "build" / "rtl" / "atitherm_ctrl.vvp"
+    if not model.is_file():
+        raise MeasureError(f"{model} is missing; run make rtl")
+    link = folder / model.name
+    if not link.exists():
+        link.symlink_to(model)
+    deck = SYSTEM_DECK.format(root=ROOT, decisions=DECISIONS, stop=STOP,
+                              trims=trim_sources(settings["vdd"]), waves=" ".join(WAVES), **settings)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ngspice(folder, "system", deck)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return read_table(folder / "system_wave.txt", ["time"] + WAVES), cpu
+
+
+def main():
+    try:
+        settings = environment()
+        folder = Path(settings["dir"])
+        vdd = float(settings["vdd"])
+        vccd = float(settings["vccd"])
+        kelvin = float(settings["temp"]) + 273.15
+        vbe_high, delta_vbe = front_end(settings, folder)
+        values = block_values(converter_capacitors(settings, folder), vbe_high, delta_vbe)
+        wave, cpu = transistor_run(settings, folder)
+
+        time = wave["time"]
+        half = vdd / 2
+        rises = measure.crossings(time, wave["v(clk)"], half)
+        falls = measure.crossings(time, wave["v(clk)"], half, rising=False)
+        reset_fall = measure.crossings(time, wave["v(rst_int)"], half, rising=False)
+        if reset_fall.size != 1:
+            raise MeasureError(f"rst_int fell {reset_fall.size} times")
+        edges = measure.counting_edges(rises, reset_fall[0], DECISIONS)
+        bits = measure.logic_at(time, wave["v(bit)"], half, edges[:-1] - measure.SETTLE_BEFORE_EDGE)
+        ones = int(bits.sum())
+        out = wave["v(xdut.out)"] - wave["v(xdut.vcm)"]
+        strobes = measure.crossings(time, wave["v(xdut.strobe)"], half)
+        residue_start, residue_end = measure.residues(time, out, strobes, edges)
+        phase2 = np.maximum(wave["v(xdut.p2d)"], wave["v(xdut.p2v)"])
+        changes = measure.changes_in_phase2(wave["v(bit)"], phase2, half)
+        delta_end, vbe_high_end = measure.end_of_phase_voltages(
+            time, wave["v(xdut.vbeh)"], wave["v(xdut.vbel)"], edges, falls, bits)
+        start, stop = edges[0], edges[-1]
+        delta_average = window_mean(time, wave["v(xdut.vbeh)"] - wave["v(xdut.vbel)"], start, stop)
+        power = -(window_mean(time, wave["i(vdda)"], start, stop) * vdd
+                  + window_mean(time, wave["i(vccd)"], start, stop) * vccd
+                  + window_mean(time, wave["i(vref)"], start, stop) * vdd)
+
+        model_bits, model_residue = run(values, DECISIONS, first_bit=int(bits[0]), residue=residue_start)
+        ones_model = int(model_bits.sum())
+        fine = refined_count(ones, DECISIONS, residue_start, residue_end, values)
+        fine_model = DECISIONS * values.mu
+        loaded = loaded_front_end(values, 8 * 2e-6, 2e-6, kelvin)
+    except MeasureError as error:
+        print(f"system: {error}", file=sys.stderr)
+        return 1
+
+    emit("ones", ones)
+    emit("ones_model", ones_model)
+    emit("ones_error", measure.ones_error(ones, ones_model))
+    emit("ones_fine", fine)
+    emit("ones_fine_model", fine_model)
+    emit("ones_fine_error", abs(fine - fine_model))
+    emit("ones_fine_error_loaded_model", abs(fine - DECISIONS * loaded.mu))
+    emit("first_bit", int(bits[0]))
+    emit("residue_start_mv", residue_start * 1e3)
+    emit("residue_end_mv", residue_end * 1e3)
+    emit("changes_in_phase2", changes)
+    emit("dvbe_model_mv", values.delta_vbe * 1e3)
+    emit("dvbe_loaded_model_mv", loaded.delta_vbe * 1e3)
+    emit("dvbe_avg_mv", delta_average * 1e3)
+    emit("dvbe_end_mv", delta_end * 1e3)
+    emit("dvbe_avg_error_uv", abs(delta_average - loaded.delta_vbe) * 1e6)
+    emit("dvbe_end_error_uv", abs(delta_end - values.delta_vbe) * 1e6)
+    emit("vbe_high_model_mv", values.vbe_high * 1e3)
+    emit("vbe_high_end_mv", vbe_high_end * 1e3)
+    emit("active_uw", power * 1e6)
+    emit("cpu_s", cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
