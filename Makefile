@@ -6,11 +6,16 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists rtl system tests clean
+.PHONY: all netlists schematics rtl system tests clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
+
+# the schematics of these cells are written by their generators
+schematics:
+	python3 tools/draw_front_end.py
+	python3 tools/draw_clkgen.py
 
 # xschem wants a writable ~/.xschem, even with an empty HOME
 $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)

@@ -184,8 +184,8 @@ def transistor_run(settings, folder):
     if not model.is_file():
         raise MeasureError(f"{model} is missing; run make rtl")
     link = folder / model.name
-    if not link.exists():
-        link.symlink_to(model)
+    link.unlink(missing_ok=True)
+    link.symlink_to(model)
     deck = SYSTEM_DECK.format(root=ROOT, decisions=DECISIONS, stop=STOP,
                               trims=trim_sources(settings["vdd"]), waves=" ".join(WAVES), **settings)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -11,7 +11,7 @@ C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=inn}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=strobe}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=bit}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=bitb}
-C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=MN0 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="clocked tail"}
+C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=MN0 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="clocked tail, weak so that the decision spreads over a few nanoseconds"}
 C {devices/lab_pin.sym} 120 570 0 0 {name=l1 lab=ct}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l2 lab=strobe}
 C {devices/lab_pin.sym} 120 630 0 0 {name=l3 lab=vss}
