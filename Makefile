@@ -16,6 +16,9 @@ netlists: $(NETLISTS)
 schematics:
 	python3 tools/draw_front_end.py
 	python3 tools/draw_clkgen.py
+	python3 tools/draw_ota.py
+	python3 tools/draw_sc.py
+	python3 tools/draw_comp.py
 
 # xschem wants a writable ~/.xschem, even with an empty HOME
 $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)

@@ -12,4 +12,5 @@ correctly, so the error came from a decision faster than the simulator's step.
 
 The tail is now W/L = 0.42/0.5 µm, and the decision takes 2.1 to 3.8 ns over the corners,
 still far inside the 20 to 50 ns strobe. The same loop run then had one decision
-against the sign of u, at −2.9 mV.
+against the sign of u, at −2.9 mV, and the runs at ss and 0 °C and at ff and 105 °C
+had none beyond 1.4 mV.

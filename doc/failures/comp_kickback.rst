@@ -15,9 +15,8 @@ resolved every ±0.5 mV step at tt, at ss and 0 °C and at ff and 105 °C, withi
 2.4 ns. With only 300 fF on inp the balance tips the other way and the steps are
 still missed, so the figure depends on the load on out.
 
-In the 100-cycle scratch loop runs with the final cells, a few decisions at |u| below
-4 mV still came out against the sign of u: one of 101 at tt with a 2 ns step, two (at
-+1.2 and +3.6 mV) with a 0.5 ns step, and none at ss and 0 °C or at ff and 105 °C.
-The remaining imbalance is the kick on out, which the OTA answers while the latch
-decides. In a first-order loop such a decision only moves the integrator state and
-does not bias the count, so it is left open.
+With the final cells and the atitherm_clkgen netlist, 100-cycle scratch loop transients
+(0.5 ns largest step) had one decision against the sign of u at tt (at −2.9 mV), five at
+ss and 0 °C (all within 1.4 mV) and none at ff and 105 °C. In a first-order loop such a
+decision only moves the integrator state and does not bias the count, so the remaining
+imbalance is left open.
