@@ -113,5 +113,6 @@ alter iprobe acmag=1
 ac dec 40 100 1g
 let loop = -1/(1-1/(2*(ac7.i(vprobe)*ac8.v(x)-ac7.v(x)*ac8.i(vprobe))+ac7.v(x)+ac8.i(vprobe)))
 wrdata loop_gap.txt loop
+rusage all
 .endc
 .end

@@ -32,5 +32,6 @@ set wr_vecnames
 save time i(vdda) i(vref)
 tran 2n 40u
 wrdata sleep_supply.txt i(vdda) i(vref)
+rusage all
 .endc
 .end

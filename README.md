@@ -46,7 +46,58 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
 
 ## Results
 
-RESULTS_TABLE
+The table below is spec/table.md of the `signoff run signoff/atitherm.toml` that .ci/run made on a clean clone of this tree on 2026-12-22, which ended SIGNOFF OPEN. Every figure is from the schematic netlists; no block is drawn yet. The rows that are not measured wait for the model bench, the controller's logic bench and its flow, and are listed in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.099176 | uV | ff_hot | 0.02159 | 0.099176 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 |  | degC |  |  |  | not measured |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 |  | degC |  |  |  | not measured |
+| integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 47.729 | uV | ff_hot | 34.836 | 47.729 | met on the schematic |
+| integrated noise on the QL diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 45.468 | uV | ff_hot | 33.725 | 45.468 | met on the schematic |
+| mirror-ratio error before trim, mean ± 3σ (transistors, mismatch run) | at least -1, at most 1 | 0.73897 | % | tt, 3sigma of 30 samples | -0.62187 | 0.73897 | met on the schematic |
+| average supply power while converting (transistors) | at most 180 | 71.224 | uW | tt | 71.224 | 71.224 | met on the schematic |
+| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.3783 | uA | ff_hot temp=105 | 0.045261 | 0.3783 | met on the schematic |
+| ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 2 | 1 | count | tt | 1 | 1 | met on the schematic |
+| ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 3 | 1 | count | tt | 1 | 1 | met on the schematic |
+| OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 78.435 | deg | ss_cold | 78.435 | 82.078 | met on the schematic |
+| rise of the mirror-gate to diode-node response above its low-frequency value, from the Cgd zero (transistors) | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| failed checks of the self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
+| outputs that are unknown after reset in Icarus | at most 0 |  | count |  |  |  | not measured |
+| worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing DRC violations of the controller after detailed routing | at most 0 |  | count |  |  |  | not measured |
+| rms spread of repeated conversions (model) | at most 0.2 |  | degC |  |  |  | not measured (stretch) |
+| largest error from 0 to 105 °C after trim (model) | at most 1 |  | degC |  |  |  | not measured (stretch) |
+
+Figures per corner from the same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wake.dvbe_error_uv (µV) | 0.022 | 0.039 | 0.099 |
+| frontend.vn_high_uv / vn_low_uv (µV rms) | 38.9 / 37.6 | 34.8 / 33.7 | 47.7 / 45.5 |
+| ota.phase_margin_deg | 80.8 | 78.4 | 82.1 |
+| sleep.idd_ua at 105 °C (µA, macro only) | 0.090 | 0.045 | 0.378 |
+| system.ones (transistors) / ones_model | 85 / 84 | 78 / 77 | 107 / 106 |
+| system.ones_fine_error (count in 200) | 0.54 | 0.96 | 0.90 |
+| system.changes_in_phase2 | 0 | 0 | 0 |
+| system.active_uw (µW) | 71.2 | 66.1 | 78.6 |
+
+The active power holds the macro and the 1 µA bench reference. The controller runs as RTL in the system bench and draws nothing from vccd there, and the sleep figure holds the macro alone; both wait for the controller's netlist of kit cells.
+
+### CPU time
+
+Single-threaded ngspice time of each bench at each corner, from the run logs of the same sign-off run (ota and sleep from `signoff sim` of the same tree). The whole sign-off run took 7.5 minutes on 8 cores.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wake | 1.6 s | 1.4 s | 1.3 s |
+| frontend | 0.3 s | 0.3 s | 0.4 s |
+| match, 30 mismatch samples at tt | 8.1 s | | |
+| ota | 1.5 s | 1.6 s | 1.5 s |
+| sleep | 29 s | 29 s | 29 s |
+| system, whole circuit | 439 s | 433 s | 435 s |
+
 
 ## Documents
 
