@@ -4,13 +4,11 @@ import sys
 
 import numpy as np
 
+from measure.wrdata import MeasureError
+
 PHASES = {'phase1': ['loop_phase1.txt'], 'phase2': ['loop_phase2d.txt', 'loop_phase2v.txt'],
           'gap': ['loop_gap.txt']}
 JUDGED = ('phase1', 'phase2')
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_loop(path):
