@@ -49,6 +49,13 @@ class Sheet:
         self.label(x, y - 30, top)
         self.label(x, y + 30, bottom)
 
+    def pnp(self, name, x, y, emitter, base, collector, why):
+        self.lines.append('C {sky130_fd_pr/pnp_05v5.sym} %d %d 0 0 {name=%s model=pnp_05v5_W3p40L3p40 m=1 '
+                          'spiceprefix=X comment="%s"}' % (x, y, name, why))
+        self.label(x + 20, y - 30, emitter)
+        self.label(x - 20, y, base)
+        self.label(x + 20, y + 30, collector)
+
     def wire(self, x, y, net, value):
         self.ncap += 1
         self.lines.append('C {devices/capa.sym} %d %d 0 0 {name=Cw_%s m=1 value=%s comment="wire load estimate"}'
