@@ -1,13 +1,11 @@
-import math
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from measure import capacitors, ngspice
 from measure import system as measure
 from measure.wrdata import MeasureError, emit, read_table, window_mean
 from model.loop import BlockValues, loaded_front_end, refined_count, run
@@ -33,18 +31,6 @@ xiota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 p
 set num_threads=1
 op
 print v(vbeh) v(vbel)
-.endc
-.end
-"""
-
-CAPACITOR_DECK = """* mim capacitors of the converter at {corner}
-.include {header}
-.include {netlist}
-{instances}
-.control
-set num_threads=1
-ac lin 1 1meg 1meg
-print {currents}
 .endc
 .end
 """
@@ -96,76 +82,20 @@ def environment():
     return settings
 
 
-def ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"ngspice failed on {path.name}, see {log}")
-    return text
-
-
-def printed(text, name):
-    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
-    if not match:
-        raise MeasureError(f"ngspice printed no {name}")
-    return float(match.group(1))
-
-
 def front_end(settings, folder):
-    text = ngspice(folder, "front_end", FRONT_END_DECK.format(**settings))
-    vbe_high = printed(text, "v(vbeh)")
-    vbe_low = printed(text, "v(vbel)")
+    text = ngspice.run(folder, "front_end", FRONT_END_DECK.format(**settings))
+    vbe_high = ngspice.printed(text, "v(vbeh)")[0]
+    vbe_low = ngspice.printed(text, "v(vbel)")[0]
     return vbe_high, vbe_high - vbe_low
 
 
-def converter_capacitors(settings, folder):
-    """Each MIM of atitherm_sc with its value at this corner, grouped by role."""
-    netlist = Path(settings["netlist"]).read_text()
-    body = re.search(r"^\.subckt atitherm_sc .*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not body:
-        raise MeasureError("no atitherm_sc in the netlist")
-    text = body.group(0).replace("\n+", " ")
-    mims = re.findall(r"^(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not mims:
-        raise MeasureError("atitherm_sc holds no MIM capacitor")
-    instances, currents = [], []
-    for index, (name, top, bottom, parameters) in enumerate(mims):
-        width = re.search(r"\bw\s*=\s*(\S+)", parameters, re.IGNORECASE)
-        length = re.search(r"\bl\s*=\s*(\S+)", parameters, re.IGNORECASE)
-        if not width or not length:
-            raise MeasureError(f"{name} has no W or L")
-        instances.append(f"v{index} n{index} 0 dc 0 ac 1\n"
-                         f"x{index} n{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width.group(1)} l={length.group(1)}")
-        currents.append(f"imag(i(v{index}))")
-    text = ngspice(folder, "capacitors",
-                   CAPACITOR_DECK.format(instances="\n".join(instances), currents=" ".join(currents), **settings))
-    values = {}
-    for index, (name, top, bottom, _) in enumerate(mims):
-        current = printed(text, f"imag(i(v{index}))")
-        values[name.lower()] = (top.lower(), bottom.lower(), abs(current) / (2 * math.pi * 1e6))
-    return values
-
-
-def block_values(capacitors, vbe_high, delta_vbe):
-    """Sum the MIMs of each set: xcv the VBE unit Cu, xcd the ΔVBE set, xct trim units, xcint."""
-    sums = {"cv": 0.0, "cd": 0.0, "cint": 0.0}
-    trim_units = []
-    for name, (_, _, value) in capacitors.items():
-        role = re.match(r"x(cint|cv|cd|ct)", name)
-        if not role:
-            raise MeasureError(f"MIM {name} of atitherm_sc has no known role")
-        if role.group(1) == "ct":
-            trim_units.append(value)
-        else:
-            sums[role.group(1)] += value
-    if not trim_units or not all(sums.values()):
-        raise MeasureError(f"atitherm_sc lacks a capacitor set: {sums}, {len(trim_units)} trim units")
-    return BlockValues(vbe_high=vbe_high, delta_vbe=delta_vbe, c_unit=sums["cv"], c_delta=sums["cd"],
-                       c_trim=float(np.mean(trim_units)), c_int=sums["cint"], trim=TRIM)
+def block_values(settings, folder, vbe_high, delta_vbe):
+    mims = capacitors.converter_mims(Path(settings["netlist"]).read_text())
+    temperature = float(settings["temp"])
+    found = capacitors.measure(mims, f".include {settings['header']}", folder, [temperature])[temperature]
+    sets = capacitors.sets(found)
+    return BlockValues(vbe_high=vbe_high, delta_vbe=delta_vbe, c_unit=sets["cv"], c_delta=sets["cd"],
+                       c_trim=sets["ct"], c_int=sets["cint"], trim=TRIM)
 
 
 def trim_sources(vdd):
@@ -189,7 +119,7 @@ def transistor_run(settings, folder):
     deck = SYSTEM_DECK.format(root=ROOT, decisions=DECISIONS, stop=STOP,
                               trims=trim_sources(settings["vdd"]), waves=" ".join(WAVES), **settings)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice(folder, "system", deck)
+    ngspice.run(folder, "system", deck)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return read_table(folder / "system_wave.txt", ["time"] + WAVES), cpu
@@ -203,7 +133,7 @@ def main():
         vccd = float(settings["vccd"])
         kelvin = float(settings["temp"]) + 273.15
         vbe_high, delta_vbe = front_end(settings, folder)
-        values = block_values(converter_capacitors(settings, folder), vbe_high, delta_vbe)
+        values = block_values(settings, folder, vbe_high, delta_vbe)
         wave, cpu = transistor_run(settings, folder)
 
         time = wave["time"]

@@ -1,0 +1,66 @@
+import math
+import re
+from pathlib import Path
+
+from measure import ngspice
+from measure.wrdata import MeasureError
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "capacitors.sp"
+ROLES = ("cint", "cv", "cd", "ct")
+
+
+def converter_mims(netlist):
+    """(name, W, L) of each MIM of atitherm_sc in a netlist's text."""
+    body = re.search(r"^\.subckt atitherm_sc\b.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise MeasureError("no atitherm_sc in the netlist")
+    text = body.group(0).replace("\n+", " ")
+    found = re.findall(r"^(x\S+)\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise MeasureError("atitherm_sc holds no MIM capacitor")
+    mims = []
+    for name, parameters in found:
+        width = re.search(r"\bw\s*=\s*([0-9.eE+-]+)", parameters, re.IGNORECASE)
+        length = re.search(r"\bl\s*=\s*([0-9.eE+-]+)", parameters, re.IGNORECASE)
+        if not width or not length:
+            raise MeasureError(f"{name} has no W or L")
+        mims.append((name.lower(), float(width.group(1)), float(length.group(1))))
+    return mims
+
+
+def measure(mims, header, folder, temperatures):
+    """Value of each MIM at each temperature, from the kit's model under header."""
+    instances = "\n".join(f"v{index} n{index} 0 dc 0 ac 1\n"
+                          f"x{index} n{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}"
+                          for index, (_, width, length) in enumerate(mims))
+    currents = " ".join(f"imag(i(v{index}))" for index in range(len(mims)))
+    analyses = "\n".join(f"option temp={temperature}\nac lin 1 1meg 1meg\nprint {currents}"
+                         for temperature in temperatures)
+    deck = DECK.read_text().format(header=header, instances=instances, analyses=analyses)
+    text = ngspice.run(folder, "capacitors", deck)
+    values = {temperature: {} for temperature in temperatures}
+    for index, (name, _, _) in enumerate(mims):
+        currents = ngspice.printed(text, f"imag(i(v{index}))")
+        if len(currents) != len(temperatures):
+            raise MeasureError(f"capacitor {name} printed {len(currents)} values for {len(temperatures)} temperatures")
+        for temperature, current in zip(temperatures, currents):
+            values[temperature][name] = abs(current) / (2 * math.pi * 1e6)
+    return values
+
+
+def sets(values):
+    """Sum the MIMs of each role: xcint, xcv the VBE unit, xcd the ΔVBE set; mean trim unit as ct."""
+    sums = {role: 0.0 for role in ROLES}
+    trim_units = []
+    for name, value in values.items():
+        role = re.match(r"x(cint|cv|cd|ct)", name)
+        if not role:
+            raise MeasureError(f"MIM {name} of atitherm_sc has no known role")
+        if role.group(1) == "ct":
+            trim_units.append(value)
+        else:
+            sums[role.group(1)] += value
+    if not trim_units or not all(sums[role] > 0 for role in ("cint", "cv", "cd")):
+        raise MeasureError(f"atitherm_sc lacks a capacitor set: {sums}, {len(trim_units)} trim units")
+    sums["ct"] = sum(trim_units) / len(trim_units)
+    return sums

@@ -1,0 +1,127 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import capacitors
+from measure.system import crossings
+from measure.wrdata import MeasureError, emit, read_table, run_folder
+
+COUNTS = 1024
+TRIM = 16
+# cycles after the integrator reset left out while the loop leaves its reset state
+SKIP = 4
+# the integrator is read this long before the strobe, clear of the comparator's kick
+BEFORE_STROBE = 2e-9
+REFERENCE_WINDOW = 5e-6
+COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.out)", "v(xdut.vcm)", "v(xdut.strobe)",
+           "v(vbeh_ref)", "v(vbel_ref)"]
+RUNS = {"cold": 0.0, "hot": 105.0}
+
+
+def packet_steps(table):
+    """Integrator step of each packet, with the decision that selected it.
+
+    The state is read before each strobe; the decision latched at that strobe selects the
+    packet that lands before the next one.
+    """
+    time = table["time"]
+    half = 0.5 * float(np.max(table["v(clk)"]))
+    reset = crossings(time, table["v(rst_int)"], half, rising=False)
+    if reset.size != 1:
+        raise MeasureError(f"rst_int fell {reset.size} times")
+    strobes = crossings(time, table["v(xdut.strobe)"], half)
+    strobes = strobes[strobes > reset[0]][SKIP:]
+    if strobes.size < 10:
+        raise MeasureError(f"only {strobes.size} strobes after the reset")
+    state = np.interp(strobes - BEFORE_STROBE, time, table["v(xdut.out)"] - table["v(xdut.vcm)"])
+    middle = 0.5 * (strobes[:-1] + strobes[1:])
+    bits = (np.interp(middle, time, table["v(bit)"]) > half).astype(int)
+    return np.diff(state), bits
+
+
+def mu_from_steps(steps, bits):
+    """Mean step of each packet type and the μ at which the loop balances them."""
+    if not np.any(bits == 0) or not np.any(bits == 1):
+        raise MeasureError("the run holds packets of one type only")
+    up = float(np.mean(steps[bits == 0]))
+    down = -float(np.mean(steps[bits == 1]))
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"packets move the integrator the wrong way (up {up:g} V, down {down:g} V)")
+    return up, down, up / (up + down)
+
+
+def ideal_mu(values, vbe_high, delta_vbe, trim):
+    """Charge balance of the unloaded front end with the netlist's capacitors."""
+    up = values["cd"] * delta_vbe
+    down = values["cv"] * vbe_high + (trim - TRIM) * values["ct"] * delta_vbe
+    return up / values["cint"], down / values["cint"], up / (up + down)
+
+
+def reference_front_end(table):
+    time = table["time"]
+    window = time > time[-1] - REFERENCE_WINDOW
+    vbe_high = float(np.mean(table["v(vbeh_ref)"][window]))
+    delta_vbe = vbe_high - float(np.mean(table["v(vbel_ref)"][window]))
+    return vbe_high, delta_vbe
+
+
+def model_header(folder):
+    """The models and corner of the run: every line of its deck ahead of the cells."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck} is missing")
+    lines = deck.read_text().splitlines()
+    try:
+        end = lines.index(".include cells.spice")
+    except ValueError:
+        raise MeasureError(f"{deck} does not include cells.spice") from None
+    return "\n".join(line for line in lines[:end] if not line.lower().startswith(".temp"))
+
+
+def converter_values(folder, temperatures):
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist} is missing")
+    mims = capacitors.converter_mims(netlist.read_text())
+    values = capacitors.measure(mims, model_header(folder), folder, temperatures)
+    return {temperature: capacitors.sets(found) for temperature, found in values.items()}
+
+
+def figures(table, values, trim):
+    steps, bits = packet_steps(table)
+    up, down, mu = mu_from_steps(steps, bits)
+    vbe_high, delta_vbe = reference_front_end(table)
+    ideal_up, ideal_down, mu_ideal = ideal_mu(values, vbe_high, delta_vbe, trim)
+    return {
+        "step_up_mv": up * 1e3,
+        "step_down_mv": down * 1e3,
+        "step_up_ideal_mv": ideal_up * 1e3,
+        "step_down_ideal_mv": ideal_down * 1e3,
+        "mu": mu,
+        "mu_error_counts": COUNTS * (mu - mu_ideal),
+        "packets": steps.size,
+    }
+
+
+def main():
+    try:
+        folder = run_folder()
+        values = converter_values(folder, list(RUNS.values()))
+        results = {}
+        for name, temperature in RUNS.items():
+            table = read_table(folder / f"packet_{name}.txt", COLUMNS)
+            results[name] = figures(table, values[temperature], TRIM)
+        for name, found in results.items():
+            for key, value in found.items():
+                emit(f"{key}_{name}", value)
+        emit("mu_drift_counts", abs(results["hot"]["mu_error_counts"] - results["cold"]["mu_error_counts"]))
+    except MeasureError as error:
+        print(f"packet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

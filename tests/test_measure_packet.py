@@ -1,0 +1,146 @@
+import numpy as np
+import pytest
+
+from measure import capacitors, packet, trim
+from measure.wrdata import MeasureError
+
+PERIOD = 1e-6
+VDD = 1.8
+
+
+def loop_table(up, down, cycles=40, reset_at=2.5e-6, state_scale=1.0):
+    """A first-order loop sampled every 5 ns: strobes mid-cycle, steps land after each strobe."""
+    time = np.arange(0, (cycles + 4) * PERIOD, 5e-9)
+    strobes = reset_at + 0.6e-6 + PERIOD * np.arange(cycles + 1)
+    state = np.zeros(strobes.size)
+    bits = np.zeros(strobes.size, dtype=int)
+    u = 0.01
+    for k in range(strobes.size):
+        state[k] = u
+        bits[k] = 1 if u > 0 else 0
+        u = state_scale * u + (-down if bits[k] else up)
+    # each packet lands 100 ns after the strobe that chose it
+    index = np.clip(np.searchsorted(strobes + 100e-9, time, side="right"), 0, strobes.size - 1)
+    out = state[index] + 0.9
+    latched = np.searchsorted(strobes, time, side="right") - 1
+    bit = np.where(latched >= 0, bits[np.clip(latched, 0, None)], 0) * VDD
+    strobe = np.zeros_like(time)
+    for t in strobes:
+        strobe[(time >= t) & (time < t + 20e-9)] = VDD
+    clk = VDD * (((time % PERIOD) < PERIOD / 2))
+    rst = VDD * ((time > reset_at - PERIOD) & (time < reset_at))
+    return {
+        "time": time, "v(clk)": clk, "v(bit)": bit, "v(rst_int)": rst, "v(xdut.out)": out,
+        "v(xdut.vcm)": np.full_like(time, 0.9), "v(xdut.strobe)": strobe,
+        "v(vbeh_ref)": np.full_like(time, 0.65), "v(vbel_ref)": np.full_like(time, 0.54),
+    }
+
+
+VALUES = {"cint": 600e-15, "cv": 200e-15, "cd": 1000e-15, "ct": 2.65e-15}
+
+
+def test_steps_of_a_known_loop():
+    table = loop_table(up=0.180, down=0.250)
+    steps, bits = packet.packet_steps(table)
+    up, down, mu = packet.mu_from_steps(steps, bits)
+    assert (up, down) == pytest.approx((0.180, 0.250), rel=1e-6)
+    assert mu == pytest.approx(0.180 / 0.430, rel=1e-6)
+
+
+def test_mu_error_against_the_ideal_balance():
+    # ideal: up = 1000f * 0.11 / 600f, down = 200f * 0.65 / 600f
+    up, down = 1000e-15 * 0.11 / 600e-15, 200e-15 * 0.65 / 600e-15
+    found = packet.figures(loop_table(up=up * 1.01, down=down), VALUES, 16)
+    assert found["step_up_ideal_mv"] == pytest.approx(up * 1e3)
+    mu_ideal = up / (up + down)
+    mu = 1.01 * up / (1.01 * up + down)
+    assert found["mu_error_counts"] == pytest.approx(1024 * (mu - mu_ideal), rel=1e-4)
+    assert found["mu_error_counts"] > 0
+
+
+def test_a_smaller_vbe_packet_reads_as_a_positive_error_and_a_larger_as_negative():
+    up, down = 1000e-15 * 0.11 / 600e-15, 200e-15 * 0.65 / 600e-15
+    assert packet.figures(loop_table(up, down * 0.99), VALUES, 16)["mu_error_counts"] > 0
+    assert packet.figures(loop_table(up, down * 1.01), VALUES, 16)["mu_error_counts"] < 0
+
+
+def test_trim_word_moves_the_ideal_down_step():
+    _, down16, _ = packet.ideal_mu(VALUES, 0.65, 0.11, 16)
+    _, down20, _ = packet.ideal_mu(VALUES, 0.65, 0.11, 20)
+    assert down20 - down16 == pytest.approx(4 * 2.65e-15 * 0.11 / 600e-15)
+
+
+def test_packets_of_one_type_fail():
+    with pytest.raises(MeasureError):
+        packet.mu_from_steps(np.full(10, 0.1), np.zeros(10, dtype=int))
+
+
+def test_steps_of_the_wrong_sign_fail():
+    with pytest.raises(MeasureError):
+        packet.mu_from_steps(np.array([-0.1, 0.2, -0.1, 0.2]), np.array([0, 1, 0, 1]))
+
+
+def test_a_run_without_the_reset_fails():
+    table = loop_table(up=0.18, down=0.25)
+    table["v(rst_int)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        packet.packet_steps(table)
+
+
+def test_model_header_stops_at_the_cells(tmp_path):
+    (tmp_path / "run.sp").write_text("* run\n.include models.spice\n.temp 27\n.param vdd=1.8\n.include cells.spice\nx1 a b c\n")
+    header = packet.model_header(tmp_path)
+    assert ".include models.spice" in header and ".param vdd=1.8" in header
+    assert ".temp" not in header and "x1" not in header
+
+
+def test_model_header_of_a_deck_without_cells_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* run\n.include models.spice\n")
+    with pytest.raises(MeasureError):
+        packet.model_header(tmp_path)
+
+
+def test_converter_mims_read_each_size():
+    netlist = (".subckt atitherm_sc vdda vss inn\nXCINT inn nint sky130_fd_pr__cap_mim_m3_1 W=19.85 L=14.85 MF=1 m=1\n"
+               "XCT0_0 inn bt0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1\n.ends\n"
+               ".subckt other a\nXCX a b sky130_fd_pr__cap_mim_m3_1 W=5 L=5\n.ends\n")
+    assert capacitors.converter_mims(netlist) == [("xcint", 19.85, 14.85), ("xct0_0", 1.0, 1.0)]
+
+
+def test_converter_mims_without_the_cell_fail():
+    with pytest.raises(MeasureError):
+        capacitors.converter_mims(".subckt other a\n.ends\n")
+
+
+def test_capacitor_sets_sum_by_role():
+    found = capacitors.sets({"xcint": 6e-13, "xcv": 2e-13, "xcd0": 2e-13, "xcd1": 2e-13, "xct0_0": 2e-15, "xct1_0": 3e-15})
+    assert found == pytest.approx({"cint": 6e-13, "cv": 2e-13, "cd": 4e-13, "ct": 2.5e-15})
+
+
+def test_capacitor_of_no_known_role_fails():
+    with pytest.raises(MeasureError):
+        capacitors.sets({"xcint": 6e-13, "xcv": 2e-13, "xcd0": 2e-13, "xct0": 2e-15, "xcload": 1e-12})
+
+
+def test_trim_steps_per_word():
+    steps = trim.trim_steps([0, 15, 16, 17, 31], [0.50, 0.485, 0.484, 0.483, 0.469])
+    assert steps == pytest.approx(1024 * np.array([-0.001, -0.001, -0.001, -0.001]))
+
+
+def test_trim_step_spread_and_reversal():
+    steps = np.array([-1.0, -1.4, 0.2, -1.0])
+    found = trim.step_figures(steps, -1.0)
+    assert found["step_spread_pct"] == pytest.approx(120)
+    assert found["reversals"] == 1
+    assert trim.step_figures(np.array([-0.8, -1.2]), -1.0)["step_spread_pct"] == pytest.approx(20)
+    assert trim.step_figures(np.array([-1.2, -0.8]), -1.0)["step_spread_pct"] == pytest.approx(20)
+
+
+def test_trim_sweep_that_does_not_move_fails():
+    with pytest.raises(MeasureError):
+        trim.step_figures(np.zeros(4), 0.0)
+
+
+def test_trim_words_out_of_order_fail():
+    with pytest.raises(MeasureError):
+        trim.trim_steps([0, 16, 15], [0.5, 0.49, 0.48])
