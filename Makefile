@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists schematics rtl system tests clean
+.PHONY: all netlists schematics rtl layout system tests clean
 
 all: netlists rtl
 
@@ -37,6 +37,14 @@ $(BUILD)/rtl/atitherm_ctrl.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s atitherm_ctrl -o $@ \
 		$(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v $(wildcard rtl/*.sv)
+
+layout: $(BUILD)/layout/atitherm_core.gds
+
+# magic keeps going after a script error, so a missing gds is the only sign of one
+$(BUILD)/layout/atitherm_core.gds: layout/atitherm_core.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 system: all
 	signoff sim signoff/atitherm.toml system --corner tt
