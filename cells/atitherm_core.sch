@@ -16,7 +16,6 @@ shares 2 uA, a density ratio of 64.} 200 615 0 0 0.25 0.25 {}
 T {Cout on each diode node,
 32 x 32 um MIM of about 2 pF,
 sets noise and settling} 1150 615 0 0 0.25 0.25 {}
-T {estimated wire loads} -240 740 0 0 0.25 0.25 {}
 N -240 -200 20 -200 {lab=vdda}
 N 20 -200 180 -200 {lab=vdda}
 N 180 -200 340 -200 {lab=vdda}
@@ -179,8 +178,7 @@ N 1320 490 1320 600 {lab=vss}
 N 1440 460 1440 600 {lab=vss}
 N 1480 490 1480 600 {lab=vss}
 N 1620 490 1620 600 {lab=vss}
-N -240 600 -120 600 {lab=vss}
-N -120 600 0 600 {lab=vss}
+N -240 600 0 600 {lab=vss}
 N 0 600 120 600 {lab=vss}
 N 120 600 160 600 {lab=vss}
 N 160 600 320 600 {lab=vss}
@@ -200,21 +198,6 @@ N 1280 600 1320 600 {lab=vss}
 N 1320 600 1440 600 {lab=vss}
 N 1440 600 1480 600 {lab=vss}
 N 1480 600 1620 600 {lab=vss}
-N -120 600 -120 790 {lab=vss}
-N -120 790 0 790 {lab=vss}
-N 0 790 130 790 {lab=vss}
-N 130 790 260 790 {lab=vss}
-N 260 790 390 790 {lab=vss}
-N 390 790 520 790 {lab=vss}
-N 520 790 650 790 {lab=vss}
-N 650 790 780 790 {lab=vss}
-N 780 790 910 790 {lab=vss}
-N 910 790 1040 790 {lab=vss}
-N 1040 790 1170 790 {lab=vss}
-N 1170 790 1300 790 {lab=vss}
-N 1300 790 1430 790 {lab=vss}
-N 1430 790 1560 790 {lab=vss}
-N 1560 790 1690 790 {lab=vss}
 C {devices/iopin.sym} -240 -200 0 1 {name=p1 lab=vdda}
 C {devices/iopin.sym} -240 600 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -240 -40 0 1 {name=p3 lab=vpm}
@@ -284,31 +267,3 @@ C {sky130_fd_pr/pnp_05v5.sym} 1300 460 0 0 {name=QL7 model=pnp_05v5_W3p40L3p40 m
 C {sky130_fd_pr/pnp_05v5.sym} 1460 460 0 0 {name=QL8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X comment="ring unit, eight share 2 ua"}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 460 0 0 {name=CL model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X comment="cout 2 pf, sets noise and settling"}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l32 lab=vbel}
-C {devices/capa.sym} 0 760 0 0 {name=Cw_vbeh m=1 value=10f comment="wire load estimate"}
-C {devices/capa.sym} 130 760 0 0 {name=Cw_vbel m=1 value=10f comment="wire load estimate"}
-C {devices/capa.sym} 260 760 0 0 {name=Cw_vpm m=1 value=8f comment="wire load estimate"}
-C {devices/capa.sym} 390 760 0 0 {name=Cw_vcasp m=1 value=8f comment="wire load estimate"}
-C {devices/capa.sym} 520 760 0 0 {name=Cw_nh1 m=1 value=2f comment="wire load estimate"}
-C {devices/capa.sym} 650 760 0 0 {name=Cw_nh2 m=1 value=2f comment="wire load estimate"}
-C {devices/capa.sym} 780 760 0 0 {name=Cw_nh3 m=1 value=2f comment="wire load estimate"}
-C {devices/capa.sym} 910 760 0 0 {name=Cw_nh4 m=1 value=2f comment="wire load estimate"}
-C {devices/capa.sym} 1040 760 0 0 {name=Cw_nh5 m=1 value=2f comment="wire load estimate"}
-C {devices/capa.sym} 1170 760 0 0 {name=Cw_nh6 m=1 value=2f comment="wire load estimate"}
-C {devices/capa.sym} 1300 760 0 0 {name=Cw_nh7 m=1 value=2f comment="wire load estimate"}
-C {devices/capa.sym} 1430 760 0 0 {name=Cw_nh8 m=1 value=2f comment="wire load estimate"}
-C {devices/capa.sym} 1560 760 0 0 {name=Cw_nl m=1 value=2f comment="wire load estimate"}
-C {devices/capa.sym} 1690 760 0 0 {name=Cw_nr m=1 value=2f comment="wire load estimate"}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l33 lab=vbeh}
-C {devices/lab_pin.sym} 130 730 0 0 {name=l34 lab=vbel}
-C {devices/lab_pin.sym} 260 730 0 0 {name=l35 lab=vpm}
-C {devices/lab_pin.sym} 390 730 0 0 {name=l36 lab=vcasp}
-C {devices/lab_pin.sym} 520 730 0 0 {name=l37 lab=nh1}
-C {devices/lab_pin.sym} 650 730 0 0 {name=l38 lab=nh2}
-C {devices/lab_pin.sym} 780 730 0 0 {name=l39 lab=nh3}
-C {devices/lab_pin.sym} 910 730 0 0 {name=l40 lab=nh4}
-C {devices/lab_pin.sym} 1040 730 0 0 {name=l41 lab=nh5}
-C {devices/lab_pin.sym} 1170 730 0 0 {name=l42 lab=nh6}
-C {devices/lab_pin.sym} 1300 730 0 0 {name=l43 lab=nh7}
-C {devices/lab_pin.sym} 1430 730 0 0 {name=l44 lab=nh8}
-C {devices/lab_pin.sym} 1560 730 0 0 {name=l45 lab=nl}
-C {devices/lab_pin.sym} 1690 730 0 0 {name=l46 lab=nr}
