@@ -1,6 +1,6 @@
 atitherm wake of core and bias from power-down
 
-.param t0=2u tboost=2u tedge=2n
+.param t0=2u tboost=2u tedge=2n boosted=1
 
 * supplies and reference
 vdda vdda 0 {vdd}
@@ -14,7 +14,8 @@ xn out in gnd gnd sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=
 .ends
 
 ven enin 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
-vboost boostin 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd} {t0+tboost} {vdd} {t0+tboost+tedge} 0)
+* boosted=0 leaves boost low, to show what the boost buys
+vboost boostin 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd*boosted} {t0+tboost} {vdd*boosted} {t0+tboost+tedge} 0)
 xen1 enin enb vdda vss bench_inv
 xen2 enb en vdda vss bench_inv
 xbo1 boostin boostb vdda vss bench_inv

@@ -15,7 +15,7 @@ SKIP = 4
 # the integrator is read this long before the strobe, clear of the comparator's kick
 BEFORE_STROBE = 2e-9
 REFERENCE_WINDOW = 5e-6
-COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.out)", "v(xdut.vcm)", "v(xdut.strobe)",
+COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(xdut.strobe)",
            "v(vbeh_ref)", "v(vbel_ref)"]
 RUNS = {"cold": 0.0, "hot": 105.0}
 
@@ -35,7 +35,7 @@ def packet_steps(table):
     strobes = strobes[strobes > reset[0]][SKIP:]
     if strobes.size < 10:
         raise MeasureError(f"only {strobes.size} strobes after the reset")
-    state = np.interp(strobes - BEFORE_STROBE, time, table["v(xdut.out)"] - table["v(xdut.vcm)"])
+    state = np.interp(strobes - BEFORE_STROBE, time, table["v(xdut.nint)"] - table["v(xdut.vcm)"])
     middle = 0.5 * (strobes[:-1] + strobes[1:])
     bits = (np.interp(middle, time, table["v(bit)"]) > half).astype(int)
     return np.diff(state), bits

@@ -35,6 +35,7 @@ def wake_error(table):
     settled = value_at(time, dvbe, start + SETTLE)
     final = value_at(time, dvbe, start + FINAL)
     drift = value_at(time, dvbe, start + CHECK) - final
+    vbe_high_error = value_at(time, table["v(vbeh)"], start + SETTLE) - value_at(time, table["v(vbeh)"], start + FINAL)
     vcm = table["v(vcm)"]
     vcm_error = value_at(time, vcm, start + SETTLE) - value_at(time, vcm, start + FINAL)
     if abs(drift) * 1e6 > FINAL_DRIFT_UV:
@@ -44,6 +45,7 @@ def wake_error(table):
         "dvbe_error_signed_uv": (settled - final) * 1e6,
         "dvbe_error_uv": abs(settled - final) * 1e6,
         "dvbe_drift_uv": drift * 1e6,
+        "vbe_high_error_uv": abs(vbe_high_error) * 1e6,
         "vcm_error_uv": abs(vcm_error) * 1e6,
     }
 

@@ -30,7 +30,7 @@ def loop_table(up, down, cycles=40, reset_at=2.5e-6, state_scale=1.0):
     clk = VDD * (((time % PERIOD) < PERIOD / 2))
     rst = VDD * ((time > reset_at - PERIOD) & (time < reset_at))
     return {
-        "time": time, "v(clk)": clk, "v(bit)": bit, "v(rst_int)": rst, "v(xdut.out)": out,
+        "time": time, "v(clk)": clk, "v(bit)": bit, "v(rst_int)": rst, "v(xdut.nint)": out,
         "v(xdut.vcm)": np.full_like(time, 0.9), "v(xdut.strobe)": strobe,
         "v(vbeh_ref)": np.full_like(time, 0.65), "v(vbel_ref)": np.full_like(time, 0.54),
     }

@@ -1,6 +1,7 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from measure import wake
@@ -57,3 +58,12 @@ def test_main_prints_magnitude(tmp_path, monkeypatch, capsys):
 def test_missing_or_garbled_input_fails(tmp_path, monkeypatch, capsys, case):
     assert run_main(tmp_path, monkeypatch, case) != 0
     assert "dvbe_error_uv" not in capsys.readouterr().out
+
+
+def test_vbe_high_error_of_a_known_settling():
+    # vbeh settles with tau = 1 us from 0.1 V low after en rises at 2 us
+    time = np.linspace(0, 103e-6, 20601)
+    enable = np.where(time > 2e-6, 1.8, 0.0)
+    high = 0.65 - 0.1 * np.exp(-np.clip(time - 2e-6, 0, None) / 1e-6)
+    table = {"time": time, "v(en)": enable, "v(vbeh)": high, "v(vbel)": high - 0.1076, "v(vcm)": np.full_like(time, 0.9)}
+    assert wake.wake_error(table)["vbe_high_error_uv"] == pytest.approx(0.1e6 * 4.54e-5, rel=1e-2)
