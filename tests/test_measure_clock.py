@@ -1,0 +1,146 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import clock
+from measure.wrdata import MeasureError, read_table
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+RAMP = 0.1e-9
+NS = 1e-9
+
+# edges of one cycle in ns after the clock rise (r) or fall (f); cycle b has other worst cases than cycle a
+CYCLE_A = {
+    "p2": "p2d",
+    "r": {"p1": (10.0, 10.5), "pout": (13.5, 13.0), "p2": (23.5, 23.0)},
+    "f": {"p2": (2.0, 2.4), "strobe": (10.4, 35.4), "pout": (37.4, 37.9), "p1e": (39.1, 39.0), "p1": (43.1, 43.3)},
+}
+CYCLE_B = {
+    "p2": "p2v",
+    "r": {"p1": (10.0, 10.5), "pout": (14.0, 13.5), "p2": (24.0, 24.5)},
+    "f": {"p2": (2.0, 2.4), "strobe": (9.4, 35.4), "pout": (37.9, 38.4), "p1e": (39.2, 39.3), "p1": (43.8, 44.0)},
+}
+EXPECTED = {
+    "p1_to_pout_ns": 2.5,
+    "pout_to_p2_ns": 9.5,
+    "p2_to_strobe_ns": 7.0,
+    "strobe_to_pout_ns": 2.0,
+    "pout_to_p1e_ns": 0.8,
+    "p1e_to_p1_ns": 4.0,
+    "gap_min_ns": 0.8,
+    "bit0_cycles": 1,
+    "bit1_cycles": 1,
+}
+
+
+def waveforms(cycles, stop=3.6e-6):
+    """Bench columns for cycles that start at 0.5, 1.5 and 2.5 us; the first is inside the settle time."""
+    edges = {name: [] for name in clock.COLUMNS[2:]}
+    edges["v(en)"].append((0.2e-6, True))
+    edges["v(clk)"].append((3.5e-6, True))
+    for rise, cycle in zip([0.5e-6, 1.5e-6, 2.5e-6], cycles):
+        fall = rise + 0.5e-6
+        edges["v(clk)"] += [(rise, True), (fall, False)]
+        true, complement = clock.PAIRS["p1"]
+        edges[true].append((rise + cycle["r"]["p1"][0] * NS, False))
+        edges[complement].append((rise + cycle["r"]["p1"][1] * NS, True))
+        edges[true].append((fall + cycle["f"]["p1"][0] * NS, True))
+        edges[complement].append((fall + cycle["f"]["p1"][1] * NS, False))
+        for pair, key in [("pout", "pout"), (cycle["p2"], "p2")]:
+            true, complement = clock.PAIRS[pair]
+            edges[true] += [(rise + cycle["r"][key][0] * NS, True), (fall + cycle["f"][key][0] * NS, False)]
+            edges[complement] += [(rise + cycle["r"][key][1] * NS, False), (fall + cycle["f"][key][1] * NS, True)]
+        true, complement = clock.PAIRS["p1e"]
+        edges[true] += [(rise + 5 * NS, False), (fall + cycle["f"]["p1e"][0] * NS, True)]
+        edges[complement] += [(rise + 5.2 * NS, True), (fall + cycle["f"]["p1e"][1] * NS, False)]
+        edges[clock.STROBE] += [(fall + cycle["f"]["strobe"][0] * NS, True),
+                                (fall + cycle["f"]["strobe"][1] * NS, False)]
+    points = {0.0, stop}
+    for events in edges.values():
+        for instant, _ in events:
+            points.update([instant - RAMP, instant + RAMP])
+    time = np.array(sorted(points))
+    table = {"time": time, "v(vdda)": np.full_like(time, VDD)}
+    for name, events in edges.items():
+        events.sort()
+        high = name.endswith("b)") and name != "v(clk)"
+        start = np.full_like(time, VDD if high else 0.0)
+        for instant, rising in events:
+            ramp = np.clip((time - instant + RAMP) / (2 * RAMP), 0, 1) * VDD
+            start = np.where(time >= instant - RAMP, ramp if rising else VDD - ramp, start)
+        table[name] = start
+    return table
+
+
+def write(table, path):
+    names = list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="",
+               fmt="%.12e")
+
+
+def test_known_margins():
+    figures = clock.clock_margins(waveforms([CYCLE_A, CYCLE_A, CYCLE_B]))
+    for name, value in EXPECTED.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_worst_cycle_found_in_either_order():
+    figures = clock.clock_margins(waveforms([CYCLE_A, CYCLE_B, CYCLE_A]))
+    for name, value in EXPECTED.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_pout_closing_before_p1_opens_is_negative():
+    early = {**CYCLE_B, "r": {**CYCLE_B["r"], "pout": (9.6, 9.5)}}
+    figures = clock.clock_margins(waveforms([CYCLE_A, CYCLE_A, early]))
+    assert figures["p1_to_pout_ns"] == pytest.approx(-1.0, abs=1e-3)
+    assert figures["gap_min_ns"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_late_half_of_a_gate_sets_the_margin():
+    # poutb rises 1.4 ns after pout falls, so p1e has 0.2 ns after the switch is open, not 1.6 ns
+    slow = {**CYCLE_A, "f": {**CYCLE_A["f"], "pout": (37.4, 38.8)}}
+    figures = clock.clock_margins(waveforms([CYCLE_A, slow, CYCLE_B]))
+    assert figures["pout_to_p1e_ns"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_one_decision_only_fails():
+    with pytest.raises(MeasureError):
+        clock.clock_margins(waveforms([CYCLE_A, CYCLE_A, CYCLE_A]))
+
+
+def test_missing_strobe_fails():
+    table = waveforms([CYCLE_A, CYCLE_A, CYCLE_B])
+    table[clock.STROBE] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        clock.clock_margins(table)
+
+
+def test_known_case_file():
+    table = read_table(CASES / "clock_two_cycles.txt", clock.COLUMNS)
+    figures = clock.clock_margins(table)
+    for name, value in EXPECTED.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def run_main(tmp_path, monkeypatch, case):
+    if case is not None:
+        shutil.copy(CASES / case, tmp_path / "clock_wave.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return clock.main()
+
+
+def test_main_prints_every_ordering(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, "clock_two_cycles.txt") == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(lines) == set(EXPECTED)
+    assert float(lines["gap_min_ns"]) == pytest.approx(0.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", [None, "clock_garbled.txt"])
+def test_missing_or_garbled_input_fails(tmp_path, monkeypatch, capsys, case):
+    assert run_main(tmp_path, monkeypatch, case) != 0
+    assert "gap_min_ns" not in capsys.readouterr().out
