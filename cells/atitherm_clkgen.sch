@@ -147,9 +147,9 @@ C {atitherm_clkgen_drv.sym} 1880 0 0 0 {name=xstbdrv}
 C {devices/capa.sym} 2000 30 0 0 {name=Cw_strobe m=1 value=5f comment="wire load estimate"}
 C {devices/lab_wire.sym} 2100 0 0 0 {name=l10 lab=strobe}
 T {phase 1 request, after the strobe has ended} -320 250 0 0 0.3 0.3 {}
-T {interlock on the strobe output} -120 280 0 0 0.2 0.2 {}
+T {interlock on the strobe, sensed late} -120 280 0 0 0.2 0.2 {}
 T {pout, low only in phase 1} 160 250 0 0 0.3 0.3 {}
-T {waits for p1 to fall, held low without en} 160 280 0 0 0.2 0.2 {}
+T {waits for both halves of p1 to open, held low without en} 160 280 0 0 0.2 0.2 {}
 N -440 320 2300 320 {lab=vdda}
 N -440 640 2300 640 {lab=vss}
 N -280 440 -280 320 {lab=vdda}
@@ -185,11 +185,11 @@ C {devices/lab_pin.sym} -320 480 0 0 {name=l14 lab=clkn}
 C {devices/lab_pin.sym} -320 500 0 0 {name=l15 lab=en}
 C {atitherm_clkgen_nand3.sym} -280 480 0 0 {name=xreq}
 C {devices/capa.sym} -180 510 0 0 {name=Cw_phase1_reqn m=1 value=2f comment="wire load estimate"}
-C {devices/lab_pin.sym} -80 500 0 0 {name=l16 lab=strobe}
+C {devices/lab_pin.sym} -80 500 0 0 {name=l16 lab=strobe_late}
 C {atitherm_clkgen_nor2.sym} -40 480 0 0 {name=xlock}
 C {devices/capa.sym} 60 510 0 0 {name=Cw_phase1_req m=1 value=2f comment="wire load estimate"}
 C {devices/lab_wire.sym} 100 480 0 0 {name=l17 lab=phase1_req}
-C {devices/lab_pin.sym} 160 460 0 0 {name=l18 lab=p1}
+C {devices/lab_pin.sym} 160 460 0 0 {name=l18 lab=p1_seen_n}
 C {atitherm_clkgen_nor2.sym} 200 480 0 0 {name=xpout}
 C {devices/capa.sym} 310 510 0 0 {name=Cw_pout_req m=1 value=2f comment="wire load estimate"}
 C {devices/lab_pin.sym} 400 500 0 0 {name=l19 lab=en}
@@ -200,8 +200,8 @@ C {atitherm_clkgen_drv.sym} 660 480 0 0 {name=xpout_drv}
 C {devices/capa.sym} 760 510 0 0 {name=Cw_pout m=1 value=5f comment="wire load estimate"}
 C {devices/lab_wire.sym} 820 480 0 0 {name=l21 lab=pout}
 T {poutb} 500 730 0 0 0.3 0.3 {}
-N 500 800 2300 800 {lab=vdda}
-N 500 1120 2300 1120 {lab=vss}
+N -440 800 2300 800 {lab=vdda}
+N -440 1120 2300 1120 {lab=vss}
 N 540 960 620 960 {lab=pout_n}
 N 660 920 660 800 {lab=vdda}
 N 660 1000 660 1120 {lab=vss}
@@ -211,42 +211,69 @@ N 860 920 860 800 {lab=vdda}
 N 860 1000 860 1120 {lab=vss}
 N 900 960 2400 960 {lab=poutb}
 N 960 1020 960 1120 {lab=vss}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l22 lab=vdda}
-C {devices/lab_pin.sym} 500 1120 0 0 {name=l23 lab=vss}
+T {strobe sensed late} -440 730 0 0 0.3 0.3 {}
+T {long pfet and gate capacitor delay the fall of strobe_late} -440 760 0 0 0.2 0.2 {}
+T {restores the slow edge} -120 1160 0 0 0.2 0.2 {}
+N -440 960 -320 960 {lab=strobe}
+N -320 900 -320 960 {lab=strobe}
+N -320 960 -320 1020 {lab=strobe}
+N -280 870 -280 800 {lab=vdda}
+N -280 900 -250 900 {lab=vdda}
+N -250 900 -250 800 {lab=vdda}
+N -280 1050 -280 1120 {lab=vss}
+N -280 1020 -250 1020 {lab=vss}
+N -250 1020 -250 1120 {lab=vss}
+N -280 930 -280 960 {lab=strobe_slow}
+N -280 960 -280 990 {lab=strobe_slow}
+N -280 960 -200 960 {lab=strobe_slow}
+N -200 960 -200 1020 {lab=strobe_slow}
+N -200 960 -80 960 {lab=strobe_slow}
+N -160 990 -160 1020 {lab=vss}
+N -160 1020 -160 1050 {lab=vss}
+N -160 1050 -160 1120 {lab=vss}
+N -120 1020 -120 1120 {lab=vss}
+N -80 900 -80 960 {lab=strobe_slow}
+N -80 960 -80 1020 {lab=strobe_slow}
+N -40 870 -40 800 {lab=vdda}
+N -40 900 -10 900 {lab=vdda}
+N -10 900 -10 800 {lab=vdda}
+N -40 1050 -40 1120 {lab=vss}
+N -40 1020 -10 1020 {lab=vss}
+N -10 1020 -10 1120 {lab=vss}
+N -40 930 -40 960 {lab=strobe_late}
+N -40 960 -40 990 {lab=strobe_late}
+N -40 960 100 960 {lab=strobe_late}
+N 20 1020 20 1120 {lab=vss}
+C {devices/lab_pin.sym} -440 960 0 0 {name=l67 lab=strobe}
+C {sky130_fd_pr/pfet_01v8.sym} -300 900 0 0 {name=Mp_dlock L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="long channel sets the strobe interlock delay"}
+C {sky130_fd_pr/nfet_01v8.sym} -300 1020 0 0 {name=Mn_dlock L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="passes the rising strobe quickly"}
+C {sky130_fd_pr/nfet_01v8.sym} -180 1020 0 0 {name=Mc_dlock L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="gate capacitor of the strobe interlock delay"}
+C {devices/capa.sym} -120 990 0 0 {name=Cw_strobe_slow m=1 value=2f comment="wire load estimate"}
+C {sky130_fd_pr/pfet_01v8.sym} -60 900 0 0 {name=Mp_lockr L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="restores the slow edge"}
+C {sky130_fd_pr/nfet_01v8.sym} -60 1020 0 0 {name=Mn_lockr L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="restores the slow edge"}
+C {devices/capa.sym} 20 990 0 0 {name=Cw_strobe_late m=1 value=2f comment="wire load estimate"}
+C {devices/lab_pin.sym} 100 960 0 1 {name=l68 lab=strobe_late}
+C {devices/lab_pin.sym} -440 800 0 0 {name=l22 lab=vdda}
+C {devices/lab_pin.sym} -440 1120 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 540 960 0 0 {name=l24 lab=pout_n}
 C {atitherm_clkgen_inv.sym} 660 960 0 0 {name=xpoutm}
 C {devices/capa.sym} 760 990 0 0 {name=Cw_pout_m m=1 value=2f comment="wire load estimate"}
 C {atitherm_clkgen_drv.sym} 860 960 0 0 {name=xpoutb}
 C {devices/capa.sym} 960 990 0 0 {name=Cw_poutb m=1 value=5f comment="wire load estimate"}
 C {devices/lab_wire.sym} 1020 960 0 0 {name=l25 lab=poutb}
-T {p1e, only after pout has fallen} -240 1210 0 0 0.3 0.3 {}
-T {long channel and gate capacitor add margin to the pout interlock} -240 1240 0 0 0.2 0.2 {}
+T {p1e, only after both halves of the pout switch have opened} -240 1210 0 0 0.3 0.3 {}
+T {senses the switch gates themselves, so a slow pout cannot close the margin} -240 1240 0 0 0.2 0.2 {}
 N -240 1280 2300 1280 {lab=vdda}
 N -240 1600 2300 1600 {lab=vss}
-N -200 1440 -120 1440 {lab=poutb}
-N -120 1380 -120 1440 {lab=poutb}
-N -120 1440 -120 1500 {lab=poutb}
-N -80 1350 -80 1280 {lab=vdda}
-N -80 1380 -50 1380 {lab=vdda}
-N -50 1380 -50 1280 {lab=vdda}
-N -80 1530 -80 1600 {lab=vss}
-N -80 1500 -50 1500 {lab=vss}
-N -50 1500 -50 1600 {lab=vss}
-N -80 1410 -80 1440 {lab=pout_seen_n}
-N -80 1440 -80 1470 {lab=pout_seen_n}
-N -80 1440 0 1440 {lab=pout_seen_n}
-N 0 1440 0 1500 {lab=pout_seen_n}
-N 0 1440 120 1440 {lab=pout_seen_n}
-N 40 1470 40 1500 {lab=vss}
-N 40 1500 40 1530 {lab=vss}
-N 40 1530 40 1600 {lab=vss}
-N 80 1500 80 1600 {lab=vss}
-N 160 1400 160 1280 {lab=vdda}
-N 160 1480 160 1600 {lab=vss}
-N 200 1440 300 1440 {lab=pout_seen}
+N 100 1400 100 1280 {lab=vdda}
+N 100 1480 100 1600 {lab=vss}
+N 160 1440 300 1440 {lab=pout_seen}
 N 300 1440 300 1460 {lab=pout_seen}
 N 300 1460 320 1460 {lab=pout_seen}
 N 250 1500 250 1600 {lab=vss}
+C {devices/lab_pin.sym} 60 1420 0 0 {name=l65 lab=pout}
+C {devices/lab_pin.sym} 60 1460 0 0 {name=l66 lab=poutb}
+C {atitherm_clkgen_open.sym} 100 1440 0 0 {name=xpout_open}
 N 360 1400 360 1280 {lab=vdda}
 N 360 1480 360 1600 {lab=vss}
 N 420 1440 540 1440 {lab=p1e_n}
@@ -257,12 +284,6 @@ N 620 1440 2400 1440 {lab=p1e}
 N 680 1500 680 1600 {lab=vss}
 C {devices/lab_pin.sym} -240 1280 0 0 {name=l26 lab=vdda}
 C {devices/lab_pin.sym} -240 1600 0 0 {name=l27 lab=vss}
-C {devices/lab_pin.sym} -200 1440 0 0 {name=l28 lab=poutb}
-C {sky130_fd_pr/pfet_01v8.sym} -100 1380 0 0 {name=Mp_seen1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X comment="long channel adds margin to the pout interlock"}
-C {sky130_fd_pr/nfet_01v8.sym} -100 1500 0 0 {name=Mn_seen1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="long channel adds margin to the pout interlock"}
-C {sky130_fd_pr/nfet_01v8.sym} 20 1500 0 0 {name=Mc_seen L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="gate capacitor of the pout interlock"}
-C {devices/capa.sym} 80 1470 0 0 {name=Cw_pout_seen_n m=1 value=2f comment="wire load estimate"}
-C {atitherm_clkgen_inv.sym} 160 1440 0 0 {name=xseen2}
 C {devices/capa.sym} 250 1470 0 0 {name=Cw_pout_seen m=1 value=2f comment="wire load estimate"}
 C {devices/lab_pin.sym} 320 1420 0 0 {name=l29 lab=phase1_req}
 C {atitherm_clkgen_nand2.sym} 360 1440 0 0 {name=xp1e}
@@ -350,15 +371,32 @@ C {atitherm_clkgen_drv.sym} 540 2400 0 0 {name=xp1}
 C {devices/capa.sym} 640 2430 0 0 {name=Cw_p1 m=1 value=5f comment="wire load estimate"}
 C {devices/lab_wire.sym} 700 2400 0 0 {name=l39 lab=p1}
 T {p1b} 380 2650 0 0 0.3 0.3 {}
-N 380 2720 2300 2720 {lab=vdda}
-N 380 3040 2300 3040 {lab=vss}
+N -440 2720 2300 2720 {lab=vdda}
+N -440 3040 2300 3040 {lab=vss}
 N 420 2880 500 2880 {lab=p1_sharp}
 N 540 2840 540 2720 {lab=vdda}
 N 540 2920 540 3040 {lab=vss}
 N 580 2880 2400 2880 {lab=p1b}
 N 640 2940 640 3040 {lab=vss}
-C {devices/lab_pin.sym} 380 2720 0 0 {name=l40 lab=vdda}
-C {devices/lab_pin.sym} 380 3040 0 0 {name=l41 lab=vss}
+T {p1 seen open} -440 2650 0 0 0.3 0.3 {}
+T {pout closes only after both halves of the p1 switch have opened} -440 2680 0 0 0.2 0.2 {}
+N -300 2840 -300 2720 {lab=vdda}
+N -300 2920 -300 3040 {lab=vss}
+N -240 2880 -140 2880 {lab=p1_seen}
+N -190 2940 -190 3040 {lab=vss}
+N -100 2840 -100 2720 {lab=vdda}
+N -100 2920 -100 3040 {lab=vss}
+N -60 2880 60 2880 {lab=p1_seen_n}
+N 0 2940 0 3040 {lab=vss}
+C {devices/lab_pin.sym} -340 2860 0 0 {name=l69 lab=p1}
+C {devices/lab_pin.sym} -340 2900 0 0 {name=l70 lab=p1b}
+C {atitherm_clkgen_open.sym} -300 2880 0 0 {name=xp1_open}
+C {devices/capa.sym} -190 2910 0 0 {name=Cw_p1_seen m=1 value=2f comment="wire load estimate"}
+C {atitherm_clkgen_inv.sym} -100 2880 0 0 {name=xp1_seen_n}
+C {devices/capa.sym} 0 2910 0 0 {name=Cw_p1_seen_n m=1 value=2f comment="wire load estimate"}
+C {devices/lab_pin.sym} 60 2880 0 1 {name=l71 lab=p1_seen_n}
+C {devices/lab_pin.sym} -440 2720 0 0 {name=l40 lab=vdda}
+C {devices/lab_pin.sym} -440 3040 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 420 2880 0 0 {name=l42 lab=p1_sharp}
 C {atitherm_clkgen_drv.sym} 540 2880 0 0 {name=xp1b}
 C {devices/capa.sym} 640 2910 0 0 {name=Cw_p1b m=1 value=5f comment="wire load estimate"}
