@@ -12,7 +12,7 @@ VDD = 1.8
 RAMP = 0.1e-9
 NS = 1e-9
 
-# edges of one cycle in ns after the clock rise (r) or fall (f); cycle b has other worst cases than cycle a
+# edges of one cycle in ns after the clock rise (r) or fall (f), with cycle b worst on other orderings than cycle a
 CYCLE_A = {
     "p2": "p2d",
     "r": {"p1": (10.0, 10.5), "pout": (13.5, 13.0), "p2": (23.5, 23.0)},

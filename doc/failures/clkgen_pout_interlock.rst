@@ -45,6 +45,10 @@ ff_hot                           converter       2.06         1.88          1.88
 ff_hot                           5 fF dummy      2.13         1.90          1.90
 ss, 0 °C, 1.71 V, low R, C       converter       3.25         2.88          2.56
 ff, 105 °C, 1.71 V, high R, C    converter       2.40         2.19          2.19
+sf, 0 °C, 1.71 V                 converter       3.01         2.69          2.20
+sf, 105 °C, 1.71 V               converter       2.99         2.71          2.62
+fs, 0 °C, 1.71 V                 converter       2.57         2.29          2.14
+fs, 105 °C, 1.71 V               converter       2.75         2.47          2.47
 ===============================  ==============  ===========  ============  ==========
 
 Every other ordering kept at least 1.9 ns in these runs. The cell alone at ff_hot (scratch deck,
