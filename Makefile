@@ -6,19 +6,11 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists schematics rtl layout system tests clean
+.PHONY: all netlists rtl layout system crossings tests clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
-
-# the schematics of these cells are written by their generators
-schematics:
-	python3 tools/draw_front_end.py
-	python3 tools/draw_clkgen.py
-	python3 tools/draw_ota.py
-	python3 tools/draw_sc.py
-	python3 tools/draw_comp.py
 
 # xschem wants a writable ~/.xschem, even with an empty HOME
 $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -48,6 +40,10 @@ $(BUILD)/layout/atitherm_core.gds: layout/atitherm_core.tcl
 
 system: all
 	signoff sim signoff/atitherm.toml system --corner tt
+
+# once, outside CI: the crossings of the supply, temperature and process ranges
+crossings: all layout
+	signoff run signoff/crossings.toml
 
 tests: all
 	python3 -m pytest -q tests
