@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {one trim bit: its units sample ref_a in phase 1 and move to ref_b for bit 1; unused bits stay parked} -100 -200 0 0 0.3 0.3 {}
+T {one trim bit: its units sample ref_a in phase 1 and move to ref_b for bit 1; an unused bit parks on vss} -100 -200 0 0 0.3 0.3 {}
 T {every switch 0.42 / 0.15, the smallest, since a trim unit is only 2.65 fF} -100 -170 0 0 0.25 0.25 {}
+T {an unused bit parks on vss, which does not move between the phases} 300 -100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -100 -120 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -100 -90 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -100 -40 0 0 {name=p3 lab=ref_a}
 C {devices/ipin.sym} -100 -10 0 0 {name=p4 lab=ref_b}
-C {devices/ipin.sym} -100 20 0 0 {name=p5 lab=park}
 C {devices/ipin.sym} -100 50 0 0 {name=p6 lab=on}
 C {devices/ipin.sym} -100 80 0 0 {name=p7 lab=off}
 C {devices/ipin.sym} -100 130 0 0 {name=p8 lab=p1}
@@ -31,15 +31,11 @@ C {devices/lab_pin.sym} 180 -30 0 0 {name=l3 lab=off}
 C {devices/lab_pin.sym} 120 -30 2 0 {name=l4 lab=vss}
 C {devices/lab_pin.sym} 220 -30 2 0 {name=l5 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -30 0 0 {name=MNpa L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -30 0 0 {name=MPpa L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-N 320 -60 420 -60 {lab=park}
 N 220 0 320 0 {lab=ra}
 N 320 0 420 0 {lab=ra}
-C {devices/lab_pin.sym} 320 -60 0 0 {name=l6 lab=park}
+C {devices/lab_pin.sym} 320 -60 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l7 lab=off}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l8 lab=on}
 C {devices/lab_pin.sym} 320 -30 2 0 {name=l9 lab=vss}
-C {devices/lab_pin.sym} 420 -30 2 0 {name=l10 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 100 330 0 0 {name=MNb L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 200 330 0 0 {name=MPb L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 120 300 220 300 {lab=rb}
@@ -50,15 +46,11 @@ C {devices/lab_pin.sym} 180 330 0 0 {name=l13 lab=off}
 C {devices/lab_pin.sym} 120 330 2 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 220 330 2 0 {name=l15 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 300 330 0 0 {name=MNpb L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 330 0 0 {name=MPpb L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 220 300 320 300 {lab=rb}
 N 320 300 420 300 {lab=rb}
-N 320 360 420 360 {lab=park}
-C {devices/lab_pin.sym} 320 360 0 0 {name=l16 lab=park}
+C {devices/lab_pin.sym} 320 360 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 280 330 0 0 {name=l17 lab=off}
-C {devices/lab_pin.sym} 380 330 0 0 {name=l18 lab=on}
 C {devices/lab_pin.sym} 320 330 2 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 420 330 2 0 {name=l20 lab=vdda}
 T {bottom-plate switches} 520 -130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 30 0 0 {name=MN1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 600 30 0 0 {name=MP1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}

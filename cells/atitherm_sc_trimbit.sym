@@ -14,7 +14,6 @@ L 4 0 -140 0 -120 {}
 L 4 0 140 0 160 {}
 L 4 -100 -100 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
-L 4 -100 -60 -80 -60 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 -20 -80 -20 {}
 L 4 -100 0 -80 0 {}
@@ -28,7 +27,6 @@ B 5 -2.5 -142.5 2.5 -137.5 {name=vdda dir=inout}
 B 5 -2.5 157.5 2.5 162.5 {name=vss dir=inout}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=ref_a dir=in}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=ref_b dir=in}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=park dir=in}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=on dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=off dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=p1 dir=in}
@@ -42,7 +40,6 @@ T {vdda} 4 -135 0 0 0.15 0.15 {}
 T {vss} 4 140 0 0 0.15 0.15 {}
 T {ref_a} -75 -106 0 0 0.15 0.15 {}
 T {ref_b} -75 -86 0 0 0.15 0.15 {}
-T {park} -75 -66 0 0 0.15 0.15 {}
 T {on} -75 -46 0 0 0.15 0.15 {}
 T {off} -75 -26 0 0 0.15 0.15 {}
 T {p1} -75 -6 0 0 0.15 0.15 {}
