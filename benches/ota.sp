@@ -1,4 +1,4 @@
-* ota loop gain with its switched-capacitor load, both phases and the gap after phase 2
+* ota loop gain with its switched-capacitor load, both phases and the gap before phase 2
 
 * supplies and bench references
 vdd vdda 0 {vdd}
@@ -51,8 +51,8 @@ rstrobe strobe 0 1k
 
 * loop broken at the ota's inverting input
 xota vdda_ota 0 en enb iota vcm x out atitherm_ota
-xsc vdda 0 vbeh vbel vcm y out rst rstb p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb trim0 trim1 trim2 trim3 trim4 atitherm_sc
-xcomp vdda 0 out vcm strobe bit bitb atitherm_comp
+xsc vdda 0 vbeh vbel y out nint rst rstb p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb trim0 trim1 trim2 trim3 trim4 atitherm_sc
+xcomp vdda 0 nint vcm strobe bit bitb atitherm_comp
 vprobe x y dc 0 ac 1
 iprobe 0 x dc 0 ac 0
 
@@ -103,7 +103,7 @@ ac dec 40 100 1g
 let loop = -1/(1-1/(2*(ac5.i(vprobe)*ac6.v(x)-ac5.v(x)*ac6.i(vprobe))+ac5.v(x)+ac6.i(vprobe)))
 wrdata loop_phase2v.txt loop
 
-* non-overlap gap after phase 2: only pout high, bottom plates floating
+* non-overlap gap before phase 2: pout closed, bottom plates still floating
 alter vphase2v dc=0
 alter vprobe acmag=1
 alter iprobe acmag=0

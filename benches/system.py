@@ -14,7 +14,7 @@ ROOT = Path.cwd()
 DECISIONS = 200
 TRIM = 16
 STOP = 222e-6
-WAVES = ["v(clk)", "v(bit)", "v(en)", "v(rst_int)", "v(xdut.out)", "v(xdut.vcm)", "v(xdut.vbeh)", "v(xdut.vbel)",
+WAVES = ["v(clk)", "v(bit)", "v(en)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(xdut.vbeh)", "v(xdut.vbel)",
          "v(xdut.strobe)", "v(xdut.p2d)", "v(xdut.p2v)", "i(vdda)", "i(vccd)", "i(vref)"]
 
 FRONT_END_DECK = """* atitherm front end at {corner}, operating point for the model
@@ -146,7 +146,7 @@ def main():
         edges = measure.counting_edges(rises, reset_fall[0], DECISIONS)
         bits = measure.logic_at(time, wave["v(bit)"], half, edges[:-1] - measure.SETTLE_BEFORE_EDGE)
         ones = int(bits.sum())
-        out = wave["v(xdut.out)"] - wave["v(xdut.vcm)"]
+        out = wave["v(xdut.nint)"] - wave["v(xdut.vcm)"]
         strobes = measure.crossings(time, wave["v(xdut.strobe)"], half)
         residue_start, residue_end = measure.residues(time, out, strobes, edges)
         phase2 = np.maximum(wave["v(xdut.p2d)"], wave["v(xdut.p2v)"])

@@ -20,12 +20,8 @@ N -440 -20 -320 -20 {lab=clk}
 N -440 20 -320 20 {lab=en}
 N -280 -40 -280 -160 {lab=vdda}
 N -280 40 -280 160 {lab=vss}
-N -220 0 -80 0 {lab=clkn}
+N -220 0 -120 0 {lab=clkn}
 N -180 60 -180 160 {lab=vss}
-N -40 -40 -40 -160 {lab=vdda}
-N -40 40 -40 160 {lab=vss}
-N 0 0 80 0 {lab=clkg}
-N 40 60 40 160 {lab=vss}
 N 240 -40 240 -160 {lab=vdda}
 N 240 40 240 160 {lab=vss}
 N 300 0 400 0 {lab=gapn}
@@ -111,9 +107,6 @@ C {devices/ipin.sym} -440 20 0 0 {name=p4 lab=en}
 C {atitherm_clkgen_nand2.sym} -280 0 0 0 {name=xclk}
 C {devices/capa.sym} -180 30 0 0 {name=Cw_clkn m=1 value=2f comment="wire load estimate"}
 C {devices/lab_wire.sym} -120 0 0 0 {name=l1 lab=clkn}
-C {atitherm_clkgen_inv.sym} -40 0 0 0 {name=xclkg}
-C {devices/capa.sym} 40 30 0 0 {name=Cw_clkg m=1 value=2f comment="wire load estimate"}
-C {devices/lab_pin.sym} 80 0 0 1 {name=l2 lab=clkg}
 C {devices/lab_pin.sym} 200 -20 0 0 {name=l3 lab=clkn}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l4 lab=p2db}
 C {devices/lab_pin.sym} 200 20 0 0 {name=l5 lab=p2vb}
@@ -148,8 +141,8 @@ C {devices/capa.sym} 2000 30 0 0 {name=Cw_strobe m=1 value=5f comment="wire load
 C {devices/lab_wire.sym} 2100 0 0 0 {name=l10 lab=strobe}
 T {phase 1 request, after the strobe has ended} -320 250 0 0 0.3 0.3 {}
 T {interlock on the strobe, sensed late} -120 280 0 0 0.2 0.2 {}
-T {pout, low only in phase 1} 160 250 0 0 0.3 0.3 {}
-T {waits for both halves of p1 to open, held low without en} 160 280 0 0 0.2 0.2 {}
+T {pout, opens first at the falling clock edge} 160 250 0 0 0.3 0.3 {}
+T {closes once both halves of p1 are open, held low without en; Cint is frozen before any plate lets go} 160 280 0 0 0.2 0.2 {}
 N -440 320 2300 320 {lab=vdda}
 N -440 640 2300 640 {lab=vss}
 N -280 440 -280 320 {lab=vdda}
@@ -160,9 +153,7 @@ N -140 460 -80 460 {lab=phase1_reqn}
 N -180 540 -180 640 {lab=vss}
 N -40 440 -40 320 {lab=vdda}
 N -40 520 -40 640 {lab=vss}
-N 20 480 140 480 {lab=phase1_req}
-N 140 480 140 500 {lab=phase1_req}
-N 140 500 160 500 {lab=phase1_req}
+N 20 480 100 480 {lab=phase1_req}
 N 60 540 60 640 {lab=vss}
 N 200 440 200 320 {lab=vdda}
 N 200 520 200 640 {lab=vss}
@@ -190,6 +181,7 @@ C {atitherm_clkgen_nor2.sym} -40 480 0 0 {name=xlock}
 C {devices/capa.sym} 60 510 0 0 {name=Cw_phase1_req m=1 value=2f comment="wire load estimate"}
 C {devices/lab_wire.sym} 100 480 0 0 {name=l17 lab=phase1_req}
 C {devices/lab_pin.sym} 160 460 0 0 {name=l18 lab=p1_seen_n}
+C {devices/lab_pin.sym} 160 500 0 0 {name=l72 lab=clkn}
 C {atitherm_clkgen_nor2.sym} 200 480 0 0 {name=xpout}
 C {devices/capa.sym} 310 510 0 0 {name=Cw_pout_req m=1 value=2f comment="wire load estimate"}
 C {devices/lab_pin.sym} 400 500 0 0 {name=l19 lab=en}
@@ -262,7 +254,7 @@ C {atitherm_clkgen_drv.sym} 860 960 0 0 {name=xpoutb}
 C {devices/capa.sym} 960 990 0 0 {name=Cw_poutb m=1 value=5f comment="wire load estimate"}
 C {devices/lab_wire.sym} 1020 960 0 0 {name=l25 lab=poutb}
 T {p1e, only after both halves of the pout switch have opened} -240 1210 0 0 0.3 0.3 {}
-T {senses the switch gates themselves, so a slow pout cannot close the margin} -240 1240 0 0 0.2 0.2 {}
+T {senses the switch gates themselves, so a slow pout cannot close the margin; no wait for the strobe, so the ota never runs open} -240 1240 0 0 0.2 0.2 {}
 N -240 1280 2300 1280 {lab=vdda}
 N -240 1600 2300 1600 {lab=vss}
 N 100 1400 100 1280 {lab=vdda}
@@ -285,8 +277,9 @@ N 680 1500 680 1600 {lab=vss}
 C {devices/lab_pin.sym} -240 1280 0 0 {name=l26 lab=vdda}
 C {devices/lab_pin.sym} -240 1600 0 0 {name=l27 lab=vss}
 C {devices/capa.sym} 250 1470 0 0 {name=Cw_pout_seen m=1 value=2f comment="wire load estimate"}
-C {devices/lab_pin.sym} 320 1420 0 0 {name=l29 lab=phase1_req}
-C {atitherm_clkgen_nand2.sym} 360 1440 0 0 {name=xp1e}
+C {devices/lab_pin.sym} 320 1420 0 0 {name=l29 lab=clkn}
+C {devices/lab_pin.sym} 320 1440 0 0 {name=l73 lab=en}
+C {atitherm_clkgen_nand3.sym} 360 1440 0 0 {name=xp1e}
 C {devices/capa.sym} 460 1470 0 0 {name=Cw_p1e_n m=1 value=2f comment="wire load estimate"}
 C {devices/lab_wire.sym} 500 1440 0 0 {name=l30 lab=p1e_n}
 C {atitherm_clkgen_drv.sym} 580 1440 0 0 {name=xp1e_drv}
@@ -311,7 +304,7 @@ C {atitherm_clkgen_inv.sym} 580 1920 0 0 {name=xp1em}
 C {devices/capa.sym} 680 1950 0 0 {name=Cw_p1e_m m=1 value=2f comment="wire load estimate"}
 C {atitherm_clkgen_drv.sym} 780 1920 0 0 {name=xp1eb}
 C {devices/capa.sym} 880 1950 0 0 {name=Cw_p1eb m=1 value=5f comment="wire load estimate"}
-T {p1, a few ns behind p1e} -240 2170 0 0 0.3 0.3 {}
+T {p1, a few ns behind p1e and only after the strobe} -240 2170 0 0 0.3 0.3 {}
 T {long channels and a gate capacitor set the early phase delay} -240 2200 0 0 0.2 0.2 {}
 T {restores the slow edge} 120 2600 0 0 0.2 0.2 {}
 N -240 2240 2300 2240 {lab=vdda}
@@ -345,10 +338,11 @@ N 210 2460 210 2560 {lab=vss}
 N 180 2370 180 2400 {lab=p1_sharp}
 N 180 2400 180 2430 {lab=p1_sharp}
 N 180 2400 300 2400 {lab=p1_sharp}
+N 300 2400 300 2380 {lab=p1_sharp}
 N 240 2460 240 2560 {lab=vss}
 N 340 2360 340 2240 {lab=vdda}
 N 340 2440 340 2560 {lab=vss}
-N 380 2400 500 2400 {lab=p1_n}
+N 400 2400 500 2400 {lab=p1_n}
 N 440 2460 440 2560 {lab=vss}
 N 540 2360 540 2240 {lab=vdda}
 N 540 2440 540 2560 {lab=vss}
@@ -365,7 +359,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 160 2340 0 0 {name=Mp_p1r L=0.3 W=0.42 nf=1 mult=
 C {sky130_fd_pr/nfet_01v8.sym} 160 2460 0 0 {name=Mn_p1r L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="restores the slow edge"}
 C {devices/capa.sym} 240 2430 0 0 {name=Cw_p1_sharp m=1 value=2f comment="wire load estimate"}
 C {devices/lab_wire.sym} 280 2400 0 0 {name=l38 lab=p1_sharp}
-C {atitherm_clkgen_inv.sym} 340 2400 0 0 {name=xp1m}
+C {atitherm_clkgen_nand2.sym} 340 2400 0 0 {name=xp1m}
+C {devices/lab_wire.sym} 470 2400 0 0 {name=l75 lab=p1_n}
+C {devices/lab_pin.sym} 300 2420 0 0 {name=l74 lab=p1_hold}
 C {devices/capa.sym} 440 2430 0 0 {name=Cw_p1_n m=1 value=2f comment="wire load estimate"}
 C {atitherm_clkgen_drv.sym} 540 2400 0 0 {name=xp1}
 C {devices/capa.sym} 640 2430 0 0 {name=Cw_p1 m=1 value=5f comment="wire load estimate"}
@@ -373,7 +369,10 @@ C {devices/lab_wire.sym} 700 2400 0 0 {name=l39 lab=p1}
 T {p1b} 380 2650 0 0 0.3 0.3 {}
 N -440 2720 2300 2720 {lab=vdda}
 N -440 3040 2300 3040 {lab=vss}
-N 420 2880 500 2880 {lab=p1_sharp}
+N 380 2880 500 2880 {lab=p1_pos}
+N 340 2840 340 2720 {lab=vdda}
+N 340 2920 340 3040 {lab=vss}
+N 440 2940 440 3040 {lab=vss}
 N 540 2840 540 2720 {lab=vdda}
 N 540 2920 540 3040 {lab=vss}
 N 580 2880 2400 2880 {lab=p1b}
@@ -397,14 +396,16 @@ C {devices/capa.sym} 0 2910 0 0 {name=Cw_p1_seen_n m=1 value=2f comment="wire lo
 C {devices/lab_pin.sym} 60 2880 0 1 {name=l71 lab=p1_seen_n}
 C {devices/lab_pin.sym} -440 2720 0 0 {name=l40 lab=vdda}
 C {devices/lab_pin.sym} -440 3040 0 0 {name=l41 lab=vss}
-C {devices/lab_pin.sym} 420 2880 0 0 {name=l42 lab=p1_sharp}
+C {devices/lab_pin.sym} 300 2880 0 0 {name=l42 lab=p1_n}
+C {atitherm_clkgen_inv.sym} 340 2880 0 0 {name=xp1p}
+C {devices/capa.sym} 440 2910 0 0 {name=Cw_p1_pos m=1 value=2f comment="wire load estimate"}
 C {atitherm_clkgen_drv.sym} 540 2880 0 0 {name=xp1b}
 C {devices/capa.sym} 640 2910 0 0 {name=Cw_p1b m=1 value=5f comment="wire load estimate"}
 T {decision} -440 3130 0 0 0.3 0.3 {}
 T {phase 2 after pout has risen} -80 3130 0 0 0.3 0.3 {}
 T {long nfet and a gate capacitor set the non-overlap delay} -80 3160 0 0 0.2 0.2 {}
 T {restores the slow edge} 240 3560 0 0 0.2 0.2 {}
-T {p2d, phase 2 with bit low} 440 3130 0 0 0.3 0.3 {}
+T {p2d, phase 2 with bit low, released only after pout has opened} 440 3130 0 0 0.3 0.3 {}
 N -440 3200 2300 3200 {lab=vdda}
 N -440 3520 2300 3520 {lab=vss}
 N -440 3360 -320 3360 {lab=bit}
@@ -440,7 +441,7 @@ N 300 3420 330 3420 {lab=vss}
 N 330 3420 330 3520 {lab=vss}
 N 300 3330 300 3360 {lab=pout_late}
 N 300 3360 300 3390 {lab=pout_late}
-N 300 3360 480 3360 {lab=pout_late}
+N 300 3360 420 3360 {lab=pout_late}
 N 360 3420 360 3520 {lab=vss}
 N 520 3320 520 3200 {lab=vdda}
 N 520 3400 520 3520 {lab=vss}
@@ -464,9 +465,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 280 3300 0 0 {name=Mp_p2r L=0.3 W=0.42 nf=1 mult=
 C {sky130_fd_pr/nfet_01v8.sym} 280 3420 0 0 {name=Mn_p2r L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="restores the slow edge"}
 C {devices/capa.sym} 360 3390 0 0 {name=Cw_pout_late m=1 value=2f comment="wire load estimate"}
 C {devices/lab_wire.sym} 420 3360 0 0 {name=l47 lab=pout_late}
-C {devices/lab_pin.sym} 480 3340 0 0 {name=l48 lab=clkg}
+C {devices/lab_pin.sym} 480 3340 0 0 {name=l48 lab=pout_late}
 C {devices/lab_pin.sym} 480 3380 0 0 {name=l49 lab=bitn}
-C {atitherm_clkgen_nand3.sym} 520 3360 0 0 {name=xp2d}
+C {atitherm_clkgen_nand2.sym} 520 3360 0 0 {name=xp2d}
 C {devices/capa.sym} 620 3390 0 0 {name=Cw_p2d_n m=1 value=2f comment="wire load estimate"}
 C {devices/lab_wire.sym} 660 3360 0 0 {name=l50 lab=p2d_n}
 C {atitherm_clkgen_drv.sym} 740 3360 0 0 {name=xp2d_drv}
@@ -504,10 +505,9 @@ N 780 4320 2400 4320 {lab=p2v}
 N 840 4380 840 4480 {lab=vss}
 C {devices/lab_pin.sym} 440 4160 0 0 {name=l55 lab=vdda}
 C {devices/lab_pin.sym} 440 4480 0 0 {name=l56 lab=vss}
-C {devices/lab_pin.sym} 480 4300 0 0 {name=l57 lab=clkg}
-C {devices/lab_pin.sym} 480 4320 0 0 {name=l58 lab=pout_late}
+C {devices/lab_pin.sym} 480 4300 0 0 {name=l57 lab=pout_late}
 C {devices/lab_pin.sym} 480 4340 0 0 {name=l59 lab=bit}
-C {atitherm_clkgen_nand3.sym} 520 4320 0 0 {name=xp2v}
+C {atitherm_clkgen_nand2.sym} 520 4320 0 0 {name=xp2v}
 C {devices/capa.sym} 620 4350 0 0 {name=Cw_p2v_n m=1 value=2f comment="wire load estimate"}
 C {devices/lab_wire.sym} 660 4320 0 0 {name=l60 lab=p2v_n}
 C {atitherm_clkgen_drv.sym} 740 4320 0 0 {name=xp2v_drv}
@@ -544,3 +544,24 @@ C {devices/opin.sym} 2400 4800 0 0 {name=p13 lab=p2vb}
 C {devices/opin.sym} 2400 480 0 0 {name=p14 lab=pout}
 C {devices/opin.sym} 2400 960 0 0 {name=p15 lab=poutb}
 C {devices/opin.sym} 2400 0 0 0 {name=p16 lab=strobe}
+T {p1 hold} -440 5050 0 0 0.3 0.3 {}
+T {p1 rises only after the strobe, and once high stays high until p1_sharp falls, so it always opens after p1e} -440 5080 0 0 0.2 0.2 {}
+N -440 5120 2300 5120 {lab=vdda}
+N -440 5440 2300 5440 {lab=vss}
+C {devices/lab_pin.sym} -440 5120 0 0 {name=l76 lab=vdda}
+C {devices/lab_pin.sym} -440 5440 0 0 {name=l77 lab=vss}
+N 0 5240 0 5120 {lab=vdda}
+N 0 5320 0 5440 {lab=vss}
+C {devices/lab_pin.sym} -40 5260 0 0 {name=l78 lab=phase1_req}
+C {devices/lab_pin.sym} -40 5300 0 0 {name=l79 lab=p1}
+C {atitherm_clkgen_nor2.sym} 0 5280 0 0 {name=xp1hold}
+N 60 5280 160 5280 {lab=p1_hold_n}
+C {devices/capa.sym} 110 5310 0 0 {name=Cw_p1_hold_n m=1 value=2f comment="wire load estimate"}
+N 110 5340 110 5440 {lab=vss}
+N 200 5240 200 5120 {lab=vdda}
+N 200 5320 200 5440 {lab=vss}
+C {atitherm_clkgen_inv.sym} 200 5280 0 0 {name=xp1holdi}
+N 240 5280 360 5280 {lab=p1_hold}
+C {devices/capa.sym} 300 5310 0 0 {name=Cw_p1_hold m=1 value=2f comment="wire load estimate"}
+N 300 5340 300 5440 {lab=vss}
+C {devices/lab_pin.sym} 360 5280 0 1 {name=l80 lab=p1_hold}

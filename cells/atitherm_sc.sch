@@ -10,9 +10,9 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=vbeh}
 C {devices/ipin.sym} -400 -290 0 0 {name=p4 lab=vbel}
-C {devices/ipin.sym} -400 -260 0 0 {name=p5 lab=vcm}
 C {devices/iopin.sym} 4980 -300 0 0 {name=p6 lab=inn}
 C {devices/iopin.sym} 4980 -90 0 0 {name=p7 lab=out}
+C {devices/opin.sym} 4980 -180 0 0 {name=p25 lab=nint}
 C {devices/ipin.sym} -400 -200 0 0 {name=p8 lab=rst}
 C {devices/ipin.sym} -400 -170 0 0 {name=p9 lab=rstb}
 C {devices/ipin.sym} -400 -140 0 0 {name=p10 lab=p1}
@@ -36,17 +36,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -240 0 0 {name=CV model=cap_mim_m3_1 W=9.8
 T {cu 200 fF with the 0.15 um edge growth of the model} 120 -260 0 0 0.2 0.2 {}
 N 100 -300 100 -270 {lab=inn}
 N 100 -210 100 -150 {lab=bv}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -120 0 0 {name=MN4 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -120 0 0 {name=MN4 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -120 0 0 {name=l1 lab=p1}
 C {devices/lab_pin.sym} 100 -120 2 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 100 -90 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -120 0 0 {name=MN5 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -120 0 0 {name=MN5 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 160 -120 0 0 {name=l4 lab=p2d}
 C {devices/lab_pin.sym} 200 -120 2 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 200 -90 0 0 {name=l6 lab=vss}
 N 100 -150 200 -150 {lab=bv}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -120 0 0 {name=MN6 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -120 0 0 {name=MP4 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -120 0 0 {name=MN6 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -120 0 0 {name=MP4 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 200 -150 300 -150 {lab=bv}
 N 300 -150 400 -150 {lab=bv}
 N 300 -90 400 -90 {lab=vbeh}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 360 -120 0 0 {name=l9 lab=p2vb}
 C {devices/lab_pin.sym} 400 -120 2 0 {name=l10 lab=vdda}
 C {devices/lab_pin.sym} 300 -90 0 0 {name=l11 lab=vbeh}
 C {devices/lab_pin.sym} 400 -150 2 0 {name=l12 lab=bv}
-T {phase 2 switches small for low injection} 180 -60 0 0 0.2 0.2 {}
+T {wide lvt switches settle the 0.8 V of vbeh at ss and 0 C within the phase; cint has let go before they open} 180 -60 0 0 0.2 0.2 {}
 
 T {delta-vbe set, five cu units} 480 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -240 0 0 {name=CD0 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
@@ -75,8 +75,8 @@ N 660 -210 740 -210 {lab=bd}
 N 740 -210 820 -210 {lab=bd}
 N 820 -210 900 -210 {lab=bd}
 N 900 -210 900 -150 {lab=bd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -120 0 0 {name=MN7 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -120 0 0 {name=MP5 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -120 0 0 {name=MN7 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -120 0 0 {name=MP5 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 900 -150 1000 -150 {lab=bd}
 N 900 -90 1000 -90 {lab=vbeh}
 C {devices/lab_pin.sym} 860 -120 0 0 {name=l13 lab=p1}
@@ -85,8 +85,8 @@ C {devices/lab_pin.sym} 960 -120 0 0 {name=l15 lab=p1b}
 C {devices/lab_pin.sym} 1000 -120 2 0 {name=l16 lab=vdda}
 C {devices/lab_pin.sym} 900 -90 0 0 {name=l17 lab=vbeh}
 T {samples vbeh onto 1 pF} 880 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -120 0 0 {name=MN8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -120 0 0 {name=MP6 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -120 0 0 {name=MN8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -120 0 0 {name=MP6 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1000 -150 1100 -150 {lab=bd}
 N 1100 -150 1200 -150 {lab=bd}
 N 1100 -90 1200 -90 {lab=vbeh}
@@ -96,8 +96,8 @@ C {devices/lab_pin.sym} 1160 -120 0 0 {name=l20 lab=p2vb}
 C {devices/lab_pin.sym} 1200 -120 2 0 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} 1100 -90 0 0 {name=l22 lab=vbeh}
 T {holds vbeh for bit 1} 1080 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -120 0 0 {name=MN9 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 -120 0 0 {name=MP7 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -120 0 0 {name=MN9 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -120 0 0 {name=MP7 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1200 -150 1300 -150 {lab=bd}
 N 1300 -150 1400 -150 {lab=bd}
 N 1300 -90 1400 -90 {lab=vbel}
@@ -119,7 +119,6 @@ C {devices/lab_pin.sym} 1700 -140 0 0 {name=l29 lab=vdda}
 C {devices/lab_pin.sym} 1700 160 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1600 -100 0 0 {name=l31 lab=vbel}
 C {devices/lab_pin.sym} 1600 -80 0 0 {name=l32 lab=vbeh}
-C {devices/lab_pin.sym} 1600 -60 0 0 {name=l33 lab=vcm}
 C {devices/lab_pin.sym} 1600 -40 0 0 {name=l34 lab=trim0}
 C {devices/lab_pin.sym} 1600 -20 0 0 {name=l35 lab=trimb0}
 C {devices/lab_pin.sym} 1600 0 0 0 {name=l36 lab=p1}
@@ -141,7 +140,6 @@ C {devices/lab_pin.sym} 2100 -140 0 0 {name=l43 lab=vdda}
 C {devices/lab_pin.sym} 2100 160 0 0 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 2000 -100 0 0 {name=l45 lab=vbel}
 C {devices/lab_pin.sym} 2000 -80 0 0 {name=l46 lab=vbeh}
-C {devices/lab_pin.sym} 2000 -60 0 0 {name=l47 lab=vcm}
 C {devices/lab_pin.sym} 2000 -40 0 0 {name=l48 lab=trim1}
 C {devices/lab_pin.sym} 2000 -20 0 0 {name=l49 lab=trimb1}
 C {devices/lab_pin.sym} 2000 0 0 0 {name=l50 lab=p1}
@@ -169,7 +167,6 @@ C {devices/lab_pin.sym} 2500 -140 0 0 {name=l57 lab=vdda}
 C {devices/lab_pin.sym} 2500 160 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 2400 -100 0 0 {name=l59 lab=vbel}
 C {devices/lab_pin.sym} 2400 -80 0 0 {name=l60 lab=vbeh}
-C {devices/lab_pin.sym} 2400 -60 0 0 {name=l61 lab=vcm}
 C {devices/lab_pin.sym} 2400 -40 0 0 {name=l62 lab=trim2}
 C {devices/lab_pin.sym} 2400 -20 0 0 {name=l63 lab=trimb2}
 C {devices/lab_pin.sym} 2400 0 0 0 {name=l64 lab=p1}
@@ -209,7 +206,6 @@ C {devices/lab_pin.sym} 2900 -140 0 0 {name=l71 lab=vdda}
 C {devices/lab_pin.sym} 2900 160 0 0 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 2800 -100 0 0 {name=l73 lab=vbel}
 C {devices/lab_pin.sym} 2800 -80 0 0 {name=l74 lab=vbeh}
-C {devices/lab_pin.sym} 2800 -60 0 0 {name=l75 lab=vcm}
 C {devices/lab_pin.sym} 2800 -40 0 0 {name=l76 lab=trim3}
 C {devices/lab_pin.sym} 2800 -20 0 0 {name=l77 lab=trimb3}
 C {devices/lab_pin.sym} 2800 0 0 0 {name=l78 lab=p1}
@@ -273,7 +269,6 @@ C {devices/lab_pin.sym} 3800 -140 0 0 {name=l85 lab=vdda}
 C {devices/lab_pin.sym} 3800 160 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 3700 -100 0 0 {name=l87 lab=vbeh}
 C {devices/lab_pin.sym} 3700 -80 0 0 {name=l88 lab=vbel}
-C {devices/lab_pin.sym} 3700 -60 0 0 {name=l89 lab=vcm}
 C {devices/lab_pin.sym} 3700 -40 0 0 {name=l90 lab=trimb4}
 C {devices/lab_pin.sym} 3700 -20 0 0 {name=l91 lab=trim4}
 C {devices/lab_pin.sym} 3700 0 0 0 {name=l92 lab=p1}
@@ -342,8 +337,8 @@ T {reset} 4300 -330 0 0 0.2 0.2 {}
 N 4400 -210 4500 -210 {lab=nint}
 C {devices/lab_pin.sym} 4450 -210 3 0 {name=l159 lab=nint}
 N 4500 -210 4500 -150 {lab=nint}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 -120 0 0 {name=MN2 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4580 -120 0 0 {name=MP2 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 -120 0 0 {name=MN2 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4580 -120 0 0 {name=MP2 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 4500 -150 4600 -150 {lab=nint}
 N 4500 -90 4600 -90 {lab=out}
 C {devices/lab_pin.sym} 4460 -120 0 0 {name=l103 lab=pout}
@@ -351,17 +346,29 @@ C {devices/lab_pin.sym} 4500 -120 2 0 {name=l104 lab=vss}
 C {devices/lab_pin.sym} 4560 -120 0 0 {name=l105 lab=poutb}
 C {devices/lab_pin.sym} 4600 -120 2 0 {name=l106 lab=vdda}
 T {output switch, open only in phase 1; lvt to pass 0.9 V at 1.71 V} 4460 -40 0 0 0.2 0.2 {}
+T {small, because its channel charge lands on nint, which floats once it opens} 4460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 60 0 0 {name=MN2d L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4580 60 0 0 {name=MP2d L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4500 30 2 0 {name=l160 lab=nint}
+C {devices/lab_pin.sym} 4500 90 2 0 {name=l161 lab=nint}
+C {devices/lab_pin.sym} 4600 30 2 0 {name=l162 lab=nint}
+C {devices/lab_pin.sym} 4600 90 2 0 {name=l163 lab=nint}
+C {devices/lab_pin.sym} 4460 60 0 0 {name=l164 lab=poutb}
+C {devices/lab_pin.sym} 4500 60 2 0 {name=l165 lab=vss}
+C {devices/lab_pin.sym} 4560 60 0 0 {name=l166 lab=pout}
+C {devices/lab_pin.sym} 4600 60 2 0 {name=l167 lab=vdda}
+T {half-size dummies driven by the opposite phase take back the charge that the switch leaves on nint} 4460 120 0 0 0.2 0.2 {}
 N 4300 -300 4700 -300 {lab=inn}
 N 4700 -300 4700 -270 {lab=inn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4680 -240 0 0 {name=MN1 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 -240 0 0 {name=MP1 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4680 -240 0 0 {name=MN1 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 -240 0 0 {name=MP1 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 4700 -270 4800 -270 {lab=inn}
 N 4700 -210 4800 -210 {lab=out}
 C {devices/lab_pin.sym} 4660 -240 0 0 {name=l107 lab=p1e}
 C {devices/lab_pin.sym} 4700 -240 2 0 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 4760 -240 0 0 {name=l109 lab=p1eb}
 C {devices/lab_pin.sym} 4800 -240 2 0 {name=l110 lab=vdda}
-T {offset sampling, unity feedback in phase 1} 4680 -330 0 0 0.2 0.2 {}
+T {offset sampling, unity feedback in phase 1; equal nfet and pfet channel area, so the charge it leaves on inn does not move with temperature} 4680 -330 0 0 0.2 0.2 {}
 N 4800 -300 4800 -270 {lab=inn}
 N 4700 -300 4800 -300 {lab=inn}
 N 4800 -300 4980 -300 {lab=inn}

@@ -14,7 +14,6 @@ L 4 0 -280 0 -260 {}
 L 4 0 260 0 280 {}
 L 4 -140 -220 -120 -220 {}
 L 4 -140 -200 -120 -200 {}
-L 4 -140 -180 -120 -180 {}
 L 4 -140 -140 -120 -140 {}
 L 4 -140 -120 -120 -120 {}
 L 4 -140 -80 -120 -80 {}
@@ -34,13 +33,14 @@ L 4 -140 200 -120 200 {}
 L 4 -140 220 -120 220 {}
 L 4 120 -40 140 -40 {}
 L 4 120 40 140 40 {}
+L 4 120 120 140 120 {}
 B 5 -2.5 -282.5 2.5 -277.5 {name=vdda dir=inout}
 B 5 -2.5 277.5 2.5 282.5 {name=vss dir=inout}
 B 5 -142.5 -222.5 -137.5 -217.5 {name=vbeh dir=in}
 B 5 -142.5 -202.5 -137.5 -197.5 {name=vbel dir=in}
-B 5 -142.5 -182.5 -137.5 -177.5 {name=vcm dir=in}
 B 5 137.5 -42.5 142.5 -37.5 {name=inn dir=inout}
 B 5 137.5 37.5 142.5 42.5 {name=out dir=inout}
+B 5 137.5 117.5 142.5 122.5 {name=nint dir=out}
 B 5 -142.5 -142.5 -137.5 -137.5 {name=rst dir=in}
 B 5 -142.5 -122.5 -137.5 -117.5 {name=rstb dir=in}
 B 5 -142.5 -82.5 -137.5 -77.5 {name=p1 dir=in}
@@ -62,9 +62,9 @@ T {vdda} 4 -275 0 0 0.15 0.15 {}
 T {vss} 4 245 0 0 0.15 0.15 {}
 T {vbeh} -115 -226 0 0 0.15 0.15 {}
 T {vbel} -115 -206 0 0 0.15 0.15 {}
-T {vcm} -115 -186 0 0 0.15 0.15 {}
 T {inn} 90 -46 0 0 0.15 0.15 {}
 T {out} 90 34 0 0 0.15 0.15 {}
+T {nint} 85 114 0 0 0.15 0.15 {}
 T {rst} -115 -146 0 0 0.15 0.15 {}
 T {rstb} -115 -126 0 0 0.15 0.15 {}
 T {p1} -115 -86 0 0 0.15 0.15 {}

@@ -18,11 +18,13 @@ STROBE = "v(xdut.strobe)"
 COLUMNS = ["time", "v(vdda)", "v(clk)", "v(en)", STROBE] + [name for pair in PAIRS.values() for name in pair]
 
 ORDERINGS = [
+    "p1e_to_p1_open_ns",
     "p1_to_pout_ns",
     "pout_to_p2_ns",
-    "p2_to_strobe_ns",
-    "strobe_to_pout_ns",
+    "pout_to_p2_open_ns",
     "pout_to_p1e_ns",
+    "p2_to_strobe_ns",
+    "strobe_to_p1_ns",
     "p1e_to_p1_ns",
 ]
 
@@ -100,31 +102,35 @@ def clock_margins(table):
             break
         fall, following = fall[0], following[0]
 
-        # phase 2 half: p1 opens, pout closes, then the chosen p2 gate closes
+        # phase 2 half: p1e opens, then p1, pout closes, then the chosen p2 gate closes
         chosen = [pair for pair in ("p2d", "p2v") if edges.closing(pair, rise, fall, "start") is not None]
         if not chosen:
             raise MeasureError(f"neither p2d nor p2v closes in the half cycle from {rise * 1e6:.3f} us")
         for pair in chosen:
             cycles[pair] += 1
         p2_start = min(edges.closing(pair, rise, fall, "start") for pair in chosen)
+        p1e_open = required(edges.opening("p1e", rise, fall, "end"), "p1e fall", rise)
+        p1_opening = required(edges.opening("p1", rise, fall, "start"), "p1 fall", rise)
         p1_open = required(edges.opening("p1", rise, fall, "end"), "p1 fall", rise)
         pout_start = required(edges.closing("pout", rise, fall, "start"), "pout rise", rise)
         pout_closed = required(edges.closing("pout", rise, fall, "end"), "pout rise", rise)
+        margins["p1e_to_p1_open_ns"].append(p1_opening - p1e_open)
         margins["p1_to_pout_ns"].append(pout_start - p1_open)
         margins["pout_to_p2_ns"].append(p2_start - pout_closed)
 
-        # gap after phase 2: strobe, pout opens, then p1e and p1 close
+        # after phase 2: pout opens first, then the p2 gate opens and p1e closes, then the strobe, then p1
+        pout_open = required(edges.opening("pout", fall, following, "end"), "pout fall", fall)
+        p2_opening = min(required(edges.opening(pair, fall, following, "start"), f"{pair} fall", fall) for pair in chosen)
         p2_open = max(required(edges.opening(pair, fall, following, "end"), f"{pair} fall", fall) for pair in chosen)
         strobe_rise = required(edges.first(edges.up[STROBE], fall, following), "strobe rise", fall)
         strobe_fall = required(edges.last(edges.down[STROBE], fall, following), "strobe fall", fall)
-        pout_start = required(edges.opening("pout", fall, following, "start"), "pout fall", fall)
-        pout_open = required(edges.opening("pout", fall, following, "end"), "pout fall", fall)
         p1e_start = required(edges.closing("p1e", fall, following, "start"), "p1e rise", fall)
         p1e_closed = required(edges.closing("p1e", fall, following, "end"), "p1e rise", fall)
         p1_start = required(edges.closing("p1", fall, following, "start"), "p1 rise", fall)
-        margins["p2_to_strobe_ns"].append(strobe_rise - p2_open)
-        margins["strobe_to_pout_ns"].append(pout_start - strobe_fall)
+        margins["pout_to_p2_open_ns"].append(p2_opening - pout_open)
         margins["pout_to_p1e_ns"].append(p1e_start - pout_open)
+        margins["p2_to_strobe_ns"].append(strobe_rise - p2_open)
+        margins["strobe_to_p1_ns"].append(p1_start - strobe_fall)
         margins["p1e_to_p1_ns"].append(p1_start - p1e_closed)
 
     if not margins["p1_to_pout_ns"]:

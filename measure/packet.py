@@ -12,8 +12,8 @@ COUNTS = 1024
 TRIM = 16
 # cycles after the integrator reset left out while the loop leaves its reset state
 SKIP = 4
-# the integrator is read this long before the strobe, clear of the comparator's kick
-BEFORE_STROBE = 2e-9
+# the integrator is read this long before the clock falls, ahead of the pin buffer's delay
+BEFORE_EDGE = 5e-9
 REFERENCE_WINDOW = 5e-6
 COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(xdut.strobe)",
            "v(vbeh_ref)", "v(vbel_ref)"]
@@ -23,21 +23,23 @@ RUNS = {"cold": 0.0, "hot": 105.0}
 def packet_steps(table):
     """Integrator step of each packet, with the decision that selected it.
 
-    The state is read before each strobe; the decision latched at that strobe selects the
-    packet that lands before the next one.
+    The state is read just before each falling clock edge, at the end of phase 2 while the
+    integrator still holds Cint in its loop; the decision is read at the rising edge before,
+    when phase 2 starts.
     """
     time = table["time"]
     half = 0.5 * float(np.max(table["v(clk)"]))
     reset = crossings(time, table["v(rst_int)"], half, rising=False)
     if reset.size != 1:
         raise MeasureError(f"rst_int fell {reset.size} times")
-    strobes = crossings(time, table["v(xdut.strobe)"], half)
-    strobes = strobes[strobes > reset[0]][SKIP:]
-    if strobes.size < 10:
-        raise MeasureError(f"only {strobes.size} strobes after the reset")
-    state = np.interp(strobes - BEFORE_STROBE, time, table["v(xdut.nint)"] - table["v(xdut.vcm)"])
-    middle = 0.5 * (strobes[:-1] + strobes[1:])
-    bits = (np.interp(middle, time, table["v(bit)"]) > half).astype(int)
+    falls = crossings(time, table["v(clk)"], half, rising=False)
+    falls = falls[falls > reset[0]][SKIP:]
+    if falls.size < 10:
+        raise MeasureError(f"only {falls.size} clock cycles after the reset")
+    state = np.interp(falls - BEFORE_EDGE, time, table["v(xdut.nint)"] - table["v(xdut.vcm)"])
+    rises = crossings(time, table["v(clk)"], half)
+    starts = np.array([rises[rises < fall][-1] for fall in falls[1:]])
+    bits = (np.interp(starts, time, table["v(bit)"]) > half).astype(int)
     return np.diff(state), bits
 
 

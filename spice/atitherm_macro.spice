@@ -31,9 +31,10 @@ xcore vdda vss vpm vcasp vbeh vbel atitherm_core
 
 * converter
 xota vdda vss en_i en_ib iota vcm inn out atitherm_ota
-xsc vdda vss vbeh vbel vcm inn out rst_i rst_ib p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb
+xsc vdda vss vbeh vbel inn out nint rst_i rst_ib p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb
 + trim0_i trim1_i trim2_i trim3_i trim4_i atitherm_sc
-xcomp vdda vss out vcm strobe bit_i bit_ib atitherm_comp
+* the comparator reads Cint's own plate, which holds the integrator state once pout opens
+xcomp vdda vss nint vcm strobe bit_i bit_ib atitherm_comp
 xclk vdda vss clk_i en_i bit_i p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb strobe atitherm_clkgen
 
 * wire loads between the leaves
@@ -45,6 +46,7 @@ cw_iota iota vss 5f
 cw_vcm vcm vss 10f
 cw_inn inn vss 5f
 cw_out out vss 8f
+cw_nint nint vss 5f
 cw_strobe strobe vss 5f
 cw_bit bit_i vss 5f
 .ends

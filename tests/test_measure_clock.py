@@ -12,25 +12,28 @@ VDD = 1.8
 RAMP = 0.1e-9
 NS = 1e-9
 
-# edges of one cycle in ns after the clock rise (r) or fall (f), with cycle b worst on other orderings than cycle a
+# edges of one cycle in ns after the clock rise (r) or fall (f), with cycle b worst on other orderings than cycle a;
+# tests/cases/clock_two_cycles.txt is write(waveforms([CYCLE_A, CYCLE_A, CYCLE_B]), path)
 CYCLE_A = {
     "p2": "p2d",
     "r": {"p1": (10.0, 10.5), "pout": (13.5, 13.0), "p2": (23.5, 23.0)},
-    "f": {"p2": (2.0, 2.4), "strobe": (10.4, 35.4), "pout": (37.4, 37.9), "p1e": (39.1, 39.0), "p1": (43.1, 43.3)},
+    "f": {"pout": (2.0, 2.5), "p2": (5.0, 5.4), "p1e": (4.5, 4.4), "strobe": (12.4, 35.4), "p1": (40.0, 40.3)},
 }
 CYCLE_B = {
     "p2": "p2v",
     "r": {"p1": (10.0, 10.5), "pout": (14.0, 13.5), "p2": (24.0, 24.5)},
-    "f": {"p2": (2.0, 2.4), "strobe": (9.4, 35.4), "pout": (37.9, 38.4), "p1e": (39.2, 39.3), "p1": (43.8, 44.0)},
+    "f": {"pout": (2.0, 2.6), "p2": (4.9, 5.3), "p1e": (4.3, 4.2), "strobe": (12.8, 35.4), "p1": (40.2, 40.5)},
 }
 EXPECTED = {
+    "p1e_to_p1_open_ns": 4.8,
     "p1_to_pout_ns": 2.5,
     "pout_to_p2_ns": 9.5,
+    "pout_to_p2_open_ns": 2.3,
+    "pout_to_p1e_ns": 1.6,
     "p2_to_strobe_ns": 7.0,
-    "strobe_to_pout_ns": 2.0,
-    "pout_to_p1e_ns": 0.8,
-    "p1e_to_p1_ns": 4.0,
-    "gap_min_ns": 0.8,
+    "strobe_to_p1_ns": 4.6,
+    "p1e_to_p1_ns": 35.5,
+    "gap_min_ns": 1.6,
     "bit0_cycles": 1,
     "bit1_cycles": 1,
 }
@@ -101,10 +104,10 @@ def test_pout_closing_before_p1_opens_is_negative():
 
 
 def test_late_half_of_a_gate_sets_the_margin():
-    # poutb rises 1.4 ns after pout falls, so p1e has 0.2 ns after the switch is open, not 1.6 ns
-    slow = {**CYCLE_A, "f": {**CYCLE_A["f"], "pout": (37.4, 38.8)}}
+    # poutb rises 1.4 ns after pout falls, so p1e has 1.0 ns after the switch is open, not 2.4 ns
+    slow = {**CYCLE_A, "f": {**CYCLE_A["f"], "pout": (2.0, 3.4)}}
     figures = clock.clock_margins(waveforms([CYCLE_A, slow, CYCLE_B]))
-    assert figures["pout_to_p1e_ns"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["pout_to_p1e_ns"] == pytest.approx(1.0, abs=1e-3)
 
 
 def test_one_decision_only_fails():
@@ -137,7 +140,7 @@ def test_main_prints_every_ordering(tmp_path, monkeypatch, capsys):
     assert run_main(tmp_path, monkeypatch, "clock_two_cycles.txt") == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(lines) == set(EXPECTED)
-    assert float(lines["gap_min_ns"]) == pytest.approx(0.8, abs=1e-3)
+    assert float(lines["gap_min_ns"]) == pytest.approx(1.6, abs=1e-3)
 
 
 @pytest.mark.parametrize("case", [None, "clock_garbled.txt"])

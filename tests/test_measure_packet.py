@@ -8,26 +8,26 @@ PERIOD = 1e-6
 VDD = 1.8
 
 
-def loop_table(up, down, cycles=40, reset_at=2.5e-6, state_scale=1.0):
-    """A first-order loop sampled every 5 ns: strobes mid-cycle, steps land after each strobe."""
-    time = np.arange(0, (cycles + 4) * PERIOD, 5e-9)
-    strobes = reset_at + 0.6e-6 + PERIOD * np.arange(cycles + 1)
-    state = np.zeros(strobes.size)
-    bits = np.zeros(strobes.size, dtype=int)
+def loop_table(up, down, cycles=40, reset_at=3.02e-6):
+    """A first-order loop sampled every 5 ns: the clock falls at whole microseconds, each
+    decision is latched just after a fall, and its packet lands in the next high phase."""
+    time = np.arange(0, (cycles + 5) * PERIOD, 5e-9)
+    clk = VDD * (((time % PERIOD) >= PERIOD / 2))
+    falls = PERIOD * np.arange(4, cycles + 5)
+    state = np.zeros(falls.size)
+    bits = np.zeros(falls.size, dtype=int)
     u = 0.01
-    for k in range(strobes.size):
+    for k in range(falls.size):
         state[k] = u
         bits[k] = 1 if u > 0 else 0
-        u = state_scale * u + (-down if bits[k] else up)
-    # each packet lands 100 ns after the strobe that chose it
-    index = np.clip(np.searchsorted(strobes + 100e-9, time, side="right"), 0, strobes.size - 1)
-    out = state[index] + 0.9
-    latched = np.searchsorted(strobes, time, side="right") - 1
+        u = u + (-down if bits[k] else up)
+    landed = np.searchsorted(falls + PERIOD / 2 + 100e-9, time, side="right")
+    out = np.where(landed < falls.size, state[np.clip(landed, 0, falls.size - 1)], state[-1]) + 0.9
+    latched = np.searchsorted(falls + 10e-9, time, side="right") - 1
     bit = np.where(latched >= 0, bits[np.clip(latched, 0, None)], 0) * VDD
     strobe = np.zeros_like(time)
-    for t in strobes:
-        strobe[(time >= t) & (time < t + 20e-9)] = VDD
-    clk = VDD * (((time % PERIOD) < PERIOD / 2))
+    for t in falls:
+        strobe[(time >= t + 5e-9) & (time < t + 25e-9)] = VDD
     rst = VDD * ((time > reset_at - PERIOD) & (time < reset_at))
     return {
         "time": time, "v(clk)": clk, "v(bit)": bit, "v(rst_int)": rst, "v(xdut.nint)": out,
