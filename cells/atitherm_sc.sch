@@ -368,7 +368,18 @@ C {devices/lab_pin.sym} 4660 -240 0 0 {name=l107 lab=p1e}
 C {devices/lab_pin.sym} 4700 -240 2 0 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 4760 -240 0 0 {name=l109 lab=p1eb}
 C {devices/lab_pin.sym} 4800 -240 2 0 {name=l110 lab=vdda}
-T {offset sampling, unity feedback in phase 1; equal nfet and pfet channel area, so the charge it leaves on inn does not move with temperature} 4680 -330 0 0 0.2 0.2 {}
+T {offset sampling, unity feedback in phase 1; equal nfet and pfet channel area, so the charge it leaves on inn moves little with temperature} 4680 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4680 -480 0 0 {name=MN1d L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4780 -480 0 0 {name=MP1d L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4700 -510 2 0 {name=l168 lab=inn}
+C {devices/lab_pin.sym} 4700 -450 2 0 {name=l169 lab=inn}
+C {devices/lab_pin.sym} 4800 -510 2 0 {name=l170 lab=inn}
+C {devices/lab_pin.sym} 4800 -450 2 0 {name=l171 lab=inn}
+C {devices/lab_pin.sym} 4660 -480 0 0 {name=l172 lab=p1eb}
+C {devices/lab_pin.sym} 4700 -480 2 0 {name=l173 lab=vss}
+C {devices/lab_pin.sym} 4760 -480 0 0 {name=l174 lab=p1e}
+C {devices/lab_pin.sym} 4800 -480 2 0 {name=l175 lab=vdda}
+T {half-size dummies on inn, driven by the opposite phase} 4660 -540 0 0 0.2 0.2 {}
 N 4800 -300 4800 -270 {lab=inn}
 N 4700 -300 4800 -300 {lab=inn}
 N 4800 -300 4980 -300 {lab=inn}
