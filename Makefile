@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
 .PHONY: all netlists rtl layout system crossings tests clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -42,7 +42,7 @@ system: all
 	signoff sim signoff/atitherm.toml system --corner tt
 
 # once, outside CI: the crossings of the supply, temperature and process ranges
-crossings: all layout
+crossings: all
 	signoff run signoff/crossings.toml
 
 tests: all
