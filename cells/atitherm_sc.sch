@@ -337,8 +337,8 @@ T {reset} 4300 -330 0 0 0.2 0.2 {}
 N 4400 -210 4500 -210 {lab=nint}
 C {devices/lab_pin.sym} 4450 -210 3 0 {name=l159 lab=nint}
 N 4500 -210 4500 -150 {lab=nint}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 -120 0 0 {name=MN2 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4580 -120 0 0 {name=MP2 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 -120 0 0 {name=MN2 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.68 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4580 -120 0 0 {name=MP2 L=0.35 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.68 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 4500 -150 4600 -150 {lab=nint}
 N 4500 -90 4600 -90 {lab=out}
 C {devices/lab_pin.sym} 4460 -120 0 0 {name=l103 lab=pout}
@@ -347,8 +347,8 @@ C {devices/lab_pin.sym} 4560 -120 0 0 {name=l105 lab=poutb}
 C {devices/lab_pin.sym} 4600 -120 2 0 {name=l106 lab=vdda}
 T {output switch, open only in phase 1; lvt to pass 0.9 V at 1.71 V} 4460 -40 0 0 0.2 0.2 {}
 T {small, because its channel charge lands on nint, which floats once it opens} 4460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 60 0 0 {name=MN2d L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4580 60 0 0 {name=MP2d L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 60 0 0 {name=MN2d L=0.15 W=0.63 nf=1 ad=0.1827 as=0.1827 pd=2.42 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4580 60 0 0 {name=MP2d L=0.35 W=0.63 nf=1 ad=0.1827 as=0.1827 pd=2.42 ps=2.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4500 30 2 0 {name=l160 lab=nint}
 C {devices/lab_pin.sym} 4500 90 2 0 {name=l161 lab=nint}
 C {devices/lab_pin.sym} 4600 30 2 0 {name=l162 lab=nint}

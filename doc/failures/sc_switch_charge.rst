@@ -27,6 +27,6 @@ at ss_cold:
   drift was 0.80 counts with the balanced switch alone, 0.61 with both halves at 0.42 µm, and
   0.32 with the balanced switch and its dummies.
 
-The pout switch is 0.84 µm with half-size dummies on nint. The packet bench now reads the state at
+The pout switch is 1.26 µm with half-size dummies on nint. At 0.84 µm its resistance in series with Cint cost phase margin in the short gap before phase 2 (55.2° at ss_cold on the ota bench), and 1.26 µm gives 57.8° with no loss on the packet bench. The packet bench now reads the state at
 the end of phase 2, while Cint is still in the loop, because the integrator output is no longer
 valid at the strobe.
