@@ -79,8 +79,8 @@ Second review
      - Covered by, result
    * - R1
      - Charge injected by the φ2 bottom-plate switches while Cint is connected stays on Cint every cycle. A net 1 fC a cycle moves μ by 0.39 %, which no model term carries.
-     - Not fixed yet. The model has no term for the charge that the switches leave on Cint, and the trimmed-error rows that would show its effect over temperature need the model bench.
-     - The sign-off run of .ci/run (schematic against model) puts the refined count 0.54, 0.96 and 0.90 count in 200 above the model at tt, ss_cold and ff_hot, a shift of μ of 0.3 to 0.5 %, which is the size of effect the case describes. The case held and stays on the pending list.
+     - Removed at its cause (finding 11 below): pout opens before any plate is released. The model does not take the remaining packet errors yet.
+     - Packet bench (schematic): the μ error is within ±0.3 count of 1024 at every corner and both ends of the temperature range, against +2.8 to +5.0 counts before. The model term stays on the pending list as review_switch_charge.
    * - R2
      - Each sampling kick decays for about ten time constants before the phase ends, so the converter samples the unloaded ΔVBE, and a model that applies the average sampling currents as DC sources lowers ΔVBE by about 1 mV that the circuit never sees.
      - The model takes VBE_H and ΔVBE from the unloaded operating point of core and bias, with no average-current sources. The system bench prints the diode-node voltages at the end of the phases in which each packet samples them, beside the time averages.
@@ -117,3 +117,79 @@ Findings during design
      - The pin buffers of the macro leaked 1.3 µA at ff and 105 °C with minimum-length devices.
      - 0.5 µm channels in every pin buffer.
      - Sleep bench at ff_hot, 0.38 µA for the whole macro (see doc/failures/macro_buffer_leakage.rst).
+
+Review of the first landing
+---------------------------
+
+The landed circuit was reviewed on short transients of the macro at both ends of the temperature range. Each finding below was shown by a run. Figures are from the schematic netlists with the extracted core, from ``signoff sim`` of the named bench unless a scratch run is named, and the crossings from ``make crossings`` (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 11
+     - The converter's own error moved with temperature: μ from the integrator steps was +5.0 counts of 1024 at ss and 0 °C and +2.5 at ss and 105 °C. The φ2 bottom-plate switches opened onto Cint, and the pout switch left a charge in proportion to the integrator state on a floating nint.
+     - serious
+     - pout opens first at the falling clock edge, the φ2 switches open after it, p1e closes at once, and the comparator reads nint. The pout switch is 1.26 µm with half-size dummies, the p1e switch has equal nfet and pfet channel area with half-size dummies, and the gates that pass vbeh and vbel are 1 to 2 µm with lvt nfets (D4 to D6).
+     - Packet bench, row packet_drift (at most 0.5 count): drift 0.15 at tt, 0.35 at ss_cold and 0.02 at ff_hot. The first converter gave 0.35 at tt and 2.16 at ss_cold on the same bench (ff_hot was not run on it). μ error +0.07 / −0.07 (tt), +0.05 / −0.29 (ss_cold), +0.08 / +0.06 (ff_hot) counts at 0 / 105 °C. The crossings are in doc/crossings.rst.
+   * - 12
+     - vcm was too weak for its switched load (about 185 kΩ into 2.6 pF at ss_cold) and moved 164 to 444 µV between the ends of φ1 and φ2. The unselected trim units parked on vcm, so the trim step from word 16 to 15 measured +1.46 counts against +0.40.
+     - serious
+     - A five-transistor unity-gain buffer (8 µA) drives vcm from the divider, and unselected trim units park on vss.
+     - Trim bench at tt, rows trim_monotonic and trim_step_spread: steps of −0.49, −0.47, −0.48 and −0.48 count a word, no reversal, 2.8 % from the mean, against −1.60 and +0.17 counts around word 16 before. A scratch run of the packet deck at ss_cold with nodes saved put vcm within 0.2 µV between the opening of p1e and of pout in both kinds of cycle (doc/failures/bias_vcm_impedance.rst has the buffer's own figures).
+   * - 13
+     - The leaves were written by scripts as grids of devices joined only by labels, so no reader could see the topology.
+     - serious (maintainability)
+     - Every leaf is drawn by hand in xschem with its symbol, repeated gates and the trim bit as slices, and tools/draw_*.py and tools/sheet.py are deleted.
+     - netgen against the netlists of 52fde50 gave "Circuits match uniquely" with no property errors for all six leaves before any change (commits f89914b, d83c590, adacc8a and 823be57 name the verdict).
+   * - 14
+     - The pout to p1e interlock sensed poutb and left 49 ps at ff_hot.
+     - minor
+     - p1e waits for a slice that senses both gates of the pout switch, pout waits for both gates of p1, and the new order puts the strobe between pout and p1.
+     - Clock bench, row clock_gap (at least 0.5 ns): 2.19 ns at tt, 2.93 at ss_cold and 1.68 at ff_hot (pout open to p2 release). The crossings are in doc/crossings.rst.
+   * - 15
+     - The wake row can't show that boost works: without boost ΔVBE is still within 0.33 µV at 10 µs at ss_cold.
+     - minor
+     - The wake bench prints VBE_H's error at 10 µs and takes boosted=0 to leave boost low.
+     - Wake bench: VBE_H error 4.9 µV at ss_cold and 22.2 µV at ff_hot with boost. The crossings run the wake row with and without boost (doc/crossings.rst).
+
+Findings during the repairs
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by, result
+   * - D4
+     - Once pout opens first, the OTA output is no longer the integrator state at the strobe, and a bench that reads out there reads a value 1.3 to 1.5 times too large.
+     - The comparator reads nint. The packet and system benches read nint, and the packet bench takes the state before each falling clock edge, while Cint is still in the loop.
+     - tests/test_measure_packet.py (a known loop, errors of both signs, missing inputs).
+   * - D5
+     - The 0.5 µm φ2 transmission gates did not settle vbeh (0.8 V at ss and 0 °C, where both halves of a gate are weak) within the phase, which left the VBE packet 0.15 % short.
+     - 1 to 2 µm gates with lvt nfets for every switch that passes vbeh or vbel.
+     - Scratch runs of the packet deck at ss_cold: μ error at 0 °C fell from +3.9 to +1.3 counts with the wider gates.
+   * - D6
+     - The charge that the p1e switch leaves on inn at the end of φ1 is carried into Cint in φ2, and with a third of the pfet's channel area in the nfet it moved with both thresholds.
+     - Equal channel area in both halves (0.84/0.35 µm) and half-size dummies on inn.
+     - Scratch runs at ss_cold: drift 0.80 count without dummies, 0.61 with both halves at 0.42 µm, 0.32 with the dummies; packet bench as in finding 11.
+   * - D7
+     - Two more orderings of the clock generator were thin at ff_hot with the real load: p1 open to pout closing (0.48 ns) and strobe fall to pout fall (0.61 ns).
+     - pout waits for a slice that senses both gates of p1.
+     - Clock bench, as in finding 14.
+   * - D8
+     - The pnp cells of the core at a pitch of 7.0 µm broke KLayout's p+ implant spacing rule.
+     - A pitch of 6.44 µm (doc/failures/core_pnp_implant_spacing.rst).
+     - signoff run signoff/atitherm_core.toml: DRC zero in both decks, LVS matched.
+   * - D9
+     - In the 7 to 9 ns between pout closing and the plates closing at the start of φ2, the OTA's loop has a margin of 52.6° at ss_cold_rc_low and 52.4° at fs_cold, under 55°. With a 0.84 µm pout switch it was 55.2° at ss_cold.
+     - The pout switch was widened to 1.26 µm (57.8° at ss_cold). The crossings are still short of 55°.
+     - ota bench (pm_gap_deg, printed) and doc/crossings.rst; listed in signoff/pending as ota_gap_margin.
