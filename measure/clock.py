@@ -2,6 +2,7 @@ import sys
 
 import numpy as np
 
+from measure.system import crossings
 from measure.wrdata import MeasureError, emit, read_table, run_folder
 
 # cycles start this long after en rises, so the loop and the bias have left power-down
@@ -29,18 +30,6 @@ ORDERINGS = [
 ]
 
 
-def crossings(time, value, level, rising):
-    """Times at which value passes level in one direction, linearly interpolated."""
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t1, t2 = time[index], time[index + 1]
-    v1, v2 = value[index], value[index + 1]
-    return t1 + (level - v1) * (t2 - t1) / (v2 - v1)
-
-
 class Edges:
     """Crossings of every gate signal at one threshold."""
 
@@ -49,8 +38,8 @@ class Edges:
         self.up = {}
         self.down = {}
         for name in COLUMNS[2:]:
-            self.up[name] = crossings(time, table[name], level, True)
-            self.down[name] = crossings(time, table[name], level, False)
+            self.up[name] = crossings(time, table[name], level)
+            self.down[name] = crossings(time, table[name], level, rising=False)
 
     def first(self, times, start, stop):
         inside = times[(times >= start) & (times < stop)]
@@ -86,11 +75,11 @@ def clock_margins(table):
     """Least margin of each ordering in the cycle, in ns, with the count of cycles of each decision."""
     time = table["time"]
     level = 0.5 * float(np.mean(table["v(vdda)"]))
-    enable = crossings(time, table["v(en)"], level, True)
+    enable = crossings(time, table["v(en)"], level)
     if enable.size == 0:
         raise MeasureError("en does not rise during the run")
-    rises = crossings(time, table["v(clk)"], level, True)
-    falls = crossings(time, table["v(clk)"], level, False)
+    rises = crossings(time, table["v(clk)"], level)
+    falls = crossings(time, table["v(clk)"], level, rising=False)
     edges = Edges(table, level)
 
     margins = {name: [] for name in ORDERINGS}
