@@ -13,16 +13,18 @@ atitherm is a duty-cycled BJT thermal sensor hard macro for the hotspots of a ma
 
 | Cell | Source | Contents |
 |---|---|---|
-| atitherm_core | cells/atitherm_core.sch | 3×3 pnp_05v5_W3p40L3p40 array (QH centre at 16 µA, QL ring of eight at 2 µA), pfet_01v8 mirror units with a reference unit, pfet_01v8_lvt cascodes, a 2 pF MIM on each diode node |
-| atitherm_bias | cells/atitherm_bias.sch | ibias reference diode, vpm and vcasp sinks with a fivefold boost, OTA bias current, VCM, power-down switches |
+| atitherm_core | cells/atitherm_core.sch, layout/atitherm_core.tcl | 3×3 pnp_05v5_W3p40L3p40 array (QH centre at 16 µA, QL ring of eight at 2 µA), pfet_01v8 mirror units with a reference unit, pfet_01v8_lvt cascodes, a 2 pF MIM on each diode node; drawn in Magic (doc/core_layout.rst) |
+| atitherm_bias | cells/atitherm_bias.sch | ibias reference diode, vpm and vcasp sinks with a fivefold boost, OTA bias current, vcm divider with a unity-gain buffer, power-down switches |
 | atitherm_ota | cells/atitherm_ota.sch | single-ended folded-cascode OTA with an NMOS input pair |
-| atitherm_sc | cells/atitherm_sc.sch | Cu = 200 fF, α·Cu = 1 pF, 5-bit trim array of 1 × 1 µm MIM units, Cint = 600 fF, transmission-gate switches, correlated double sampling, integrator reset |
+| atitherm_sc | cells/atitherm_sc.sch, slice atitherm_sc_trimbit | Cu = 200 fF, α·Cu = 1 pF, 5-bit trim array of 1 × 1 µm MIM units, Cint = 600 fF, transmission-gate switches, correlated double sampling, integrator reset; nint brought out to the comparator |
 | atitherm_comp | cells/atitherm_comp.sch | StrongARM comparator with an SR latch |
-| atitherm_clkgen | cells/atitherm_clkgen.sch | non-overlapping φ1 and φ2 with early phases, decision gating in φ2, comparator strobe, enable gating |
+| atitherm_clkgen | cells/atitherm_clkgen.sch, slices atitherm_clkgen_* | non-overlapping φ1 and φ2 with early phases, decision gating in φ2, comparator strobe, enable gating, interlocks on the switch gates |
 | atitherm_macro | spice/atitherm_macro.spice | the six leaves and the buffers of the digital pins |
 | atitherm_ctrl | rtl/atitherm_ctrl.sv | sequencer, ones counter, idle clock gate (sky130_fd_sc_hd__dlclkp_1); see doc/controller.rst |
 
-The leaves are xschem schematics, netlisted by `make netlists` into build/cells. The model of the converter loop is in model/loop.py, and the measurements that the benches print are in measure/.
+The leaves are xschem schematics drawn by hand, netlisted by `make netlists` into build/cells, and the core's layout is drawn by `make layout` into build/layout. The model of the converter loop is in model/loop.py, and the measurements that the benches print are in measure/.
+
+In each cycle the converter samples every capacitor set in φ1 and moves the bottom plates that the decision selects in φ2. At the falling clock edge pout opens first, so Cint holds the integrator state while the plates are still driven. p1e closes right after it, the φ2 switches open, the comparator reads nint, Cint's own plate, and only then does p1 close. doc/failures/sc_switch_charge.rst gives the reasons for this order.
 
 ## Getting started
 
@@ -31,18 +33,24 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
     sh tools/setup.sh && make system
     sh tools/setup.sh && make tests
 
-`make` builds the cell netlists and the controller for d_cosim. The project needs `signoff`, the sign-off command of this machine, to run its benches and judge them against the specification's limits: `signoff run signoff/atitherm.toml` runs every bench at every corner, and `signoff sim signoff/atitherm.toml BENCH --corner tt` runs one. Only a verdict of SIGNOFF PASS is signed off. Until then open items are listed in signoff/pending, which every run prints.
+`make` builds the cell netlists, the core's layout and the controller for d_cosim. The project needs `signoff`, the sign-off command of this machine, to run its benches and judge them against the specification's limits: `signoff run signoff/atitherm.toml` runs every bench at every corner, `signoff run signoff/atitherm_core.toml` signs off the drawn core (DRC, LVS, extraction and its noise row), and `signoff sim signoff/atitherm.toml BENCH --corner tt` runs one bench. Only a verdict of SIGNOFF PASS is signed off. Until then open items are listed in signoff/pending, which every run prints. `make crossings` runs signoff/crossings.toml once, outside CI, and its figures are recorded in doc/crossings.rst.
 
 ## Benches
 
 | Bench | Source | What it runs |
 |---|---|---|
-| wake | benches/wake.sp | core and bias from power-down, ΔVBE 10 µs after enable against its value at 100 µs |
+| wake | benches/wake.sp | core and bias from power-down, ΔVBE and VBE_H 10 µs after enable against their values at 100 µs |
 | frontend | benches/frontend.sp | .noise on each diode node from 1 kHz to 1 GHz, and the response of the diode nodes to a current into vpm |
 | match | benches/match.sp | mirror-ratio error over fixed-seed mismatch samples |
-| ota | benches/ota.sp | loop gain of the OTA with its switched-capacitor load in φ1 and φ2 |
+| ota | benches/ota.sp | loop gain of the OTA with its switched-capacitor load in φ1, φ2 and the gap before φ2 |
 | sleep | benches/sleep.sp | the macro in power-down with the bench clock running, supply current from a transient |
+| packet | benches/packet.sp | the macro without the controller for 40 cycles after the integrator reset at 0 °C and 105 °C, the step of each packet type and the μ error against an unloaded front end and the netlist's capacitors |
+| trim | benches/trim.sp | the same run at trim words 0, 15, 16, 17 and 31, the μ step per word |
+| clock | benches/clock.sp | the clock generator in the running macro, the least margin of each ordering of the switch gates |
 | system | benches/system.py | the whole macro on transistors with the controller as RTL through d_cosim on Icarus, 200 decisions after the integrator reset, against the loop model on the same corner's front-end operating point and capacitor values |
+| core | benches/core.sp | the extracted core alone with bench bias, noise on the QH diode node (signoff/atitherm_core.toml) |
+
+The packet_drift, trim_monotonic, trim_step_spread and clock_gap rows are the project's own and are not locked.
 
 ## Results
 
@@ -101,6 +109,8 @@ Single-threaded ngspice time of each bench at each corner, from the run logs of 
 
 ## Documents
 
-- doc/design_review.rst: faults found in the plan, their fixes and the runs that cover them
+- doc/design_review.rst: faults found in the plan and in the review of the first landing, their fixes and the runs that cover them
+- doc/core_layout.rst: the drawn core, its floorplan, centroid orders and port labels
+- doc/crossings.rst: figures of every block's shortest bench at the crossings of the ranges
 - doc/controller.rst: the controller's pins and sequence
 - doc/failures/: design failures met on the way, each with its cause and fix
