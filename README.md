@@ -54,58 +54,75 @@ The packet_drift, trim_monotonic, trim_step_spread and clock_gap rows are the pr
 
 ## Results
 
-The table below is spec/table.md of the `signoff run signoff/atitherm.toml` that .ci/run made on a clean clone of this tree on 2026-12-22, which ended SIGNOFF OPEN. Every figure is from the schematic netlists; no block is drawn yet. The rows that are not measured wait for the model bench, the controller's logic bench and its flow, and are listed in signoff/pending.
+The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit 6f1e359 on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF OPEN (14 of 21 rows measured and met, the 7 open rows are the model, logic and flow rows of signoff/pending), and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The wake, noise, peaking and mirror-ratio rows simulate the extracted core (capacitance only) with the schematic bias, and signoff labels them "met on the schematic" because the bias cell is still a schematic. Every other figure is from the schematic netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.099176 | uV | ff_hot | 0.02159 | 0.099176 | met on the schematic |
+| ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.066483 | uV | ff_hot | 0.022601 | 0.066483 | met on the schematic |
 | largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 |  | degC |  |  |  | not measured |
 | largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 |  | degC |  |  |  | not measured |
-| integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 47.729 | uV | ff_hot | 34.836 | 47.729 | met on the schematic |
-| integrated noise on the QL diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 45.468 | uV | ff_hot | 33.725 | 45.468 | met on the schematic |
-| mirror-ratio error before trim, mean ± 3σ (transistors, mismatch run) | at least -1, at most 1 | 0.73897 | % | tt, 3sigma of 30 samples | -0.62187 | 0.73897 | met on the schematic |
-| average supply power while converting (transistors) | at most 180 | 71.224 | uW | tt | 71.224 | 71.224 | met on the schematic |
-| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.3783 | uA | ff_hot temp=105 | 0.045261 | 0.3783 | met on the schematic |
-| ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 2 | 1 | count | tt | 1 | 1 | met on the schematic |
-| ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 3 | 1 | count | tt | 1 | 1 | met on the schematic |
-| OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 78.435 | deg | ss_cold | 78.435 | 82.078 | met on the schematic |
+| integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.337 | uV | ff_hot | 34.049 | 46.337 | met on the schematic |
+| integrated noise on the QL diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 44.392 | uV | ff_hot | 33.083 | 44.392 | met on the schematic |
+| mirror-ratio error before trim, mean ± 3σ (transistors, mismatch run) | at least -1, at most 1 | -0.72195 | % | tt, 3sigma of 30 samples | -0.72195 | 0.70138 | met on the schematic |
+| average supply power while converting (transistors) | at most 180 | 88.261 | uW | tt | 88.261 | 88.261 | met on the schematic |
+| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.40109 | uA | ff_hot temp=105 | 0.046033 | 0.40109 | met on the schematic |
+| ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 2 | 0 | count | tt | 0 | 0 | met on the schematic |
+| ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 3 | 0 | count | tt | 0 | 0 | met on the schematic |
+| OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 67.757 | deg | ss_cold | 67.757 | 79.014 | met on the schematic |
 | rise of the mirror-gate to diode-node response above its low-frequency value, from the Cgd zero (transistors) | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
 | outputs that are unknown after reset in Icarus | at most 0 |  | count |  |  |  | not measured |
 | worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing DRC violations of the controller after detailed routing | at most 0 |  | count |  |  |  | not measured |
-| rms spread of repeated conversions (model) | at most 0.2 |  | degC |  |  |  | not measured (stretch) |
+| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 |  | degC |  |  |  | not measured (stretch) |
 | largest error from 0 to 105 °C after trim (model) | at most 1 |  | degC |  |  |  | not measured (stretch) |
+| change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.24923 | count | ss_cold | 0.076322 | 0.24923 | met on the schematic |
+| trim steps against the sense of the sweep over words 0, 15, 16, 17 and 31 (transistors) | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| largest departure of a trim step per word from the mean step of the sweep (transistors) | at most 30 | 7.4439 | % | tt | 7.4439 | 7.4439 | met on the schematic |
+| least time between the clock phases in the running macro, each switch taken as open or closed at half supply on both of its gates (transistors) | at least 0.5 | 1.6791 | ns | ff_hot | 1.6791 | 2.9417 | met on the schematic |
+
+The drawn core on its own, with bench bias (DRC zero in KLayout's and Magic's rules, LVS matched, 19 476 µm²):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| integrated noise on the QH diode node of the extracted core alone with bench bias, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.451 | uV | ff_hot | 34.102 | 46.451 | met |
 
 Figures per corner from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake.dvbe_error_uv (µV) | 0.022 | 0.039 | 0.099 |
-| frontend.vn_high_uv / vn_low_uv (µV rms) | 38.9 / 37.6 | 34.8 / 33.7 | 47.7 / 45.5 |
-| ota.phase_margin_deg | 80.8 | 78.4 | 82.1 |
-| sleep.idd_ua at 105 °C (µA, macro only) | 0.090 | 0.045 | 0.378 |
-| system.ones (transistors) / ones_model | 85 / 84 | 78 / 77 | 107 / 106 |
-| system.ones_fine_error (count in 200) | 0.54 | 0.96 | 0.90 |
+| wake.dvbe_error_uv (µV, extracted core) | 0.023 | 0.036 | 0.066 |
+| wake.vbe_high_error_uv (µV, extracted core) | 7.9 | 4.9 | 22.2 |
+| frontend.vn_high_uv / vn_low_uv (µV rms, extracted core) | 37.9 / 36.8 | 34.0 / 33.1 | 46.3 / 44.4 |
+| core.vn_high_uv (µV rms, extracted core alone) | 38.0 | 34.1 | 46.5 |
+| ota.phase_margin_deg / pm_gap_deg | 75.9 / 64.5 | 67.8 / 57.8 | 79.0 / 68.2 |
+| sleep.idd_ua at 105 °C (µA, macro only) | 0.095 | 0.046 | 0.401 |
+| packet.mu_error_counts at 0 °C / 105 °C | +0.22 / +0.03 | +0.16 / −0.09 | +0.17 / +0.09 |
+| packet.mu_drift_counts | 0.18 | 0.25 | 0.08 |
+| clock.gap_min_ns | 2.19 | 2.94 | 1.68 |
+| system.ones (transistors) / ones_model | 84 / 84 | 77 / 77 | 106 / 106 |
+| system.ones_fine_error (count in 200) | 0.13 | 0.14 | 0.08 |
 | system.changes_in_phase2 | 0 | 0 | 0 |
-| system.active_uw (µW) | 71.2 | 66.1 | 78.6 |
+| system.active_uw (µW) | 88.3 | 82.9 | 95.8 |
 
-The active power holds the macro and the 1 µA bench reference. The controller runs as RTL in the system bench and draws nothing from vccd there, and the sleep figure holds the macro alone; both wait for the controller's netlist of kit cells.
+The trim bench at tt gave steps of one word that lie within 7.4 % of their mean and all in one sense. The active power holds the macro and the 1 µA bench reference. The controller runs as RTL in the system bench and draws nothing from vccd there, and the sleep figure holds the macro alone; both wait for the controller's netlist of kit cells. The crossings of the ranges are in doc/crossings.rst.
 
 ### CPU time
 
-Single-threaded ngspice time of each bench at each corner, from the run logs of the same sign-off run (ota and sleep from `signoff sim` of the same tree). The whole sign-off run took 7.5 minutes on 8 cores.
+Single-threaded ngspice time of each bench at each corner, from the run logs of the same sign-off run (the system bench's own cpu_s). The whole .ci/run took about 10 minutes on 8 cores, 559 s of it in the main configuration's benches.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake | 1.6 s | 1.4 s | 1.3 s |
-| frontend | 0.3 s | 0.3 s | 0.4 s |
-| match, 30 mismatch samples at tt | 8.1 s | | |
-| ota | 1.5 s | 1.6 s | 1.5 s |
-| sleep | 29 s | 29 s | 29 s |
-| system, whole circuit | 439 s | 433 s | 435 s |
-
+| wake | 1.6 s | 2.0 s | 1.6 s |
+| frontend | 0.6 s | 0.5 s | 0.4 s |
+| match, 30 mismatch samples at tt | 8.5 s | | |
+| ota | 1.4 s | 1.3 s | 1.2 s |
+| sleep | 35 s | 36 s | 36 s |
+| packet | 192 s | 192 s | 196 s |
+| trim, five words at tt | 442 s | | |
+| clock | 203 s | 187 s | 212 s |
+| system, whole circuit | 550 s | 547 s | 551 s |
 
 ## Documents
 
