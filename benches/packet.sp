@@ -6,15 +6,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(xdut.strobe) v(vbeh_ref) v(vbel_ref)
+save v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(vbeh_ref) v(vbel_ref)
 
 * the corner's process and supply, at 0 C and at 105 C
 option temp=0
 tran 2n 53u
-wrdata packet_cold.txt v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(xdut.strobe) v(vbeh_ref) v(vbel_ref)
+wrdata packet_cold.txt v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(vbeh_ref) v(vbel_ref)
 option temp=105
 tran 2n 53u
-wrdata packet_hot.txt v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(xdut.strobe) v(vbeh_ref) v(vbel_ref)
+wrdata packet_hot.txt v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(vbeh_ref) v(vbel_ref)
 rusage all
 .endc
 

@@ -6,14 +6,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(xdut.strobe) v(vbeh_ref) v(vbel_ref)
+save v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(vbeh_ref) v(vbel_ref)
 
 foreach word 0 15 16 17 31
   alterparam trim=$word
   reset
   tran 2n 53u
   set file = trim_{$word}.txt
-  wrdata $file v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(xdut.strobe) v(vbeh_ref) v(vbel_ref)
+  wrdata $file v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(vbeh_ref) v(vbel_ref)
   destroy all
 end
 rusage all

@@ -1,6 +1,4 @@
-import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -15,8 +13,7 @@ SKIP = 4
 # the integrator is read this long before the clock falls, ahead of the pin buffer's delay
 BEFORE_EDGE = 5e-9
 REFERENCE_WINDOW = 5e-6
-COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(xdut.strobe)",
-           "v(vbeh_ref)", "v(vbel_ref)"]
+COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(vbeh_ref)", "v(vbel_ref)"]
 RUNS = {"cold": 0.0, "hot": 105.0}
 
 

@@ -25,13 +25,10 @@ def loop_table(up, down, cycles=40, reset_at=3.02e-6):
     out = np.where(landed < falls.size, state[np.clip(landed, 0, falls.size - 1)], state[-1]) + 0.9
     latched = np.searchsorted(falls + 10e-9, time, side="right") - 1
     bit = np.where(latched >= 0, bits[np.clip(latched, 0, None)], 0) * VDD
-    strobe = np.zeros_like(time)
-    for t in falls:
-        strobe[(time >= t + 5e-9) & (time < t + 25e-9)] = VDD
     rst = VDD * ((time > reset_at - PERIOD) & (time < reset_at))
     return {
         "time": time, "v(clk)": clk, "v(bit)": bit, "v(rst_int)": rst, "v(xdut.nint)": out,
-        "v(xdut.vcm)": np.full_like(time, 0.9), "v(xdut.strobe)": strobe,
+        "v(xdut.vcm)": np.full_like(time, 0.9),
         "v(vbeh_ref)": np.full_like(time, 0.65), "v(vbel_ref)": np.full_like(time, 0.54),
     }
 
