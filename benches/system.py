@@ -12,64 +12,14 @@ from model.loop import BlockValues, loaded_front_end, refined_count, run
 
 ROOT = Path.cwd()
 DECISIONS = 200
+# the deck holds trim word 16
 TRIM = 16
 STOP = 222e-6
 WAVES = ["v(clk)", "v(bit)", "v(en)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(xdut.vbeh)", "v(xdut.vbel)",
          "v(xdut.strobe)", "v(xdut.p2d)", "v(xdut.p2v)", "i(vdda)", "i(vccd)", "i(vref)"]
 
-FRONT_END_DECK = """* atitherm front end at {corner}, operating point for the model
-.include {header}
-.include {netlist}
-xbias vdda 0 ibias vdda 0 0 vpm vcasp iota vcm atitherm_bias
-xcore vdda 0 vpm vcasp vbeh vbel atitherm_core
-vdda vdda 0 {vdd}
-vref vref 0 {vdd}
-iref vref ibias 1u
-* the OTA's bias diode stands on iota
-xiota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-.control
-set num_threads=1
-op
-print v(vbeh) v(vbel)
-.endc
-.end
-"""
-
-SYSTEM_DECK = """* atitherm whole circuit at {corner}, {decisions} decisions after the integrator reset
-.include {header}
-.include {netlist}
-.include {root}/spice/atitherm_macro.spice
-.include {root}/spice/atitherm_ctrl_cosim.spice
-
-xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit atitherm_macro
-xctrl vccd 0 clk rst_n start bit en boost rst_int done busy
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 atitherm_ctrl
-
-* supplies, reference on its own source
-vdda vdda 0 {vdd}
-vccd vccd 0 {vccd}
-vref vref 0 {vdd}
-iref vref ibias 1u
-
-* bench pins through a source impedance
-vclk clk_src 0 pulse(0 {vccd} 0.5u 1n 1n 499n 1u)
-rclk clk_src clk 1k
-vrstn rstn_src 0 pwl(0 0 1.2u 0 1.201u {vccd})
-rrstn rstn_src rst_n 1k
-vstart start_src 0 pwl(0 0 2.2u 0 2.201u {vccd} 3.2u {vccd} 3.201u 0)
-rstart start_src start 1k
-{trims}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {waves}
-tran 2n {stop}
-wrdata system_wave.txt {waves}
-.endc
-.end
-"""
+FRONT_END_DECK = ROOT / "benches" / "system_front_end.sp"
+SYSTEM_DECK = ROOT / "benches" / "system.sp"
 
 
 def environment():
@@ -83,7 +33,7 @@ def environment():
 
 
 def front_end(settings, folder):
-    text = ngspice.run(folder, "front_end", FRONT_END_DECK.format(**settings))
+    text = ngspice.run(folder, "front_end", FRONT_END_DECK.read_text().format(**settings))
     vbe_high = ngspice.printed(text, "v(vbeh)")[0]
     vbe_low = ngspice.printed(text, "v(vbel)")[0]
     return vbe_high, vbe_high - vbe_low
@@ -98,14 +48,6 @@ def block_values(settings, folder, vbe_high, delta_vbe):
                        c_trim=sets["ct"], c_int=sets["cint"], trim=TRIM)
 
 
-def trim_sources(vdd):
-    lines = []
-    for bit in range(5):
-        level = vdd if (TRIM >> bit) & 1 else "0"
-        lines.append(f"vtrim{bit} trim{bit}_src 0 {level}\nrtrim{bit} trim{bit}_src trim{bit} 1k")
-    return "\n".join(lines)
-
-
 def transistor_run(settings, folder):
     for name in ("atitherm_macro.spice", "atitherm_ctrl_cosim.spice"):
         if not (ROOT / "spice" / name).is_file():
@@ -116,8 +58,7 @@ def transistor_run(settings, folder):
     link = folder / model.name
     link.unlink(missing_ok=True)
     link.symlink_to(model)
-    deck = SYSTEM_DECK.format(root=ROOT, decisions=DECISIONS, stop=STOP,
-                              trims=trim_sources(settings["vdd"]), waves=" ".join(WAVES), **settings)
+    deck = SYSTEM_DECK.read_text().format(root=ROOT, stop=STOP, waves=" ".join(WAVES), **settings)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     ngspice.run(folder, "system", deck)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
