@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists rtl layout system crossings tests clean
+.PHONY: all netlists rtl layout system logic crossings tests clean
 
 all: netlists rtl layout
 
@@ -40,6 +40,10 @@ $(BUILD)/layout/atitherm_core.gds: layout/atitherm_core.tcl
 
 system: all
 	signoff sim signoff/atitherm.toml system --corner tt
+
+# the controller's self-checking bench and reset test, in build/logic
+logic:
+	python3 -m benches.logic
 
 # once, outside CI: the crossings of the supply, temperature and process ranges
 crossings: all

@@ -96,3 +96,101 @@ for ngspice's ``d_cosim`` on Icarus (``simulation="ivlng"``). The model reads th
 their threshold at 0.9 V. Each output leaves through a DAC bridge with 1 ns edges, is scaled to
 the level of ``vccd`` and drives its pin through 1 kΩ. The wrapper draws no current from
 ``vccd``, so the controller's supply current needs its gate-level netlist.
+
+Verification
+------------
+
+The controller is verified in Icarus by two testbenches in ``tb/``. Both are compiled with the
+kit's functional models of the clock gate, as in ``make rtl``.
+
+The self-checking testbench ``tb/atitherm_ctrl_tb.sv`` closes the loop through a behavioural
+model of the macro (``tb/atitherm_macro_model.sv``). The model is a first-order
+charge-balancing loop in real arithmetic at a set μ, with the integrator in units of
+VBE + α·ΔVBE. At each falling edge of ``clk`` while ``en`` is high it clears the integrator if
+``rst_int`` is high and otherwise adds μ minus the old decision, and then sets ``bit`` high if
+the integrator lies above a comparator threshold. The controller samples that decision half a
+cycle later. While ``en`` is low the model holds its integrator and ``bit``. A negative
+threshold makes the decision latched in the reset cycle a one, so the threshold chooses the
+first decision. The testbench counts its own edges from the request, takes as reference the
+ones that the model presents at E11 to E1034, and adds one to its failure count for every
+check that fails.
+
+=================== ================================================================================
+Check               Cases
+=================== ================================================================================
+sequence            ``en``, ``busy``, ``boost``, ``rst_int`` and ``done`` after every edge from E0 to
+                    E1036 against the sequence table, with E0 on the third rising edge after
+                    ``start`` rises, and ``code`` at zero from E0 to E10
+result              ``code`` after E1035 against the reference count, which must itself lie within
+                    2 of 1024·μ and equal the known answer where there is one
+μ                   0 and 1 with either first decision (known answers 0, 1, 1023 and 1024), 0.5 with
+                    either first decision (512), 0.001, 0.999, the ends of the sensor's range (0.384
+                    and 0.528) and ten other values from 0.125 to 0.875
+code held (R4)      ``code`` unchanged from ``done`` until the next E0, at every edge and on any change
+                    of the signal
+idle                every output at rest, ``code`` held and the gated clock stopped while idle and
+                    during the two edges of a request
+start while busy    pulses across E4 to E5, E10, E501 to E502 and E1033, and a level from E21 to
+                    E1000, change nothing
+reset               ``rst_n`` falls half a cycle after E1, E10, E600 and E1035, when ``boost``,
+                    ``rst_int``, a partial ``code`` and ``done`` are high. Every output is at its
+                    reset value 1 ns later and through three edges in reset, and the next conversion
+                    is checked in full
+back to back        ``start`` held high through three conversions, each E0 on the E1036 of the one
+                    before, and a pulse sampled only at E1034, which chains the next conversion the
+                    same way
+=================== ================================================================================
+
+The start synchroniser adds two edges of latency to every request, and ``start`` must be high
+at one rising edge of ``clk`` to be seen at all. Start sampled high at E0 to E1033 reaches the
+second flop while ``busy`` is still high and is dropped. Start sampled high at E1034 starts
+the next conversion at E1036, right after ``done``.
+
+The reset test ``tb/atitherm_ctrl_reset_tb.sv`` holds 80 copies of the controller, one for
+each combination of ``start`` and ``bit`` at 0, 1, x or z and ``clk`` at 0, 1, x, z or running.
+Every copy powers up with ``rst_n`` unknown, is held in reset for three cycles and is released
+between clock edges. After release every clock runs, ``start`` is low and ``bit`` keeps its
+level. Each of the 16 output bits of a copy, with every bit of ``code`` on its own, counts once
+if it is x or z in reset, at release or five cycles later.
+
+``make logic`` compiles and runs both testbenches in ``build/logic`` and leaves their logs
+there, and ``signoff sim signoff/atitherm.toml logic`` runs the same script
+(``benches/logic.py``) as the ``logic`` bench. The script prints ``failures`` and
+``unknown_outputs`` and exits non-zero if a compile or a run fails or either line is missing,
+repeated or not a count. Each testbench stops at a time limit of 40 ms of simulated time with
+``$fatal``. The script's reading of the lines is tested in ``tests/test_bench_logic.py``.
+
+Results
+~~~~~~~
+
+The figures below are RTL simulations in Icarus Verilog 13.0 of the controller in this
+revision, from ``make logic`` and ``signoff sim signoff/atitherm.toml logic``, which gave the
+same figures.
+
+=================== ================================================================================
+Figure              Result
+=================== ================================================================================
+failures            0 in 148 561 checks over 26 conversions, 4 of them cut short by reset
+unknown_outputs     0 of 1280 output bits in 80 cases
+=================== ================================================================================
+
+The planted fault ``tests/faults/ctrl_counter_drops_last.patch`` makes the ones counter drop
+the decision sampled at E1034. Applied to a copy of the project, it gave ``failures = 152`` and
+``unknown_outputs = 0``. Variants of the RTL made by hand in scratch copies were each caught as
+follows.
+
+======================================================= ========== ===============
+Variant                                                 failures   unknown_outputs
+======================================================= ========== ===============
+first decision (E11) not counted                        59         0
+decision after the last packet (E1035) counted          79         0
+``boost`` high for three cycles                         25         0
+``rst_int`` one cycle late                              49         0
+``start`` seen while busy                               3786       0
+``code`` not cleared at E0                              460        0
+``done`` held until the next conversion                 310        0
+clock gate always open                                  70         0
+one synchroniser flop skipped                           386        0
+``code`` without reset                                  38         880
+``done`` without reset                                  7          80
+======================================================= ========== ===============

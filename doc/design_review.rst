@@ -92,7 +92,7 @@ Second review
    * - R4
      - The ones counter holds the code, so code shows a partial count while a conversion runs.
      - The pin table of the controller states that code is valid from done until the next start and must not be read while busy is high.
-     - A check in the logic bench, which is pending.
+     - The logic bench holds code to its result at every edge and on any change from done until the next E0, with a request in between (doc/controller.rst, RTL in Icarus: failures = 0 in ``signoff sim signoff/atitherm.toml logic``).
 
 Findings during design
 ----------------------
