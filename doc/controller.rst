@@ -20,7 +20,7 @@ Pin      Direction Description
 clk      in        1 MHz clock, free-running, also in power-down
 rst_n    in        asynchronous reset, active low
 start    in        conversion request, synchronised by two flops; a request seen while idle
-                   starts a conversion, and a level still high at ``done`` starts the next one
+                   starts a conversion, one sampled at E1034 or later starts the next one
 bit      in        comparator decision from the macro, sampled at the rising edge of ``clk``
 en       out       powers the macro up, high from the first cycle of wake to the end of counting
 boost    out       high for the first two cycles of wake
