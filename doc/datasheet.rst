@@ -1,0 +1,122 @@
+atitherm thermal sensor
+=======================
+
+atitherm is a duty-cycled temperature sensor hard macro on SKY130 for the hotspots of a processor
+die. A pnp pair biased at 1:8 gives VBE and ΔVBE, and a first-order charge-balancing
+switched-capacitor converter counts how often VBE must be subtracted to balance 5·ΔVBE over 1024
+cycles of a 1 MHz clock. The ones count, read on ``code``, maps to degrees through one fixed
+cubic polynomial. After a one-point trim at 65 °C the reading is specified within ±2.5 °C from
+0 to 105 °C. The macro wakes from power-down within 10 µs and draws at most 2 µA while it
+sleeps, so firmware can poll it every few milliseconds.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    ibias ──► bias ──► core ──vbeh,vbel──► sc ──► ota ──► comp ──► bit ──► ctrl ──► code, done
+               ▲                              ▲              │      ▲           │
+               en                        clkgen ◄── clk ─────┴──────┼───────────┤
+                                              ▲                     └─ bit      en, boost, rst_int
+
+============== ===================================================================================
+Block          Function
+============== ===================================================================================
+core           3×3 array of pnp_05v5 (QH at the centre at 16 µA, eight QL units in the ring at
+               2 µA together), cascoded PMOS mirror in common centroid, 2 pF MIM on each diode
+               node; drawn in Magic
+bias           reference diode for ``ibias``, mirror and cascode sinks with a fivefold boost, OTA
+               bias, buffered common-mode voltage, power-down switches
+sc             sampling capacitors (Cu = 200 fF, 5·Cu for ΔVBE, 31 trim units of 1 × 1 µm MIM),
+               Cint = 600 fF, switches, correlated double sampling, integrator reset
+ota            single-ended folded-cascode OTA with an NMOS input pair
+comp           StrongARM comparator with an SR latch
+clkgen         non-overlapping φ1 and φ2, decision gating, comparator strobe
+ctrl           SystemVerilog sequencer and ones counter, idle clock gate (kit cell dlclkp)
+============== ===================================================================================
+
+Pins
+----
+
+========= ========= ========================================================================
+Pin       Direction Description
+========= ========= ========================================================================
+vdda      supply    1.71 to 1.89 V, analog blocks and clock generator
+vccd      supply    1.71 to 1.89 V, controller
+vss       ground    common ground, also the pnp collector (substrate)
+ibias     in        1 µA reference current into the pin, kept flowing in power-down
+clk       in        1 MHz, 50 % duty, free-running also while the macro sleeps
+rst_n     in        asynchronous reset of the controller, active low
+start     in        conversion request, synchronised by two flops
+trim[4:0] in        trim word, static during a conversion; 16 is the untrimmed centre
+code[10:0] out      ones count of the last conversion, 0 to 1024
+done      out       high for one clock cycle when ``code`` holds a new result
+busy      out       high from the start of a conversion until ``done``
+========= ========= ========================================================================
+
+``en``, ``boost``, ``rst_int`` and ``bit`` run between the controller and the analog macro and
+are not brought out.
+
+Conversion
+----------
+
+A conversion starts on the third rising edge of ``clk`` after ``start`` rises (E0). The
+controller then raises ``en`` and ``busy``, holds ``boost`` for two cycles so that the mirror
+gates slew quickly, waits ten cycles in all for the front end to settle, shorts the integrator
+for one cycle and counts the ones among the next 1024 decisions. At E1035 it powers the macro
+down and raises ``done`` for one cycle, so a conversion takes 1036 cycles (1.036 ms at 1 MHz)
+from E0. ``code`` is valid from ``done`` until the next request reaches E0, and shows a partial
+count while ``busy`` is high. A request while ``busy`` is high is ignored, except one sampled
+at E1034 or later, which starts the next conversion right after ``done``.
+
+======================== ================ =============================================
+Step                     Edges            Time at 1 MHz
+======================== ================ =============================================
+request synchronised     2 edges          up to 3 µs after ``start`` rises
+wake (``boost`` 2 cycles) E0 to E10       10 µs
+integrator reset         E10 to E11       1 µs
+decisions counted        E11 to E1034     1024 µs
+``done``                 E1035 to E1036   1 µs
+======================== ================ =============================================
+
+Within each cycle every capacitor set samples in φ1 (``clk`` low), and in φ2 (``clk`` high)
+the decision moves either the ΔVBE set (a bit of 0 adds 5·Cu·ΔVBE) or the VBE unit with the
+trim units (a bit of 1 subtracts Cu·VBE_H + (trim − 16)·Ct·ΔVBE). The comparator is strobed
+after φ2 ends, and the controller samples ``bit`` at the next rising edge of ``clk``. The
+ones count N1 then gives μ = N1/1024 = 5·ΔVBE/(VBE_H + 5·ΔVBE) to within about one count.
+Between conversions the macro is powered down and the controller stops its own clock.
+
+Trim and conversion to degrees
+------------------------------
+
+Firmware maps a code to degrees with the cubic of ``model/firmware_map.py``:
+
+    T = c3·N1³ + c2·N1² + c1·N1 + c0
+
+with the coefficients given there, fitted once to the model of the typical corner and centred
+on the integer codes. One count is about 0.72 °C.
+
+Every part is trimmed once at 65 °C by ``model/trim.py``:
+
+1. Hold the part at 65 °C with trim word 16 and run one conversion.
+2. Pass the code to ``pick_word``. It predicts the code of the part at each trim word from the
+   nominal step at 65 °C (``TRIM_STEP_COUNTS``, about 0.61 count per word, a higher word
+   giving a lower code) and returns the word whose predicted code lies nearest the nominal
+   code at 65 °C (``CODE_AT_65``).
+3. Store the word and drive it on ``trim[4:0]`` for every later conversion.
+
+A reading that can't come from a working part is rejected with ``TrimReadingError``. This
+covers a value that is not an integer, one outside 0 to 1024, a stuck code of 0 or 1024 (a part
+with no bias current reads so) and a code more than 30 counts from the nominal code at 65 °C.
+The trim step is a share of ΔVBE, about 0.6 count or 0.43 °C at 65 °C, and the 32 words
+cover about −6.9 to +6.5 °C around the untrimmed reading.
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet_characteristics.rst
+
+Curves
+------
+
+.. include:: datasheet_curves.rst
