@@ -17,12 +17,12 @@ COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm
 RUNS = {"cold": 0.0, "hot": 105.0}
 
 
-def packet_steps(table):
-    """Integrator step of each packet, with the decision that selected it.
+def packet_states(table):
+    """Integrator state before each packet, and the decision that selected each packet.
 
     The state is read just before each falling clock edge, at the end of phase 2 while the
     integrator still holds Cint in its loop; the decision is read at the rising edge before,
-    when phase 2 starts.
+    when phase 2 starts. There is one state more than there are decisions.
     """
     time = table["time"]
     half = 0.5 * float(np.max(table["v(clk)"]))
@@ -37,6 +37,12 @@ def packet_steps(table):
     rises = crossings(time, table["v(clk)"], half)
     starts = np.array([rises[rises < fall][-1] for fall in falls[1:]])
     bits = (np.interp(starts, time, table["v(bit)"]) > half).astype(int)
+    return state, bits
+
+
+def packet_steps(table):
+    """Integrator step of each packet, with the decision that selected it."""
+    state, bits = packet_states(table)
     return np.diff(state), bits
 
 

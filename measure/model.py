@@ -1,0 +1,88 @@
+import numpy as np
+from scipy.interpolate import LSQUnivariateSpline
+
+from measure.packet import TRIM, ideal_mu, mu_from_steps, packet_states
+from measure.system import SETTLE_BEFORE_EDGE, counting_edges, crossings, logic_at
+from measure.wrdata import MeasureError
+
+COUNTS = 1024
+SWEEP_STEP = 1.0
+# knots of the smooth fit for the resolution, far wider than one count (about 0.7 °C)
+SMOOTH_KNOT_SPACING = 15.0
+# a decision against the sign of a state further than this from the threshold is an error
+DECISION_MARGIN = 0.02
+RANGE_MARGIN = 0.02
+
+
+def front_end_sweep(table):
+    """VBE_H and ΔVBE against temperature from a dc temperature sweep, checked for sense."""
+    temperature = table["temp-sweep"]
+    vbe_high = table["v(vbeh)"]
+    delta_vbe = vbe_high - table["v(vbel)"]
+    if temperature[0] > 0 or temperature[-1] < 105 or np.any(np.diff(temperature) <= 0):
+        raise MeasureError(f"the sweep runs {temperature[0]:g} to {temperature[-1]:g} °C, not a rising 0 to 105 °C")
+    if np.max(np.diff(temperature)) > SWEEP_STEP * (1 + 1e-9):
+        raise MeasureError(f"the sweep steps by up to {np.max(np.diff(temperature)):g} °C")
+    if np.any(np.diff(vbe_high) >= 0) or np.any(np.diff(delta_vbe) <= 0) or np.any(delta_vbe <= 0):
+        raise MeasureError("VBE_H does not fall or ΔVBE does not rise with temperature")
+    return temperature, vbe_high, delta_vbe
+
+
+def packet_errors(table, vbe_high, delta_vbe, capacitors, keep):
+    """Step error of each packet type against the ideal one, in volts, the μ error in counts,
+    and the number of packets left out.
+
+    The integrator keeps only a share keep of its state in each transfer, and the model
+    applies that leak on its own, so it is taken out of each measured step here. A loop
+    that decides right keeps its state between -down and +up; a packet that starts or ends
+    outside that range follows a wrong decision and is left out, because the OTA is no
+    longer linear there.
+    """
+    state, bits = packet_states(table)
+    ideal_up, ideal_down, mu_ideal = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM)
+    inside = (state > -(1 + RANGE_MARGIN) * ideal_down) & (state < (1 + RANGE_MARGIN) * ideal_up)
+    kept = inside[:-1] & inside[1:]
+    steps = state[1:] - keep * state[:-1]
+    up, down, mu = mu_from_steps(steps[kept], bits[kept])
+    return up - ideal_up, down - ideal_down, COUNTS * (mu - mu_ideal), int(np.count_nonzero(~kept))
+
+
+def wrong_decisions(table, margin=DECISION_MARGIN):
+    """Decisions against the sign of the state that they were taken on, beyond margin."""
+    state, bits = packet_states(table)
+    before = state[:-1]
+    return int(np.count_nonzero((np.abs(before) > margin) & (bits != (before > 0))))
+
+
+def first_bit(table):
+    """Decision latched at the end of the integrator reset, which selects the first packet."""
+    time = table["time"]
+    half = 0.5 * float(np.max(table["v(clk)"]))
+    reset = crossings(time, table["v(rst_int)"], half, rising=False)
+    if reset.size != 1:
+        raise MeasureError(f"rst_int fell {reset.size} times")
+    edges = counting_edges(crossings(time, table["v(clk)"], half), reset[0], 1)
+    return int(logic_at(time, table["v(bit)"], half, edges[:1] - SETTLE_BEFORE_EDGE)[0])
+
+
+def largest_error(temperature, reading):
+    """Largest |T_read - T| over a sweep, and the temperature where it lies."""
+    temperature = np.asarray(temperature, dtype=float)
+    error = np.abs(np.asarray(reading, dtype=float) - temperature)
+    if error.size == 0 or not np.all(np.isfinite(error)):
+        raise MeasureError("the sweep holds no reading or one that is not finite")
+    worst = int(np.argmax(error))
+    return float(error[worst]), float(temperature[worst])
+
+
+def resolution(temperature, reading):
+    """rms of the single conversions' error about a smooth fit over the sweep."""
+    temperature = np.asarray(temperature, dtype=float)
+    error = np.asarray(reading, dtype=float) - temperature
+    if temperature.size < 50 or np.any(np.diff(temperature) <= 0) or not np.all(np.isfinite(error)):
+        raise MeasureError("resolution needs a fine rising sweep of finite readings")
+    span = temperature[-1] - temperature[0]
+    pieces = max(1, int(round(span / SMOOTH_KNOT_SPACING)))
+    knots = temperature[0] + span * np.arange(1, pieces) / pieces
+    smooth = LSQUnivariateSpline(temperature, error, knots, k=3)
+    return float(np.sqrt(np.mean((error - smooth(temperature)) ** 2)))

@@ -1,0 +1,42 @@
+import numbers
+
+import numpy as np
+
+from model import firmware_map
+
+TRIM_TEMPERATURE = 65.0
+READ_WORD = 16
+WORDS = np.arange(32)
+FULL_SCALE = 1024
+# a part that reads further than this from the nominal code at 65 °C is not working
+WINDOW = 30
+
+
+class TrimReadingError(ValueError):
+    pass
+
+
+def check_reading(reading, nominal=firmware_map.CODE_AT_65):
+    if isinstance(reading, bool) or not isinstance(reading, numbers.Integral):
+        raise TrimReadingError(f"the 65 °C reading {reading!r} is not an integer code")
+    if reading < 0 or reading > FULL_SCALE:
+        raise TrimReadingError(f"the 65 °C reading {reading} is outside 0..{FULL_SCALE}")
+    if reading in (0, FULL_SCALE):
+        raise TrimReadingError(f"the 65 °C reading is stuck at {reading}")
+    if abs(reading - nominal) > WINDOW:
+        raise TrimReadingError(
+            f"the 65 °C reading {reading} is {reading - nominal:+.1f} counts from the nominal {nominal:.1f}")
+    return int(reading)
+
+
+def predicted_codes(reading, step=firmware_map.TRIM_STEP_COUNTS):
+    """Code at 65 °C of the part at each trim word; a higher word lowers μ."""
+    return reading - step * (WORDS - READ_WORD)
+
+
+def pick_word(reading, nominal=firmware_map.CODE_AT_65, step=firmware_map.TRIM_STEP_COUNTS):
+    """Trim word whose predicted 65 °C code is nearest that of the ideal part."""
+    reading = check_reading(reading, nominal)
+    if not step > 0:
+        raise ValueError(f"the trim step must be positive, got {step!r}")
+    return int(WORDS[np.argmin(np.abs(predicted_codes(reading, step) - nominal))])

@@ -1,0 +1,98 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import firmware_map, sensor
+from model.trim import TrimReadingError, check_reading, pick_word
+
+CASES = Path(__file__).parent / "cases"
+SWEEP = np.arange(0.0, 105.01, 0.25)
+
+
+def typical_part():
+    return sensor.load(CASES / "model_parameters_tt.json")
+
+
+def trimmed_error(part, word):
+    codes = sensor.convert(part, SWEEP, word, noise=False)
+    return float(np.max(np.abs(sensor.read_temperature(codes) - SWEEP)))
+
+
+def reading_at_65(part):
+    return int(sensor.convert(part, 65.0, 16, noise=False)[0])
+
+
+def test_known_answer():
+    # 0.6 count per word: 3 counts high is five words up, 3 counts low five words down
+    assert pick_word(503, nominal=500.0, step=0.6) == 21
+    assert pick_word(497, nominal=500.0, step=0.6) == 11
+    assert pick_word(500, nominal=500.0, step=0.6) == 16
+
+
+def test_nearest_word_at_a_half_step():
+    # 500.4 predicted at word 17 meets the target, 501 at word 16 lies 0.6 above it
+    assert pick_word(501, nominal=500.4, step=0.6) == 17
+
+
+def test_the_committed_map_leaves_the_nominal_reading_at_the_centre_word():
+    assert pick_word(round(firmware_map.CODE_AT_65)) == 16
+    assert 0.5 < firmware_map.TRIM_STEP_COUNTS < 0.7
+
+
+def test_words_stop_at_the_ends_of_the_range():
+    assert pick_word(529, nominal=500.0, step=0.6) == 31
+    assert pick_word(471, nominal=500.0, step=0.6) == 0
+
+
+def test_a_high_reading_trims_up_and_a_low_one_down():
+    high = pick_word(round(firmware_map.CODE_AT_65) + 4)
+    low = pick_word(round(firmware_map.CODE_AT_65) - 4)
+    assert high > 16 > low
+    assert high - 16 == pytest.approx(16 - low, abs=1)
+
+
+@pytest.mark.parametrize("scale", [1.01, 0.99])
+def test_trimming_a_modelled_part_shrinks_its_error(scale):
+    # a VBE spread of 1 % moves the code by about four counts at 65 °C
+    part = typical_part()
+    spread = replace(part, vbe_high=[value * scale for value in part.vbe_high])
+    reading = reading_at_65(spread)
+    word = pick_word(reading)
+    assert word != 16
+    before = trimmed_error(spread, 16)
+    after = trimmed_error(spread, word)
+    mirrored = trimmed_error(spread, 32 - word)
+    assert before > 1.5
+    assert after < 0.6 * before
+    assert mirrored > before
+
+
+@pytest.mark.parametrize("reading", ["485", 485.0, 485.5, None, math.nan, True, [485]])
+def test_garbled_readings_fail(reading):
+    with pytest.raises(TrimReadingError):
+        pick_word(reading)
+
+
+@pytest.mark.parametrize("reading", [0, 1024])
+def test_stuck_codes_fail(reading):
+    with pytest.raises(TrimReadingError, match="stuck"):
+        pick_word(reading)
+
+
+@pytest.mark.parametrize("offset", [-31, 31])
+def test_readings_outside_the_window_fail(offset):
+    with pytest.raises(TrimReadingError):
+        pick_word(round(firmware_map.CODE_AT_65) + offset)
+
+
+@pytest.mark.parametrize("reading", [-5, 1025])
+def test_readings_outside_full_scale_fail(reading):
+    with pytest.raises(TrimReadingError):
+        check_reading(reading)
+
+
+def test_numpy_integers_are_readings():
+    assert check_reading(np.int64(round(firmware_map.CODE_AT_65))) == round(firmware_map.CODE_AT_65)
