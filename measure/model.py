@@ -9,9 +9,9 @@ COUNTS = 1024
 SWEEP_STEP = 1.0
 # knots of the smooth fit for the resolution, far wider than one count (about 0.7 °C)
 SMOOTH_KNOT_SPACING = 15.0
-# a decision against the sign of a state further than this from the threshold is an error
-DECISION_MARGIN = 0.02
-RANGE_MARGIN = 0.02
+# several sigma of the comparator's offset: a decision against the sign of a state further
+# than this from zero is an error and not an offset
+DECISION_MARGIN = 0.1
 
 
 def front_end_sweep(table):
@@ -34,13 +34,13 @@ def packet_errors(table, vbe_high, delta_vbe, capacitors, keep):
 
     The integrator keeps only a share keep of its state in each transfer, and the model
     applies that leak on its own, so it is taken out of each measured step here. A loop
-    that decides right keeps its state between -down and +up; a packet that starts or ends
-    outside that range follows a wrong decision and is left out, because the OTA is no
-    longer linear there.
+    that decides right keeps its state between -down and +up, shifted by the comparator's
+    offset; a packet that starts or ends further outside that range follows a wrong
+    decision and is left out, because the OTA is no longer linear there.
     """
     state, bits = packet_states(table)
     ideal_up, ideal_down, mu_ideal = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM)
-    inside = (state > -(1 + RANGE_MARGIN) * ideal_down) & (state < (1 + RANGE_MARGIN) * ideal_up)
+    inside = (state > -ideal_down - DECISION_MARGIN) & (state < ideal_up + DECISION_MARGIN)
     kept = inside[:-1] & inside[1:]
     steps = state[1:] - keep * state[:-1]
     up, down, mu = mu_from_steps(steps[kept], bits[kept])

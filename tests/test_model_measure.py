@@ -138,7 +138,7 @@ def test_a_loop_that_follows_its_state_makes_no_wrong_decision():
 
 def test_packets_after_a_wrong_decision_are_left_out():
     # a wrong decision at packet 10 drives the state below the range, where the OTA clips
-    table = converter_table(UP, DOWN, flip=10, floor=-0.3)
+    table = converter_table(UP, DOWN, flip=10, floor=-0.38)
     steps, bits = packet.packet_steps(table)
     _, raw_down, _ = packet.mu_from_steps(steps, bits)
     up, down, counts, left_out = model.packet_errors(table, VBE_HIGH, DELTA_VBE, CAPACITORS, 1.0)

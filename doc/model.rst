@@ -1,0 +1,157 @@
+Error-and-noise model
+=====================
+
+The model in ``model/`` predicts the code of one conversion at any temperature from 0 to
+105 °C, for one part at one corner, from block values that the model bench measures on the
+transistors of that corner. It carries the front end's curvature and spread, the converter's
+capacitor ratio, the charge error of each packet type, the OTA's finite gain and the sampled
+noise. The trimmed-error rows and the two stretch rows of the specification are judged on
+its output. The whole circuit is compared with the loop model on the ones count of 200
+decisions in the system bench.
+
+Block values
+------------
+
+The model bench (``benches/model.py``) runs three decks and the capacitor deck through the
+corner's model header and netlist, so the extracted core and any mismatch sample are
+included. Each deck is a plain file in ``benches/`` that the script fills with the header,
+the netlist and the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Value
+     - Deck
+     - Taken as
+   * - VBE_H(T), ΔVBE(T)
+     - ``model_frontend.sp``
+     - core and bias unloaded, with the OTA's bias diode on iota and its input gate on vcm, ``dc temp 0 105 1``
+   * - vn_high, vn_low
+     - ``model_frontend.sp``
+     - ``.noise`` on each diode node at 0 °C and 105 °C, integrated from 1 kHz to 1 GHz
+   * - A
+     - ``model_ota.sp``
+     - gain of atitherm_ota at 1 Hz on its own bias and vcm, at 0 °C and 105 °C
+   * - Cu, αCu, Ct, Cint
+     - ``capacitors.sp``
+     - every MIM of atitherm_sc at 1 MHz, summed by role, mean of 0 °C and 105 °C
+   * - packet errors, first decision
+     - ``model_converter.sp``
+     - the macro enabled from the operating point, rst_int in the second cycle, a transient of 19.1 µs at 0 °C and at 105 °C
+
+The converter deck counts twelve packets after the four that follow the reset. The state is
+read on nint before each falling clock edge and the decision at the rising edge before, as
+the packet bench does (``measure/packet.py``). The step of each packet, less the leak of the
+OTA's finite gain, is averaged by type and compared with the ideal step of the netlist's
+capacitors on the macro's own front end, which a ``dc temp`` of the same deck gives. At DC
+the converter draws no current, so that is the unloaded operating point of the very devices
+that the transient uses, and a mismatch sample's front end stays out of its packet errors.
+Between 0 °C and 105 °C both packet errors are taken as straight lines.
+
+A packet that starts or ends more than 0.1 V outside the range of a loop that decides right
+is left out of the averages (doc/failures/model_trap_ringing.rst), and the bench prints how
+many were.
+
+Equations
+---------
+
+For a trim word w, with t = w − 16, the integrator steps are
+
+.. math::
+
+   u_{up}(T) = \frac{\alpha C_u\,\Delta V_{BE}(T)}{C_{int}} + e_{up}(T), \qquad
+   u_{down}(T) = \frac{C_u V_{BE,H}(T) + t\,C_t\,\Delta V_{BE}(T)}{C_{int}} + e_{down}(T)
+
+and μ = u_up / (u_up + u_down). VBE_H and ΔVBE come from cubic splines through the 1 °C
+sweep. Every sampling plate sits on the OTA input in φ2, so the feedback factor is
+β = Cint / (Cint + Cu + αCu + 31·Ct), and the integrator keeps a share
+p = 1 / (1 + (1/β − 1)/(A + 1)) of its state in each transfer (about 430 ppm is lost at tt).
+
+The loop starts from a zero state with the first decision that the converter deck latched at
+the end of its reset, taken from the nearer end of the range. In each of 1024 cycles it adds
+the packet that the previous decision selects, multiplies the old state by p and adds a
+seeded Gaussian sample, and the next decision is the sign of the new state. The code is the
+number of VBE packets. All temperatures of a sweep run as one numpy array.
+
+The noise of one cycle is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The ΔVBE set takes vbeh in φ1 and vbel or vbeh in φ2, and
+the VBE unit takes vbeh in φ2. Each sample carries the node's integrated noise from
+``.noise``, and each set adds kT/C when it samples and again when it transfers:
+
+.. math::
+
+   \sigma_u = \frac{\sqrt{(\alpha C_u)^2 (v_{n,high}^2 + v_{n,low}^2) + C_u^2 v_{n,high}^2
+   + 2kT(\alpha C_u + C_u)}}{C_{int}}
+
+This is 179 µV at 0 °C and 213 µV at 105 °C at tt, which averages to about 0.01 °C over a
+conversion. The OTA's and the comparator's noise, flicker noise below 1 kHz, and the
+comparator's offset are left out. An offset v shifts the count by v/(u_up + u_down), about
+0.07 count for 30 mV.
+
+Firmware map
+------------
+
+Firmware maps the code N to degrees with one fixed cubic, T = polyval(COEFFICIENTS, N).
+``model/fit_map.py`` fits it by least squares to the integer codes of the noiseless loop at
+word 16 over 0 to 105 °C in 0.01 °C steps, on the block values of a run of the model bench
+at tt, and writes ``model/firmware_map.py``. A least-squares fit on integer codes centres the
+map by half a count. The committed map was fitted to the tt run in
+``tests/cases/model_parameters_tt.json`` and reads its own loop within 0.37 °C.
+
+============================ ========== =====================================================
+Constant                     Value      Meaning
+============================ ========== =====================================================
+CODE_AT_65                   484.83     code at which the map reads 65 °C
+TRIM_STEP_COUNTS             0.607      fall of the code at 65 °C per trim word, nominal tt
+============================ ========== =====================================================
+
+Trim procedure
+--------------
+
+``model/trim.py`` trims a part from one conversion at 65 °C at word 16. The code of the part
+at word w is predicted as N65 − 0.607·(w − 16), since a higher word lowers μ, and the word
+whose predicted code is nearest 484.83 is chosen (0 to 31). A reading is rejected with
+``TrimReadingError`` when it is not an integer, lies outside 0 to 1024, is stuck at 0 or
+1024, or lies more than 30 counts from 484.83. A part without bias returns a stuck code,
+and the trim range itself spans only about ±10 counts.
+
+In the model bench a rejected reading makes the part a reject. The bench then prints its
+untrimmed error as trim_error_c together with rejected = 1, so that the row fails with a
+figure.
+
+Figures
+-------
+
+The bench sweeps 0 to 105 °C in 0.05 °C steps. trim_error_c is the largest
+\|T_read − T\| after the trim and resolution_c is the rms of the single conversions' error
+about a least-squares cubic spline with knots every 15 °C, both with quantisation and seeded
+noise. Because repeated conversions at one temperature return the same code, resolution is
+taken across temperature.
+
+The figures below are from ``signoff sim signoff/atitherm.toml model --corner tt``, then
+``--corner ss_cold,ff_hot`` and ``--corner tt --samples 3``, on the model, with block values
+from the schematic netlists and the extracted core.
+
+================================ ========= ========= =========
+Figure                           tt        ss_cold   ff_hot
+================================ ========= ========= =========
+reading_65 (count)               485       483       487
+trim_word                        16        13        20
+untrimmed_error_c (°C)           0.38      1.84      2.00
+trim_error_c (°C)                0.38      0.68      0.52
+resolution_c (°C rms)            0.207     0.207     0.207
+packet μ error, 0 / 105 °C       +0.18 / +0.10  +0.10 / −0.05  +0.10 / +0.13
+gain, 0 / 105 °C                 5021 / 4844    4825 / 4759    5177 / 4807
+vn_high, 0 / 105 °C (µV rms)     35.8 / 44.1    34.0 / 42.0    37.6 / 46.3
+cpu_s (s)                        76        85        92
+================================ ========= ========= =========
+
+The three mismatch samples at tt gave trimmed errors of 0.46 to 0.53 °C, all read 485 at
+65 °C and kept word 16. The trimmed error meets the specification's ±2.5 °C and the ±1.0 °C
+stretch row at every corner. Resolution misses the 0.2 °C stretch row at 0.207 °C, which is
+the quantisation of a first-order loop of 1024 cycles (0.72 °C / √12 = 0.21 °C).
+
+The planted fault ``tests/faults/sc_delta_unit_missing.patch`` leaves one of the five αCu
+units out. On a patched copy, ``signoff sim signoff/atitherm.toml model --corner tt`` read
+429 at 65 °C, rejected the part and printed trim_error_c = 40.85 °C.
