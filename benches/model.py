@@ -74,7 +74,8 @@ def converter(settings, folder, capacitor_sets, gains):
         keep = sensor.transfer_pole(values["cv"], values["cd"], values["ct"], values["cint"], gains[end])
         up, down, counts, left_out = measure.packet_errors(table, vbe_high, delta_vbe, values, keep)
         results[end] = {"error_up": up, "error_down": down, "mu_error_counts": counts, "packets_left_out": left_out,
-                        "first_bit": measure.first_bit(table), "wrong_decisions": measure.wrong_decisions(table)}
+                        "first_bit": measure.first_bit(table), "wrong_decisions": measure.wrong_decisions(table),
+                        "leak": measure.packet_leak(table, vbe_high, delta_vbe, values)}
     return results
 
 
@@ -152,6 +153,7 @@ def main():
         emit(f"first_bit_{end}", packets[end]["first_bit"])
         emit(f"wrong_decisions_{end}", packets[end]["wrong_decisions"])
         emit(f"packets_left_out_{end}", packets[end]["packets_left_out"])
+        emit(f"packet_leak_ppm_{end}", packets[end]["leak"] * 1e6)
     for index, end in enumerate(ENDS):
         temperature = ENDS[end]
         emit(f"gain_{end}", part.gain[index])

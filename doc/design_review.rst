@@ -29,7 +29,7 @@ Plan review
      - With the kit's pnp, μ spans 0.144 over temperature, so one count is 0.72 °C and a trim step of 0.65 °C left a budget of 3.1 °C.
      - serious
      - Ct = 2 fF for a 0.33 °C step, the firmware map centred by half a count, loading modelled; the budget is 1.9 °C.
-     - Known-answer tests of the model's cycle-by-cycle count (tests/test_model_loop.py, passed). The trimmed-error rows need the model bench, which is pending.
+     - Known-answer tests of the model's cycle-by-cycle count (tests/test_model_loop.py, tests/test_model_sensor.py, passed). Rows trimmed_error and trimmed_error_mismatch on the model bench (``signoff sim -j 3 --samples 20 signoff/atitherm.toml model``, model with block values from the schematic and the extracted core): 0.38 °C at tt, 0.68 at ss_cold and 0.52 at ff_hot, 0.41 to 1.42 °C over 60 mismatch samples (doc/model.rst).
    * - 4
      - A row with only a maximum passes a signed error in its unchecked direction (a wake short of current prints −88 µV).
      - serious
@@ -49,12 +49,12 @@ Plan review
      - A stuck code of 0 or 1024 from a part without bias would be accepted by the trim procedure.
      - minor
      - The procedure accepts a reading only within about ±30 counts of the nominal 65 °C code.
-     - Trim procedure tests; the trim procedure is pending.
+     - tests/test_trim.py: stuck readings of 0 and 1024, readings 31 counts off and garbled readings fail, beside a known answer and a swapped sign (passed). The model bench rejects such a part and prints its untrimmed error; the planted fault with one αCu unit left out reads 429 at 65 °C and is rejected at 40.85 °C (tt, model).
    * - 8
      - Resolution taken as the spread of repeated conversions reads about zero.
      - minor
      - Resolution is the rms error about a smooth fit over a fine temperature sweep, with noise.
-     - Resolution row on the model bench, pending.
+     - Resolution row on the model bench (stretch): 0.207 °C at every corner (model), missed by the quantisation of the loop as predicted.
    * - 9
      - active_uw from the system bench misses the controller, which runs as RTL.
      - minor
@@ -79,8 +79,8 @@ Second review
      - Covered by, result
    * - R1
      - Charge injected by the φ2 bottom-plate switches while Cint is connected stays on Cint every cycle. A net 1 fC a cycle moves μ by 0.39 %, which no model term carries.
-     - Removed at its cause (finding 11 below): pout opens before any plate is released. The model does not take the remaining packet errors yet.
-     - Packet bench (schematic): the μ error is within ±0.3 count of 1024 at every corner and both ends of the temperature range, against +2.8 to +5.0 counts before. The model term stays on the pending list as review_switch_charge.
+     - Removed at its cause (finding 11 below): pout opens before any plate is released. The model takes the remaining error of each packet type from a short transient at both ends of the range.
+     - Packet bench (schematic): the μ error is within ±0.3 count of 1024 at every corner and both ends of the temperature range, against +2.8 to +5.0 counts before. Model bench: μ error of the packets +0.18 / +0.10 (tt), +0.10 / −0.07 (ss_cold) and +0.10 / +0.13 (ff_hot) counts at 0 / 105 °C, and −0.6 to +1.9 over the mismatch samples (doc/model.rst).
    * - R2
      - Each sampling kick decays for about ten time constants before the phase ends, so the converter samples the unloaded ΔVBE, and a model that applies the average sampling currents as DC sources lowers ΔVBE by about 1 mV that the circuit never sees.
      - The model takes VBE_H and ΔVBE from the unloaded operating point of core and bias, with no average-current sources. The system bench prints the diode-node voltages at the end of the phases in which each packet samples them, beside the time averages.
@@ -108,7 +108,7 @@ Findings during design
    * - D1
      - A 1 × 1 µm MIM, the kit's smallest, is 2.65 fF at tt and not 2 fF, because the model grows each edge by 0.15 µm. The trim step is therefore about 0.42 °C and its half-step term in the error budget ±0.21 °C instead of ±0.17 °C.
      - None in the circuit. The system bench reads every capacitor of the converter from the netlist at the corner, so the model uses the real value.
-     - Trimmed-error rows, pending with the model bench.
+     - Model bench: the capacitors are read from the netlist at each corner, and the trim step at 65 °C is 0.607 count a word at tt (model/firmware_map.py).
    * - D2
      - The StrongARM's kickback decides inputs within about 3 mV of the threshold when the source impedances on its two inputs differ. In a first-order loop a wrong decision only moves the integrator state, so the count is not biased, but it is an error the model does not carry.
      - Equal buffers on both latch nodes and a 1 pF MIM on vcm.

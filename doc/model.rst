@@ -51,7 +51,10 @@ Between 0 °C and 105 °C both packet errors are taken as straight lines.
 
 A packet that starts or ends more than 0.1 V outside the range of a loop that decides right
 is left out of the averages (doc/failures/model_trap_ringing.rst), and the bench prints how
-many were.
+many were. As a check on the OTA's gain, the bench also fits the leak to the kept packets of
+each transient (packet_leak_ppm). Twelve packets give it only to a few hundred ppm, and at the
+nominal corners it lies between 200 and 1000 ppm against the 405 to 457 ppm of the DC gain.
+A leak of 1000 ppm moves the count by about 0.1.
 
 Equations
 ---------
@@ -129,28 +132,36 @@ about a least-squares cubic spline with knots every 15 °C, both with quantisati
 noise. Because repeated conversions at one temperature return the same code, resolution is
 taken across temperature.
 
-The figures below are from ``signoff sim signoff/atitherm.toml model --corner tt``, then
-``--corner ss_cold,ff_hot`` and ``--corner tt --samples 3``, on the model, with block values
+The figures below are from ``signoff sim -j 3 --samples 20 signoff/atitherm.toml model``,
+which ran the three corners and 20 mismatch samples at each, on the model, with block values
 from the schematic netlists and the extracted core.
 
-================================ ========= ========= =========
-Figure                           tt        ss_cold   ff_hot
-================================ ========= ========= =========
-reading_65 (count)               485       483       487
-trim_word                        16        13        20
-untrimmed_error_c (°C)           0.38      1.84      2.00
-trim_error_c (°C)                0.38      0.68      0.52
-resolution_c (°C rms)            0.207     0.207     0.207
-packet μ error, 0 / 105 °C       +0.18 / +0.10  +0.10 / −0.05  +0.10 / +0.13
+================================ ============== ============== ==============
+Figure                           tt             ss_cold        ff_hot
+================================ ============== ============== ==============
+reading_65 (count)               485            483            487
+trim_word                        16             13             20
+untrimmed_error_c (°C)           0.38           1.85           2.00
+trim_error_c (°C)                0.38           0.68           0.52
+resolution_c (°C rms)            0.207          0.207          0.207
+packet μ error, 0 / 105 °C       +0.18 / +0.10  +0.10 / −0.07  +0.10 / +0.13
 gain, 0 / 105 °C                 5021 / 4844    4825 / 4759    5177 / 4807
 vn_high, 0 / 105 °C (µV rms)     35.8 / 44.1    34.0 / 42.0    37.6 / 46.3
-cpu_s (s)                        76        85        92
-================================ ========= ========= =========
+trim_error_c, 20 samples (°C)    0.41 to 0.85   0.41 to 1.42   0.42 to 1.00
+trim_word, 20 samples            15 to 16       11 to 15       18 to 20
+cpu_s, every run (s)             72 to 111      73 to 98       65 to 106
+================================ ============== ============== ==============
 
-The three mismatch samples at tt gave trimmed errors of 0.46 to 0.53 °C, all read 485 at
-65 °C and kept word 16. The trimmed error meets the specification's ±2.5 °C and the ±1.0 °C
-stretch row at every corner. Resolution misses the 0.2 °C stretch row at 0.207 °C, which is
-the quantisation of a first-order loop of 1024 cycles (0.72 °C / √12 = 0.21 °C).
+The trimmed error meets the specification's ±2.5 °C at every corner and on every one of the
+60 mismatch samples, and the nominal corners also meet the ±1.0 °C stretch row. Resolution
+misses the 0.2 °C stretch row at 0.207 °C, which is the quantisation of a first-order loop of
+1024 cycles (0.72 °C / √12 = 0.21 °C). Before trim the corners read within 2 counts of the
+typical part at 65 °C, and their error is mostly the spread of VBE, which the trim removes.
+The largest sample error, 1.42 °C, is ss_cold sample 14. Its VBE packet came out 3.5 mV short
+at 0 °C, so the μ error of its packets was +1.9 counts at 0 °C and −0.1 at 105 °C, a drift
+that a trim at one temperature cannot correct. Its steps at 0 °C grew with the state they
+started from by about 0.14 % of the state, three times the leak of the OTA's DC gain, which
+points at the OTA's output range in that sample.
 
 The planted fault ``tests/faults/sc_delta_unit_missing.patch`` leaves one of the five αCu
 units out. On a patched copy, ``signoff sim signoff/atitherm.toml model --corner tt`` read

@@ -40,11 +40,32 @@ def packet_errors(table, vbe_high, delta_vbe, capacitors, keep):
     """
     state, bits = packet_states(table)
     ideal_up, ideal_down, mu_ideal = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM)
-    inside = (state > -ideal_down - DECISION_MARGIN) & (state < ideal_up + DECISION_MARGIN)
-    kept = inside[:-1] & inside[1:]
+    kept = in_range(state, ideal_up, ideal_down)
     steps = state[1:] - keep * state[:-1]
     up, down, mu = mu_from_steps(steps[kept], bits[kept])
     return up - ideal_up, down - ideal_down, COUNTS * (mu - mu_ideal), int(np.count_nonzero(~kept))
+
+
+def in_range(state, up, down):
+    """Packets that start and end within the range of a loop that decides right."""
+    inside = (state > -down - DECISION_MARGIN) & (state < up + DECISION_MARGIN)
+    return inside[:-1] & inside[1:]
+
+
+def packet_leak(table, vbe_high, delta_vbe, capacitors):
+    """Share of the state lost in one transfer, fitted to the packets of a transient.
+
+    Each step is taken as its type's own step less the leak times the state before it.
+    """
+    state, bits = packet_states(table)
+    ideal_up, ideal_down, _ = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM)
+    kept = in_range(state, ideal_up, ideal_down)
+    before, bits, steps = state[:-1][kept], bits[kept], np.diff(state)[kept]
+    if any(np.unique(before[bits == kind]).size < 2 for kind in (0, 1)):
+        raise MeasureError("the leak needs packets of each type taken from different states")
+    design = np.column_stack([bits == 0, bits == 1, -before]).astype(float)
+    solution, *_ = np.linalg.lstsq(design, steps, rcond=None)
+    return float(solution[2])
 
 
 def wrong_decisions(table, margin=DECISION_MARGIN):

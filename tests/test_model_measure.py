@@ -132,6 +132,19 @@ def test_resolution_of_a_coarse_or_garbled_sweep_fails(temperature, reading):
         model.resolution(temperature, reading)
 
 
+@pytest.mark.parametrize("keep", [0.99, 0.98, 1.0])
+def test_leak_fitted_to_the_packets(keep):
+    table = converter_table(UP * 1.01, DOWN, keep=keep)
+    assert model.packet_leak(table, VBE_HIGH, DELTA_VBE, CAPACITORS) == pytest.approx(1 - keep, abs=1e-9)
+
+
+def test_leak_of_packets_of_one_type_fails():
+    table = converter_table(UP, DOWN)
+    table["v(bit)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        model.packet_leak(table, VBE_HIGH, DELTA_VBE, CAPACITORS)
+
+
 def test_a_loop_that_follows_its_state_makes_no_wrong_decision():
     assert model.wrong_decisions(converter_table(UP, DOWN)) == 0
 

@@ -16,16 +16,21 @@ and not an offset of the comparator. The deck has to be run with the .spiceinit 
 gives its runs (ngbehavior=hsa) for the draw to repeat, because a plain ngspice run gives
 other values.
 
+The artifact is not rare. The nominal ss_cold run at 105 °C decided against states of −139
+and −69 mV in 12 packets, and the same transient to 16.2 µs decided every packet right with
+method=gear (2 ns) and with a 0.1 ns largest step (457 s of CPU against about 35 s).
+
 The bench keeps the 2 ns trapezoidal transient of the packet bench, since a 0.1 ns step
 costs ten times the CPU. It prints the number of decisions against the sign of a state
 more than 0.1 V from zero (wrong_decisions_cold, wrong_decisions_hot), and leaves out of
 the packet errors every packet that starts or ends more than 0.1 V outside the range of a
 loop that decides right, from minus the ideal VBE packet to the ideal ΔVBE packet
 (packets_left_out_cold, packets_left_out_hot). The margin is wide because the comparator's
-offset under mismatch is tens of millivolts. The first mismatch samples decided against
-the sign of states of 28 to 37 mV, which only shifts the window in which the state moves.
-A first-order loop's count shifts by the offset over the sum of the two packets, about
-0.07 count for 30 mV, and the model leaves that out.
+offset under mismatch can be tens of millivolts. Three mismatch samples at tt decided
+against states of 28 to 37 mV, which was not traced to the offset or to the artifact. A
+decision of that kind keeps the state in the linear range, so every packet still measures
+its own step. A constant offset shifts a first-order loop's count by the offset over the
+sum of the two packets, about 0.07 count for 30 mV, and the model leaves that out.
 
 The reruns also bound the numerical error of a packet. Over the same four VBE packets the
 mean step was 265.28 mV with 2 ns steps, 265.38 mV with 0.1 ns steps, 265.58 mV with gear
