@@ -104,7 +104,12 @@ def block_values(settings, folder):
 
 def conversions(part, word, sample, draw):
     codes = sensor.convert(part, SWEEP, word, seed=[NOISE_SEED, sample, draw])
-    return sensor.read_temperature(codes)
+    return codes, sensor.read_temperature(codes)
+
+
+def write_sweep(path, part, codes, read):
+    columns = np.column_stack([SWEEP, sensor.mu(part, SWEEP, READ_WORD), codes, read])
+    np.savetxt(path, columns, fmt=["%.2f", "%.6f", "%d", "%.4f"], header="temperature mu_untrimmed code read")
 
 
 def main():
@@ -115,7 +120,8 @@ def main():
         part, packets = block_values(settings, folder)
         sensor.save(part, folder / "model_parameters.json")
 
-        untrimmed, _ = measure.largest_error(SWEEP, conversions(part, READ_WORD, settings["sample"], UNTRIMMED_DRAW))
+        untrimmed_codes, untrimmed_read = conversions(part, READ_WORD, settings["sample"], UNTRIMMED_DRAW)
+        untrimmed, _ = measure.largest_error(SWEEP, untrimmed_read)
         reading = int(sensor.convert(part, TRIM_TEMPERATURE, READ_WORD,
                                      seed=[NOISE_SEED, settings["sample"], READING_DRAW])[0])
         try:
@@ -125,10 +131,12 @@ def main():
             word = None
         if word is None:
             trim_error, worst_at, resolution = untrimmed, float("nan"), float("nan")
+            write_sweep(folder / "model_sweep.txt", part, untrimmed_codes, untrimmed_read)
         else:
-            read = conversions(part, word, settings["sample"], TRIMMED_DRAW)
+            codes, read = conversions(part, word, settings["sample"], TRIMMED_DRAW)
             trim_error, worst_at = measure.largest_error(SWEEP, read)
             resolution = measure.resolution(SWEEP, read)
+            write_sweep(folder / "model_sweep.txt", part, codes, read)
     except (MeasureError, ValueError, FileNotFoundError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

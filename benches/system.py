@@ -5,9 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import model as model_bench
 from measure import capacitors, ngspice
 from measure import system as measure
 from measure.wrdata import MeasureError, emit, read_table, window_mean
+from model import sensor
 from model.loop import BlockValues, loaded_front_end, refined_count, run
 
 ROOT = Path.cwd()
@@ -39,13 +41,31 @@ def front_end(settings, folder):
     return vbe_high, vbe_high - vbe_low
 
 
-def block_values(settings, folder, vbe_high, delta_vbe):
+def capacitor_sets(settings, folder):
+    """Capacitor sets at the corner's temperature and at both ends of the range."""
     mims = capacitors.converter_mims(Path(settings["netlist"]).read_text())
-    temperature = float(settings["temp"])
-    found = capacitors.measure(mims, f".include {settings['header']}", folder, [temperature])[temperature]
-    sets = capacitors.sets(found)
+    temperatures = sorted({float(settings["temp"]), *model_bench.ENDS.values()})
+    found = capacitors.measure(mims, f".include {settings['header']}", folder, temperatures)
+    return {temperature: capacitors.sets(values) for temperature, values in found.items()}
+
+
+def block_values(sets, vbe_high, delta_vbe):
     return BlockValues(vbe_high=vbe_high, delta_vbe=delta_vbe, c_unit=sets["cv"], c_delta=sets["cd"],
                        c_trim=sets["ct"], c_int=sets["cint"], trim=TRIM)
+
+
+def packet_model_mu(values, folder, sets, temperature):
+    """μ of the model with each packet type's error, as the model bench measures it at 0 °C and
+    105 °C on its own short transient of the macro, taken at the corner's temperature."""
+    settings = model_bench.environment()
+    gains = model_bench.ota_gain(settings, folder)
+    packets = model_bench.converter(settings, folder, sets, gains)
+    ends = list(model_bench.ENDS)
+    error_up = sensor.between_ends([packets[end]["error_up"] for end in ends], temperature)
+    error_down = sensor.between_ends([packets[end]["error_down"] for end in ends], temperature)
+    up = values.step_up + float(error_up)
+    down = values.step_down + float(error_down)
+    return up / (up + down)
 
 
 def transistor_run(settings, folder):
@@ -74,7 +94,9 @@ def main():
         vccd = float(settings["vccd"])
         kelvin = float(settings["temp"]) + 273.15
         vbe_high, delta_vbe = front_end(settings, folder)
-        values = block_values(settings, folder, vbe_high, delta_vbe)
+        sets = capacitor_sets(settings, folder)
+        values = block_values(sets[float(settings["temp"])], vbe_high, delta_vbe)
+        mu_packets = packet_model_mu(values, folder, sets, float(settings["temp"]))
         wave, cpu = transistor_run(settings, folder)
 
         time = wave["time"]
@@ -116,6 +138,8 @@ def main():
     emit("ones_fine_model", fine_model)
     emit("ones_fine_error", abs(fine - fine_model))
     emit("ones_fine_error_loaded_model", abs(fine - DECISIONS * loaded.mu))
+    emit("ones_fine_packet_model", DECISIONS * mu_packets)
+    emit("ones_fine_error_packet_model", abs(fine - DECISIONS * mu_packets))
     emit("first_bit", int(bits[0]))
     emit("residue_start_mv", residue_start * 1e3)
     emit("residue_end_mv", residue_end * 1e3)

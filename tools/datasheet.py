@@ -9,7 +9,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches.model import SWEEP, trimmed_conversions
 from measure.wrdata import MeasureError, read_table
 from model import sensor
 
@@ -78,18 +77,28 @@ def characteristics(run, name):
     return "\n".join(out) + "\n"
 
 
-def model_parts(run, corner):
-    """The nominal part and the mismatch samples of a corner."""
-    folder = run / "spec" / "model" / corner
-    nominal = folder / "model_parameters.json"
-    samples = sorted(path for path in folder.glob("*/model_parameters.json"))
-    return sensor.load(nominal), [sensor.load(path) for path in samples]
+def model_sweep(folder):
+    """Temperature, untrimmed μ, code and reading after trim of one model run."""
+    path = folder / "model_sweep.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 4 or table.shape[0] < 100:
+        raise MeasureError(f"{path} holds {table.shape} values, not a sweep of four columns")
+    return table.T
+
+
+def model_runs(run, corner):
+    """The nominal run folder of a corner and its mismatch samples' folders."""
+    spec = run / "spec" / "model"
+    samples = sorted(spec.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    return spec / corner, samples
 
 
 def plot_front_end(run, path):
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     for corner in CORNERS:
-        part, _ = model_parts(run, corner)
+        part = sensor.load(model_runs(run, corner)[0] / "model_parameters.json")
         temperatures = np.asarray(part.temperatures)
         left.plot(temperatures, np.asarray(part.vbe_high) * 1e3, color=COLOURS[corner], label=corner)
         right.plot(temperatures, np.asarray(part.delta_vbe) * 1e3, color=COLOURS[corner], label=corner)
@@ -102,14 +111,12 @@ def plot_front_end(run, path):
 
 
 def plot_transfer(run, path):
-    part, _ = model_parts(run, "tt")
-    reading, word, read = trimmed_conversions(part, 0)
+    temperature, mu, code, _ = model_sweep(model_runs(run, "tt")[0])
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
-    left.plot(SWEEP, sensor.mu(part, SWEEP, sensor.CENTRE_WORD), color="tab:blue")
+    left.plot(temperature, mu, color="tab:blue")
     left.set(xlabel="temperature (°C)", ylabel="μ at trim word 16")
-    codes = sensor.convert(part, SWEEP, word, seed=0)
-    right.step(SWEEP, codes, where="mid", color="tab:blue", linewidth=0.8)
-    right.set(xlabel="temperature (°C)", ylabel=f"code at trim word {word}")
+    right.step(temperature, code, where="mid", color="tab:blue", linewidth=0.8)
+    right.set(xlabel="temperature (°C)", ylabel="code after trim")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -118,15 +125,15 @@ def plot_transfer(run, path):
 def plot_trimmed_error(run, path):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        nominal, samples = model_parts(run, corner)
-        for index, part in enumerate(samples, start=1):
-            _, word, read = trimmed_conversions(part, index)
-            if word is not None:
-                axis.plot(SWEEP, read - SWEEP, color=COLOURS[corner], linewidth=0.4, alpha=0.6)
-        _, word, read = trimmed_conversions(nominal, 0)
-        axis.plot(SWEEP, read - SWEEP, color=COLOURS[corner], linewidth=1.2, label=f"{corner}, {len(samples)} samples")
-    axis.axhline(2.5, color="black", linewidth=0.8, linestyle="--")
-    axis.axhline(-2.5, color="black", linewidth=0.8, linestyle="--")
+        nominal, samples = model_runs(run, corner)
+        for folder in samples:
+            temperature, _, _, read = model_sweep(folder)
+            axis.plot(temperature, read - temperature, color=COLOURS[corner], linewidth=0.4, alpha=0.5)
+        temperature, _, _, read = model_sweep(nominal)
+        axis.plot(temperature, read - temperature, color=COLOURS[corner], linewidth=1.2,
+                  label=f"{corner}, {len(samples)} samples")
+    for limit in (-2.5, 2.5):
+        axis.axhline(limit, color="black", linewidth=0.8, linestyle="--")
     axis.set(xlabel="temperature (°C)", ylabel="error after trim (°C)")
     axis.legend(fontsize=8)
     figure.tight_layout()
@@ -152,10 +159,10 @@ def plot_wake(run, path):
         wave = read_table(run / "spec" / "wake" / corner / "wake.txt", ["time", "v(en)", "v(vbeh)", "v(vbel)"])
         time = wave["time"]
         delta = wave["v(vbeh)"] - wave["v(vbel)"]
-        axis.plot(time * 1e6, (delta - delta[-1]) * 1e3, color=COLOURS[corner], label=corner)
-    axis.axvline(wave["time"][np.argmax(wave["v(en)"] > 0.5 * wave["v(en)"].max())] * 1e6 + 10,
-                 color="black", linewidth=0.8, linestyle="--")
-    axis.set(xlabel="time (µs)", ylabel="ΔVBE − final (mV)", ylim=(-5, 5))
+        enable = time[np.argmax(wave["v(en)"] > 0.5 * wave["v(en)"].max())]
+        axis.plot((time - enable) * 1e6, (delta - delta[-1]) * 1e3, color=COLOURS[corner], label=corner)
+    axis.axvline(10, color="black", linewidth=0.8, linestyle="--")
+    axis.set(xlabel="time after enable (µs)", ylabel="ΔVBE − final (mV)", ylim=(-5, 5))
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -167,7 +174,7 @@ CURVES = [
     ("datasheet_transfer.png", plot_transfer, "μ at the untrimmed word and the code after trim against temperature at tt, nominal devices (model)"),
     ("datasheet_trimmed_error.png", plot_trimmed_error, "error after the one-point trim at 65 °C against temperature, nominal devices (thick) and mismatch samples (thin) at each corner (model)"),
     ("datasheet_noise.png", plot_noise, "noise spectrum of the QH diode node (frontend bench, .noise on the extracted core, an estimate)"),
-    ("datasheet_wake.png", plot_wake, "ΔVBE after enable against its final value; the dashed line is 10 µs after enable (wake bench, extracted core and schematic bias)"),
+    ("datasheet_wake.png", plot_wake, "ΔVBE after enable against its final value, with a dashed line 10 µs after enable (wake bench, extracted core and schematic bias)"),
 ]
 
 
