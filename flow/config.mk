@@ -1,0 +1,24 @@
+FLOW_DIR := $(patsubst %/,%,$(dir $(realpath $(lastword $(MAKEFILE_LIST)))))
+
+export DESIGN_NAME = atitherm_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/atitherm_ctrl.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6
+
+# corners for repair and timing
+#
+# The ss file at 1.60 V is the nearest at or below the 1.71 V floor, and at that supply
+# the -40 C file is slower than the 100 C one, so it bounds every delay from 0 to 105 C.
+# The ff files are all at 1.95 V, just above the 1.89 V ceiling, and there the 100 C file
+# is the faster, so it bounds the short paths of the whole range.
+KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+export NUM_CORES = 2
