@@ -6,9 +6,9 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists rtl layout system crossings tests clean
+.PHONY: all netlists rtl ctrl layout system crossings tests clean
 
-all: netlists rtl layout
+all: netlists rtl ctrl layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,19 @@ $(BUILD)/rtl/atitherm_ctrl.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s atitherm_ctrl -o $@ \
 		$(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v $(wildcard rtl/*.sv)
+
+ctrl: $(BUILD)/ctrl/atitherm_ctrl.spice
+
+# the controller as kit cells at transistor level, for the sleep and power benches
+SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SC_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+$(BUILD)/ctrl/atitherm_ctrl.json: rtl/atitherm_ctrl.sv tools/ctrl_synth.tcl
+	@mkdir -p $(BUILD)/ctrl
+	SC_LIB=$(SC_LIB) SYNTH_OUT=$(BUILD)/ctrl yosys -q -l $(BUILD)/ctrl/yosys.log -c tools/ctrl_synth.tcl
+
+$(BUILD)/ctrl/atitherm_ctrl.spice: $(BUILD)/ctrl/atitherm_ctrl.json tools/ctrl_spice.py spice/atitherm_ctrl_cosim.spice
+	python3 tools/ctrl_spice.py $< $(SC_SPICE) spice/atitherm_ctrl_cosim.spice $@
 
 layout: $(BUILD)/layout/atitherm_core.gds
 
