@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import model as model_bench
-from measure import capacitors, ngspice
+from measure import capacitors, controller, ngspice
 from measure import system as measure
 from measure.wrdata import MeasureError, emit, read_table, window_mean
 from model import sensor
@@ -122,6 +122,11 @@ def main():
                   + window_mean(time, wave["i(vccd)"], start, stop) * vccd
                   + window_mean(time, wave["i(vref)"], start, stop) * vdd)
 
+        # the controller runs as RTL above, so its own vccd power comes from its kit-cell netlist
+        controller_power = controller.active_power(settings, folder)
+        macro_power = power
+        power = macro_power + controller_power
+
         model_bits, model_residue = run(values, DECISIONS, first_bit=int(bits[0]), residue=residue_start)
         ones_model = int(model_bits.sum())
         fine = refined_count(ones, DECISIONS, residue_start, residue_end, values)
@@ -153,6 +158,8 @@ def main():
     emit("vbe_high_model_mv", values.vbe_high * 1e3)
     emit("vbe_high_end_mv", vbe_high_end * 1e3)
     emit("active_uw", power * 1e6)
+    emit("active_macro_uw", macro_power * 1e6)
+    emit("active_controller_uw", controller_power * 1e6)
     emit("cpu_s", cpu)
     return 0
 
