@@ -7,9 +7,10 @@ if ! command -v make >/dev/null 2>&1; then
     apt-get install -y --no-install-recommends make
 fi
 
-for tool in ngspice xschem iverilog magic netgen klayout signoff; do
+for tool in ngspice xschem iverilog vvp yosys openroad magic netgen klayout signoff; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice has no ivlng.so for d_cosim" >&2; exit 1; }
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "setup: FLOW_HOME holds no OpenROAD flow" >&2; exit 1; }
 
 python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib

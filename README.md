@@ -22,7 +22,7 @@ atitherm is a duty-cycled BJT thermal sensor hard macro for the hotspots of a ma
 | atitherm_macro | spice/atitherm_macro.spice | the six leaves and the buffers of the digital pins |
 | atitherm_ctrl | rtl/atitherm_ctrl.sv | sequencer, ones counter, idle clock gate (sky130_fd_sc_hd__dlclkp_1); see doc/controller.rst |
 
-The leaves are xschem schematics drawn by hand, netlisted by `make netlists` into build/cells, and the core's layout is drawn by `make layout` into build/layout. The model of the converter loop is in model/loop.py, and the measurements that the benches print are in measure/.
+The leaves are xschem schematics drawn by hand, netlisted by `make netlists` into build/cells, and the core's layout is drawn by `make layout` into build/layout. `make ctrl` synthesises the controller with Yosys into kit cells and writes their transistor-level netlist into build/ctrl for the sleep and power benches. The error-and-noise model, the trim procedure (model/trim.py) and the firmware map (model/firmware_map.py, written by model/fit_map.py) are in model/, and the measurements that the benches print are in measure/.
 
 In each cycle the converter samples every capacitor set in φ1 and moves the bottom plates that the decision selects in φ2. At the falling clock edge pout opens first, so Cint holds the integrator state while the plates are still driven. p1e closes right after it, the φ2 switches open, the comparator reads nint, Cint's own plate, and only then does p1 close. doc/failures/sc_switch_charge.rst gives the reasons for this order.
 
@@ -47,7 +47,10 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
 | packet | benches/packet.sp | the macro without the controller for 40 cycles after the integrator reset at 0 °C and 105 °C, the step of each packet type and the μ error against an unloaded front end and the netlist's capacitors |
 | trim | benches/trim.sp | the same run at trim words 0, 15, 16, 17 and 31, the μ step per word |
 | clock | benches/clock.sp | the clock generator in the running macro, the least margin of each ordering of the switch gates |
-| system | benches/system.py | the whole macro on transistors with the controller as RTL through d_cosim on Icarus, 200 decisions after the integrator reset, against the loop model on the same corner's front-end operating point and capacitor values |
+| system | benches/system.py | the whole macro on transistors with the controller as RTL through d_cosim on Icarus, 200 decisions after the integrator reset, against the loop model on the same corner's front-end operating point and capacitor values, and against the model with the packet errors of its own short converter transient; active power adds the controller's vccd power from its kit-cell netlist (benches/controller_power.sp) |
+| model | benches/model.py | the front end over 0 to 105 °C, the OTA's gain, the capacitors, .noise of the diode nodes and a short converter transient at 0 °C and 105 °C for the packet errors, then the error-and-noise model (model/), the one-point trim at 65 °C and the firmware map over a 0.05 °C sweep (doc/model.rst) |
+| logic | benches/logic.py | the controller's self-checking testbench and reset test in Icarus (tb/) |
+| flow | flow/run.py | the controller through the stock OpenROAD flow on sky130hd, routed, and timed at the slow and fast corners with a 5 % derate |
 | core | benches/core.sp | the extracted core alone with bench bias, noise on the QH diode node (signoff/atitherm_core.toml) |
 
 The packet_drift, trim_monotonic, trim_step_spread and clock_gap rows are the project's own and are not locked.
@@ -126,8 +129,10 @@ Single-threaded ngspice time of each bench at each corner, from the run logs of 
 
 ## Documents
 
+- doc/datasheet.rst: the reference manual of the macro, with its electrical characteristics and curves from a sign-off run
+- doc/model.rst: the error-and-noise model, the trim procedure and the firmware map
 - doc/design_review.rst: faults found in the plan and in the review of the first landing, their fixes and the runs that cover them
 - doc/core_layout.rst: the drawn core, its floorplan, centroid orders and port labels
 - doc/crossings.rst: figures of every block's shortest bench at the crossings of the ranges
-- doc/controller.rst: the controller's pins and sequence
+- doc/controller.rst: the controller's pins, sequence, verification and physical design
 - doc/failures/: design failures met on the way, each with its cause and fix
