@@ -40,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk rst_int en bit i(vccd) code0 code1 code2 code3 code4
-tran 20n 44.5u
+tran 5n 44.5u
 wrdata controller_power.txt v(clk) v(rst_int) v(en) v(bit) i(vccd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .endc
 .end

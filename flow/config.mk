@@ -21,4 +21,8 @@ export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# the idle clock reaches the gate and the synchroniser every cycle, so the tree is
+# built from small buffers to keep its switching out of the sleep current
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+
 export NUM_CORES = 2
