@@ -96,3 +96,81 @@ for ngspice's ``d_cosim`` on Icarus (``simulation="ivlng"``). The model reads th
 their threshold at 0.9 V. Each output leaves through a DAC bridge with 1 ns edges, is scaled to
 the level of ``vccd`` and drives its pin through 1 kΩ. The wrapper draws no current from
 ``vccd``, so the controller's supply current needs its gate-level netlist.
+
+Physical design
+---------------
+
+The controller is placed and routed by the stock OpenROAD flow on sky130hd (``flow/config.mk``,
+``flow/constraint.sdc``), run by ``python3 -m flow.run`` into its own work folder (``build/flow``
+by hand, the run folder under signoff). The script then reopens the routed database once for
+each corner, reads the flow's extracted SPEF, applies a derate of 0.95 early and 1.05 late and
+takes the worse of setup and hold slack, recovery and removal on ``rst_n`` included. The
+violations are counted from the detailed router's report and must agree with the last router
+iteration in its log.
+
+The constraints put a 1 MHz clock on ``clk``. ``bit`` is given 0 to 100 ns after the falling
+edge, because the comparator latch changes just after it. ``start`` and ``rst_n`` arrive up to
+200 ns after the rising edge. ``en``, ``boost`` and ``rst_int`` must be valid 400 ns after the
+rising edge, 100 ns ahead of the falling edge at which the macro's phases change, and the
+outputs to the system 800 ns after it.
+
+The slow corner is ``sky130_fd_sc_hd__ss_n40C_1v60`` and the fast corner is
+``sky130_fd_sc_hd__ff_100C_1v95``. The kit has no files at 1.71 V, 1.89 V, 0 °C or 105 °C, so
+each corner is the file just outside the range that gives the extreme delay (an inverter is
+slower at -40 °C than at 100 °C at 1.60 V, and faster at 100 °C than at -40 °C at 1.95 V).
+The clock tree is built from ``clkbuf_2``, because the branch to the clock gate and the start
+synchroniser toggles in power-down and the flow's default ``clkbuf_16`` tree drew 1.25 µA there
+(routed netlist at ff_hot, below).
+
+Results of ``signoff sim signoff/atitherm.toml flow`` (routed layout, RCX parasitics):
+
+============================== =========================
+Figure                         Value
+============================== =========================
+cells (without taps and fill)  143
+cell area                      1659 µm²
+die area                       4888 µm²
+slack at the slow corner       0.110 ns (hold, setup 396.7 ns)
+slack at the fast corner       0.108 ns (hold, setup 398.9 ns)
+routing violations             0
+============================== =========================
+
+The timing script was also run by hand on the first routed design (``clkbuf_16`` tree) with the
+other kit files near the range. Its worst slacks were 0.498 ns with ``ss_100C_1v60``, 0.096 ns
+with ``ff_n40C_1v95`` and 0.214 ns with ``tt_025C_1v80``, all of them hold.
+
+Transistor-level netlist
+------------------------
+
+``make ctrl`` synthesises the RTL with Yosys to the kit's cells at the tt Liberty
+(``tools/ctrl_synth.tcl``, abc, the ``dlclkp_1`` instance kept) and writes
+``build/ctrl/atitherm_ctrl.spice`` with ``tools/ctrl_spice.py``. The subcircuit has the ports
+of ``spice/atitherm_ctrl_cosim.spice`` in the same order and holds 132 cells. The kit's SPICE
+models of the 32 cell types follow it, with VPWR and VPB on ``vccd`` and VGND and VNB on
+``vss``. Note that this netlist has neither the clock tree nor the buffers that the flow adds
+(143 cells when routed).
+
+The sleep bench (``benches/sleep.sp``) runs the macro and this netlist together with the bench
+clock running, ``rst_n`` released after 0.2 µs and ``start`` low, and prints the vdda and vccd
+currents apart (``idd_macro_ua``, ``idd_ctrl_ua``) and their sum (``idd_ua``). Figures at
+105 °C, schematic macro and kit cells:
+
+=============================== ============ =========== ========
+Run                             idd_macro_ua idd_ctrl_ua idd_ua
+=============================== ============ =========== ========
+``sleep --corner ff_hot``       0.399        0.078       0.477
+``sleep --corner tt``           0.095        0.031       0.125
+routed netlist, ff_hot, by hand 0.400        0.283       0.682
+=============================== ============ =========== ========
+
+The last row is the same deck with ``atitherm_ctrl`` taken from the flow's ``6_final.v``
+(``clkbuf_2`` tree) through the same converter. With the default tree of ``clkbuf_16`` it gave
+1.25 µA for the controller.
+
+``benches/controller_power.sp`` runs the netlist alone through a start and 30 counting cycles
+with ``bit`` toggling every cycle, and ``measure.controller.active_power`` returns the mean vccd
+power over those cycles. It checks that the controller counted exactly the ones that it was fed.
+At tt, 1.8 V and 27 °C it gave 0.98 µW (a 5 ns step, against 0.99 µW at a 1 ns step), run by
+hand with the model header that signoff writes for tt. The system bench adds this figure to
+``active_uw``. The routed netlist stopped counting in the same deck
+(doc/failures/ctrl_routed_netlist_count.rst), so it has no active figure yet.

@@ -11,8 +11,8 @@ set_input_delay -clock clk -clock_fall -min 0 [get_ports bit]
 set_input_delay -clock clk -max 200 [get_ports {start rst_n}]
 set_input_delay -clock clk -min 0 [get_ports {start rst_n}]
 
-# the macro acts on en, boost and rst_int at the next falling edge, through its pin buffers
-set_output_delay -clock clk -max 400 [get_ports {en boost rst_int}]
+# en, boost and rst_int settle through the pin buffers well ahead of the falling edge
+set_output_delay -clock clk -max 600 [get_ports {en boost rst_int}]
 set_output_delay -clock clk -min 0 [get_ports {en boost rst_int}]
 
 set_output_delay -clock clk -max 200 [get_ports {code[*] done busy}]

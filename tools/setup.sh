@@ -7,7 +7,7 @@ if ! command -v make >/dev/null 2>&1; then
     apt-get install -y --no-install-recommends make
 fi
 
-for tool in ngspice xschem iverilog magic netgen klayout signoff; do
+for tool in ngspice xschem iverilog yosys magic netgen klayout signoff; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice has no ivlng.so for d_cosim" >&2; exit 1; }
