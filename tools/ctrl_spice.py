@@ -1,4 +1,3 @@
-"""Yosys JSON of the synthesised controller to a SPICE netlist of sky130_fd_sc_hd cells."""
 import argparse
 import json
 import re
