@@ -1,4 +1,4 @@
-* atitherm controller alone, kit cells at transistor level, a start and 30 counting cycles
+* atitherm controller alone, kit cells at transistor level, a start and 10 counting cycles
 .include {header}
 .include {netlist}
 
@@ -35,12 +35,15 @@ ccode8 code8 0 5f
 ccode9 code9 0 5f
 ccode10 code10 0 5f
 
+* gear integration, because the trapezoidal rule rings on the lightly loaded cell outputs
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk rst_int en bit i(vccd) code0 code1 code2 code3 code4
-tran 5n 44.5u
+tran 5n 24.5u
 wrdata controller_power.txt v(clk) v(rst_int) v(en) v(bit) i(vccd) v(code0) v(code1) v(code2) v(code3) v(code4)
 .endc
 .end

@@ -20,7 +20,7 @@ Pin      Direction Description
 clk      in        1 MHz clock, free-running, also in power-down
 rst_n    in        asynchronous reset, active low
 start    in        conversion request, synchronised by two flops; a request seen while idle
-                   starts a conversion, one sampled at E1034 or later starts the next one
+                   starts a conversion, one sampled at E1035 or later starts the next one
 bit      in        comparator decision from the macro, sampled at the rising edge of ``clk``
 en       out       powers the macro up, high from the first cycle of wake to the end of counting
 boost    out       high for the first two cycles of wake
@@ -39,7 +39,9 @@ Sequence
 --------
 
 The edges below are rising edges of the gated clock, counted from the edge E0 at which ``busy``
-rises. A request reaches E0 on the third rising edge of ``clk`` after ``start`` rises.
+rises. A request reaches E0 on the second rising edge of ``clk`` after ``start`` rises. The
+synchroniser's first flop takes the rising edge and its second the falling edge, so the
+sequencer on the gated clock sees the request half a cycle from any of its edges.
 
 ============ ==================================================================================
 Edge         Event
@@ -119,7 +121,7 @@ check that fails.
 Check               Cases
 =================== ================================================================================
 sequence            ``en``, ``busy``, ``boost``, ``rst_int`` and ``done`` after every edge from E0 to
-                    E1036 against the sequence table, with E0 on the third rising edge after
+                    E1036 against the sequence table, with E0 on the second rising edge after
                     ``start`` rises, and ``code`` at zero from E0 to E10
 result              ``code`` after E1035 against the reference count, which must itself lie within
                     2 of 1024·μ and equal the known answer where there is one
@@ -129,22 +131,22 @@ result              ``code`` after E1035 against the reference count, which must
 code held (R4)      ``code`` unchanged from ``done`` until the next E0, at every edge and on any change
                     of the signal
 idle                every output at rest, ``code`` held and the gated clock stopped while idle and
-                    during the two edges of a request
-start while busy    pulses across E4 to E5, E10, E501 to E502 and E1033, and a level from E21 to
-                    E1000, change nothing
+                    during the edge of a request
+start while busy    a level from the request to E5, pulses at E10, E501 to E502 and E1034, and a
+                    level from E21 to E1000, change nothing
 reset               ``rst_n`` falls half a cycle after E1, E10, E600 and E1035, when ``boost``,
                     ``rst_int``, a partial ``code`` and ``done`` are high. Every output is at its
                     reset value 1 ns later and through three edges in reset, and the next conversion
                     is checked in full
 back to back        ``start`` held high through three conversions, each E0 on the E1036 of the one
-                    before, and a pulse sampled only at E1034, which chains the next conversion the
+                    before, and a pulse sampled only at E1035, which chains the next conversion the
                     same way
 =================== ================================================================================
 
-The start synchroniser adds two edges of latency to every request, and ``start`` must be high
-at one rising edge of ``clk`` to be seen at all. Start sampled high at E0 to E1033 reaches the
-second flop while ``busy`` is still high and is dropped. Start sampled high at E1034 starts
-the next conversion at E1036, right after ``done``.
+The start synchroniser adds one and a half cycles of latency to every request, and ``start``
+must be high at one rising edge of ``clk`` to be seen at all. Start sampled high at E0 to E1034
+reaches the second flop while ``busy`` is still high and is dropped. Start sampled high at
+E1035 starts the next conversion at E1036, right after ``done``.
 
 The reset test ``tb/atitherm_ctrl_reset_tb.sv`` holds 80 copies of the controller, one for
 each combination of ``start`` and ``bit`` at 0, 1, x or z and ``clk`` at 0, 1, x, z or running.
@@ -164,20 +166,20 @@ Results
 ~~~~~~~
 
 The figures below are RTL simulations in Icarus Verilog 13.0 of the controller in this
-revision, from ``make logic`` and ``signoff sim signoff/atitherm.toml logic``, which gave the
-same figures.
+revision, from ``make logic``.
 
 =================== ================================================================================
 Figure              Result
 =================== ================================================================================
-failures            0 in 148 561 checks over 26 conversions, 4 of them cut short by reset
+failures            0 in 148 400 checks over 26 conversions, 4 of them cut short by reset
 unknown_outputs     0 of 1280 output bits in 80 cases
 =================== ================================================================================
 
 The planted fault ``tests/faults/ctrl_counter_drops_last.patch`` makes the ones counter drop
-the decision sampled at E1034. Applied to a copy of the project, it gave ``failures = 152`` and
+the decision sampled at E1034. Applied to a copy of the project, it gave ``failures = 142`` and
 ``unknown_outputs = 0``. Variants of the RTL made by hand in scratch copies were each caught as
-follows.
+follows. These variants were run on the revision before the second synchroniser flop moved to
+the falling edge, and were not run again after it.
 
 ======================================================= ========== ===============
 Variant                                                 failures   unknown_outputs
@@ -220,20 +222,21 @@ The clock tree is built from ``clkbuf_2``, because the branch to the clock gate 
 synchroniser toggles in power-down and the flow's default ``clkbuf_16`` tree drew 1.25 µA there
 (routed netlist at ff_hot, below).
 
-Results of ``signoff sim signoff/atitherm.toml flow`` (routed layout, RCX parasitics):
+Results of ``signoff sim signoff/atitherm.toml flow`` (routed layout, RCX parasitics), with the
+second synchroniser flop on the falling edge:
 
 ============================== =========================
 Figure                         Value
 ============================== =========================
-cells (without taps and fill)  143
-cell area                      1659 µm²
-die area                       4888 µm²
-slack at the slow corner       0.110 ns (hold, setup 396.7 ns)
-slack at the fast corner       0.108 ns (hold, setup 398.9 ns)
+cells (without taps and fill)  147
+cell area                      1652 µm²
+die area                       4733 µm²
+slack at the slow corner       0.176 ns (hold, setup 298.6 ns)
+slack at the fast corner       0.153 ns (hold, setup 299.4 ns)
 routing violations             0
 ============================== =========================
 
-The timing script was also run by hand on the first routed design (``clkbuf_16`` tree) with the
+The timing script was also run by hand on the first routed design, before that change (``clkbuf_16`` tree) with the
 other kit files near the range. Its worst slacks were 0.498 ns with ``ss_100C_1v60``, 0.096 ns
 with ``ff_n40C_1v95`` and 0.214 ns with ``tt_025C_1v80``, all of them hold.
 
@@ -265,10 +268,12 @@ The last row is the same deck with ``atitherm_ctrl`` taken from the flow's ``6_f
 (``clkbuf_2`` tree) through the same converter. With the default tree of ``clkbuf_16`` it gave
 1.25 µA for the controller.
 
-``benches/controller_power.sp`` runs the netlist alone through a start and 30 counting cycles
+``benches/controller_power.sp`` runs the netlist alone through a start and 10 counting cycles
 with ``bit`` toggling every cycle, and ``measure.controller.active_power`` returns the mean vccd
 power over those cycles. It checks that the controller counted exactly the ones that it was fed.
-At tt, 1.8 V and 27 °C it gave 0.98 µW (a 5 ns step, against 0.99 µW at a 1 ns step), run by
-hand with the model header that signoff writes for tt. The system bench adds this figure to
-``active_uw``. The routed netlist stopped counting in the same deck
-(doc/failures/ctrl_routed_netlist_count.rst), so it has no active figure yet.
+The deck integrates with Gear's method at a 5 ns step. With the trapezoidal rule at that step
+the count at tt came out two short after the synchroniser change, while a 1 ns step had given
+0.99 µW against 0.98 µW at 5 ns before it. The 30-cycle deck with Gear, run by hand with the
+model headers of the three corners, gave 0.87 µW at tt, 0.76 µW at ss_cold and 1.55 µW at
+ff_hot. The system bench adds this figure to ``active_uw``. The routed netlist stopped counting
+in the same deck (doc/failures/ctrl_routed_netlist_count.rst), so it has no active figure yet.

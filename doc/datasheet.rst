@@ -60,19 +60,19 @@ are not brought out.
 Conversion
 ----------
 
-A conversion starts on the third rising edge of ``clk`` after ``start`` rises (E0). The
+A conversion starts on the second rising edge of ``clk`` after ``start`` rises (E0). The
 controller then raises ``en`` and ``busy``, holds ``boost`` for two cycles so that the mirror
 gates slew quickly, waits ten cycles in all for the front end to settle, shorts the integrator
 for one cycle and counts the ones among the next 1024 decisions. At E1035 it powers the macro
 down and raises ``done`` for one cycle, so a conversion takes 1036 cycles (1.036 ms at 1 MHz)
 from E0. ``code`` is valid from ``done`` until the next request reaches E0, and shows a partial
 count while ``busy`` is high. A request while ``busy`` is high is ignored, except one sampled
-at E1034 or later, which starts the next conversion right after ``done``.
+at E1035 or later, which starts the next conversion right after ``done``.
 
 ======================== ================ =============================================
 Step                     Edges            Time at 1 MHz
 ======================== ================ =============================================
-request synchronised     2 edges          up to 3 µs after ``start`` rises
+request synchronised     1.5 cycles       up to 2 µs after ``start`` rises
 wake (``boost`` 2 cycles) E0 to E10       10 µs
 integrator reset         E10 to E11       1 µs
 decisions counted        E11 to E1034     1024 µs

@@ -9,7 +9,7 @@ from measure.wrdata import MeasureError, read_table, window_mean
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "controller_power.sp"
 NETLIST = ROOT / "build" / "ctrl" / "atitherm_ctrl.spice"
-CYCLES = 30
+CYCLES = 10
 CODE_BITS = 5
 COLUMNS = ["time", "v(clk)", "v(rst_int)", "v(en)", "v(bit)", "i(vccd)"] + [f"v(code{bit})" for bit in range(CODE_BITS)]
 

@@ -25,9 +25,18 @@ module atitherm_ctrl (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            request <= 2'b00;
+            request[0] <= 1'b0;
         else
-            request <= {request[0], start};
+            request[0] <= start;
+
+    // The second stage takes the falling edge, so that the sequencer on the gated clock sees
+    // request[1] half a cycle from any edge of it. On a rising edge it would race the delay of
+    // the clock gate, which only a balanced clock tree wins.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            request[1] <= 1'b0;
+        else
+            request[1] <= request[0];
 
     // idle clock gate
     wire gated_clk;

@@ -90,11 +90,11 @@ module atitherm_ctrl_tb;
     always @(posedge dut.gated_clk)
         gated_edges++;
 
-    // Start rises after a falling edge, so E0 is the third rising edge after it. A width
-    // past two leaves start high.
+    // Start rises after a falling edge, so E0 is the second rising edge after it. A width
+    // past one leaves start high.
     task automatic request(input int width, input logic [10:0] result);
         start = 1'b1;
-        for (int edge_index = 1; edge_index <= 2; edge_index++) begin
+        for (int edge_index = 1; edge_index <= 1; edge_index++) begin
             gated_edges = 0;
             @(negedge clk);
             if (edge_index == width)
@@ -168,6 +168,11 @@ module atitherm_ctrl_tb;
             if (k < FIRST_COUNTED)
                 expect_code(11'd0, where);
 
+            if (k == start_from)
+                start = 1'b1;
+            if (k == start_to)
+                start = 1'b0;
+
             if (k == DONE_EDGE) begin
                 expect_code(ones[10:0], where);
                 frozen_value = ones[10:0];
@@ -177,11 +182,6 @@ module atitherm_ctrl_tb;
             end
             if (k == DONE_EDGE + 1)
                 expect_code(ones[10:0], where);
-
-            if (k == start_from)
-                start = 1'b1;
-            if (k == start_to)
-                start = 1'b0;
         end
 
         // the reference itself against the loop's bound and any known answer
@@ -272,13 +272,13 @@ module atitherm_ctrl_tb;
         convert(0.125, 0.0, -1, 20, 1000, -1, 1'b0, result);
         stay_idle(20, result);
 
-        // start sampled at E1033 is dropped, and at E1034 it starts the next conversion at E1036
+        // start sampled at E1034 is dropped, and at E1035 it starts the next conversion at E1036
         request(1, result);
-        convert(0.875, 0.0, -1, LAST_COUNTED - 2, LAST_COUNTED - 1, -1, 1'b0, result);
+        convert(0.875, 0.0, -1, LAST_COUNTED - 1, LAST_COUNTED, -1, 1'b0, result);
         stay_idle(20, result);
 
         request(1, result);
-        convert(0.875, -0.2, -1, LAST_COUNTED - 1, LAST_COUNTED, -1, 1'b1, result);
+        convert(0.875, -0.2, -1, LAST_COUNTED, DONE_EDGE, -1, 1'b1, result);
         convert(0.4, 0.0, -1, -1, -1, -1, 1'b0, result);
         stay_idle(20, result);
 

@@ -29,7 +29,7 @@ def run(stop=50e-6, counted=None, outside=-1e-6, inside=-2e-6, extra_reset=False
         count[time > edge + 1e-9] = sampled[:index + 1].sum()
     if counted is not None:
         count = np.minimum(count, counted)
-    current = np.where((time >= RESET_EDGE) & (time <= RESET_EDGE + 30 * PERIOD), inside, outside)
+    current = np.where((time >= RESET_EDGE) & (time <= RESET_EDGE + controller.CYCLES * PERIOD), inside, outside)
     table = {"time": time, "v(clk)": clk, "v(rst_int)": rst_int, "v(en)": en, "v(bit)": bit, "i(vccd)": current}
     for bit_index in range(controller.CODE_BITS):
         table[f"v(code{bit_index})"] = VCCD * ((count >> bit_index) & 1)
@@ -51,7 +51,7 @@ def test_current_returned_to_the_supply_reads_negative():
 
 def test_a_controller_that_stops_counting_fails():
     with pytest.raises(MeasureError, match="counted"):
-        controller.counting_power(run(counted=7), VCCD)
+        controller.counting_power(run(counted=3), VCCD)
 
 
 def test_second_reset_fails():
@@ -66,7 +66,7 @@ def test_en_low_while_counting_fails():
 
 def test_run_too_short_fails():
     with pytest.raises(MeasureError, match="decisions"):
-        controller.counting_power(run(stop=35e-6), VCCD)
+        controller.counting_power(run(stop=RESET_EDGE + (controller.CYCLES - 2) * PERIOD), VCCD)
 
 
 def test_missing_header_setting_fails(monkeypatch, tmp_path):

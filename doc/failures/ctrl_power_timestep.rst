@@ -10,3 +10,7 @@ step, or with Gear integration, showed one reset and a clean count.
 
 The deck now runs at a step that was checked against a 1 ns run (see doc/controller.rst), and
 the measurement checks that the controller counted exactly the ones that the bench fed it.
+
+After the second synchroniser flop moved to the falling edge, the same deck at a 5 ns step
+counted 13 of 15 ones at tt with the trapezoidal rule. The deck now integrates with Gear's
+method, which counted right at tt, ss_cold and ff_hot.
