@@ -1,6 +1,6 @@
 import os
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -79,11 +79,15 @@ def transistor_run(settings, folder):
     link.unlink(missing_ok=True)
     link.symlink_to(model)
     deck = SYSTEM_DECK.read_text().format(root=ROOT, stop=STOP, waves=" ".join(WAVES), **settings)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.run(folder, "system", deck)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    _, cpu = ngspice.timed_run(folder, "system", deck)
     return read_table(folder / "system_wave.txt", ["time"] + WAVES), cpu
+
+
+def side_runs(settings, folder, values, sets):
+    """The model's packet transient and the controller's power deck, which the whole-circuit
+    run doesn't need, so they run beside it."""
+    mu_packets = packet_model_mu(values, folder, sets, float(settings["temp"]))
+    return mu_packets, controller.active_power(settings, folder)
 
 
 def main():
@@ -96,8 +100,10 @@ def main():
         vbe_high, delta_vbe = front_end(settings, folder)
         sets = capacitor_sets(settings, folder)
         values = block_values(sets[float(settings["temp"])], vbe_high, delta_vbe)
-        mu_packets = packet_model_mu(values, folder, sets, float(settings["temp"]))
-        wave, cpu = transistor_run(settings, folder)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            side = pool.submit(side_runs, settings, folder, values, sets)
+            wave, cpu = transistor_run(settings, folder)
+            mu_packets, controller_power = side.result()
 
         time = wave["time"]
         half = vdd / 2
@@ -123,7 +129,6 @@ def main():
                   + window_mean(time, wave["i(vref)"], start, stop) * vdd)
 
         # the controller runs as RTL above, so its own vccd power comes from its kit-cell netlist
-        controller_power = controller.active_power(settings, folder)
         macro_power = power
         power = macro_power + controller_power
 

@@ -193,3 +193,11 @@ Findings during the repairs
      - In the 7 to 9 ns between pout closing and the plates closing at the start of φ2, the OTA's loop has a margin of 52.6° at ss_cold_rc_low and 52.4° at fs_cold, under 55°. With a 0.84 µm pout switch it was 55.2° at ss_cold.
      - The pout switch was widened to 1.26 µm (57.8° at ss_cold). The crossings are still short of 55°.
      - ota bench (pm_gap_deg, printed) and doc/crossings.rst; listed in signoff/pending as ota_gap_margin.
+   * - D10
+     - Both start synchroniser flops took the rising edge, and the sequencer on the gated clock had to capture a one-cycle request at the edge at which it fell, behind the delay of the clock gate. The synthesised netlist at transistor level never started at ff_hot, and the routed netlist met this hold path only through the balance of its clock tree.
+     - The second synchroniser flop takes the falling edge, so the request is half a cycle from every edge of the gated clock (doc/failures/ctrl_gated_clock_race.rst). E0 moves one edge earlier.
+     - Logic bench (failures = 0 in ``make logic``), flow bench (hold slack 0.176 ns slow and 0.153 ns fast in ``signoff sim signoff/atitherm.toml flow``), controller power deck counting right at tt, ss_cold and ff_hot (kit cells at transistor level, by hand).
+   * - D11
+     - ngspice's trapezoidal rule at coarse steps rings on lightly loaded outputs. On the converter it flips a comparator decision now and then (model bench), and on the kit cells it made a false pulse on rst_int and miscounted ones.
+     - The model bench counts wrong decisions and leaves out the packets around them (doc/failures/model_trap_ringing.rst). The controller power deck integrates with Gear's method and checks its own count (doc/failures/ctrl_power_timestep.rst).
+     - Model bench (wrong_decisions printed at both ends), measure.controller's count check.

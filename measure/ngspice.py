@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 
@@ -6,15 +7,25 @@ from measure.wrdata import MeasureError
 
 def run(folder, name, deck):
     """Run a deck in batch mode in folder; any error in the log fails."""
+    return timed_run(folder, name, deck)[0]
+
+
+def timed_run(folder, name, deck):
+    """run(), also returning the CPU seconds of that ngspice process alone.
+
+    The process is reaped with wait4, so runs in other threads don't count."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
+    with log.open("w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text()
+    if process.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"ngspice failed on {path.name}, see {log}")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def printed(text, name):

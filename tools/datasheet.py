@@ -123,19 +123,18 @@ def plot_transfer(run, path):
 
 
 def plot_trimmed_error(run, path):
-    figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(7.5, 3.0), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
         nominal, samples = model_runs(run, corner)
         for folder in samples:
             temperature, _, _, read = model_sweep(folder)
-            axis.plot(temperature, read - temperature, color=COLOURS[corner], linewidth=0.4, alpha=0.5)
+            axis.plot(temperature, read - temperature, color="tab:gray", linewidth=0.3, alpha=0.4)
         temperature, _, _, read = model_sweep(nominal)
-        axis.plot(temperature, read - temperature, color=COLOURS[corner], linewidth=1.2,
-                  label=f"{corner}, {len(samples)} samples")
-    for limit in (-2.5, 2.5):
-        axis.axhline(limit, color="black", linewidth=0.8, linestyle="--")
-    axis.set(xlabel="temperature (°C)", ylabel="error after trim (°C)")
-    axis.legend(fontsize=8)
+        axis.plot(temperature, read - temperature, color=COLOURS[corner], linewidth=0.5)
+        for limit in (-2.5, 2.5):
+            axis.axhline(limit, color="black", linewidth=0.8, linestyle="--")
+        axis.set(title=f"{corner}, {len(samples)} samples", xlabel="temperature (°C)")
+    axes[0].set(ylabel="error after trim (°C)")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)
@@ -160,9 +159,12 @@ def plot_wake(run, path):
         time = wave["time"]
         delta = wave["v(vbeh)"] - wave["v(vbel)"]
         enable = time[np.argmax(wave["v(en)"] > 0.5 * wave["v(en)"].max())]
-        axis.plot((time - enable) * 1e6, (delta - delta[-1]) * 1e3, color=COLOURS[corner], label=corner)
+        after = time >= enable
+        axis.semilogy((time[after] - enable) * 1e6, np.abs(delta[after] - delta[-1]) * 1e6 + 1e-3,
+                      color=COLOURS[corner], label=corner)
     axis.axvline(10, color="black", linewidth=0.8, linestyle="--")
-    axis.set(xlabel="time after enable (µs)", ylabel="ΔVBE − final (mV)", ylim=(-5, 5))
+    axis.axhline(20, color="black", linewidth=0.8, linestyle=":")
+    axis.set(xlabel="time after enable (µs)", ylabel="|ΔVBE − final| (µV)", xlim=(0, 40), ylim=(1e-3, 1e6))
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -172,9 +174,9 @@ def plot_wake(run, path):
 CURVES = [
     ("datasheet_front_end.png", plot_front_end, "VBE_H and ΔVBE of the unloaded front end against temperature, nominal devices (model bench, extracted core)"),
     ("datasheet_transfer.png", plot_transfer, "μ at the untrimmed word and the code after trim against temperature at tt, nominal devices (model)"),
-    ("datasheet_trimmed_error.png", plot_trimmed_error, "error after the one-point trim at 65 °C against temperature, nominal devices (thick) and mismatch samples (thin) at each corner (model)"),
+    ("datasheet_trimmed_error.png", plot_trimmed_error, "error of single conversions after the one-point trim at 65 °C against temperature in steps of 0.05 °C, nominal devices in colour and mismatch samples in grey, at each corner (model)"),
     ("datasheet_noise.png", plot_noise, "noise spectrum of the QH diode node (frontend bench, .noise on the extracted core, an estimate)"),
-    ("datasheet_wake.png", plot_wake, "ΔVBE after enable against its final value, with a dashed line 10 µs after enable (wake bench, extracted core and schematic bias)"),
+    ("datasheet_wake.png", plot_wake, "ΔVBE after enable against its value at 100 µs, with the 20 µV limit dotted and 10 µs after enable dashed (wake bench, extracted core and schematic bias)"),
 ]
 
 
