@@ -38,21 +38,21 @@ ctrl           SystemVerilog sequencer and ones counter, idle clock gate (kit ce
 Pins
 ----
 
-========= ========= ========================================================================
-Pin       Direction Description
-========= ========= ========================================================================
-vdda      supply    1.71 to 1.89 V, analog blocks and clock generator
-vccd      supply    1.71 to 1.89 V, controller
-vss       ground    common ground, also the pnp collector (substrate)
-ibias     in        1 µA reference current into the pin, kept flowing in power-down
-clk       in        1 MHz, 50 % duty, free-running also while the macro sleeps
-rst_n     in        asynchronous reset of the controller, active low
-start     in        conversion request, synchronised by two flops
-trim[4:0] in        trim word, static during a conversion; 16 is the untrimmed centre
-code[10:0] out      ones count of the last conversion, 0 to 1024
-done      out       high for one clock cycle when ``code`` holds a new result
-busy      out       high from the start of a conversion until ``done``
-========= ========= ========================================================================
+========== ========= ==================================================================
+Pin        Direction Description
+========== ========= ==================================================================
+vdda       supply    1.71 to 1.89 V, analog blocks and clock generator
+vccd       supply    1.71 to 1.89 V, controller
+vss        ground    common ground, also the pnp collector (substrate)
+ibias      in        1 µA reference current into the pin, kept flowing in power-down
+clk        in        1 MHz, 50 % duty, free-running also while the macro sleeps
+rst_n      in        asynchronous reset of the controller, active low
+start      in        conversion request, synchronised by two flops
+trim[4:0]  in        trim word, static during a conversion; 16 is the untrimmed centre
+code[10:0] out       ones count of the last conversion, 0 to 1024
+done       out       high for one clock cycle when ``code`` holds a new result
+busy       out       high from the start of a conversion until ``done``
+========== ========= ==================================================================
 
 ``en``, ``boost``, ``rst_int`` and ``bit`` run between the controller and the analog macro and
 are not brought out.
@@ -69,15 +69,15 @@ from E0. ``code`` is valid from ``done`` until the next request reaches E0, and 
 count while ``busy`` is high. A request while ``busy`` is high is ignored, except one sampled
 at E1035 or later, which starts the next conversion right after ``done``.
 
-======================== ================ =============================================
-Step                     Edges            Time at 1 MHz
-======================== ================ =============================================
-request synchronised     1.5 cycles       up to 2 µs after ``start`` rises
-wake (``boost`` 2 cycles) E0 to E10       10 µs
-integrator reset         E10 to E11       1 µs
-decisions counted        E11 to E1034     1024 µs
-``done``                 E1035 to E1036   1 µs
-======================== ================ =============================================
+============================ ================ ==================================
+Step                         Edges            Time at 1 MHz
+============================ ================ ==================================
+request synchronised         1.5 cycles       up to 2 µs after ``start`` rises
+wake, ``boost`` for 2 cycles E0 to E10        10 µs
+integrator reset             E10 to E11       1 µs
+decisions counted            E11 to E1034     1024 µs
+``done``                     E1035 to E1036   1 µs
+============================ ================ ==================================
 
 Within each cycle every capacitor set samples in φ1 (``clk`` low), and in φ2 (``clk`` high)
 the decision moves either the ΔVBE set (a bit of 0 adds 5·Cu·ΔVBE) or the VBE unit with the
@@ -113,6 +113,23 @@ cover about −6.9 to +6.5 °C around the untrimmed reading.
 
 Electrical characteristics
 --------------------------
+
+The macro works from 1.71 to 1.89 V and from 0 to 105 °C. It is characterised at three
+corners, and a row holds at each of them unless its Where column names fewer.
+
+========= ======= ====== ====== ===================
+Corner    Process Supply Temp   Resistors and MIM
+========= ======= ====== ====== ===================
+tt        tt      1.80 V 27 °C  typical
+ss_cold   ss      1.71 V 0 °C   high
+ff_hot    ff      1.89 V 105 °C low
+========= ======= ====== ====== ===================
+
+The table below is spec/table.md of the sign-off run of .ci/run on a clean clone of commit
+23db72d on 2026-12-23, which ended SIGNOFF PASS. Worst is the figure furthest towards the
+limit over the corners, or over the mismatch samples where Where says so. The resolution row
+is a stretch goal and is missed, by the quantisation of a first-order loop of 1024 cycles.
+The last four rows are design checks of the project's own.
 
 .. include:: datasheet_characteristics.rst
 

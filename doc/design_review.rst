@@ -59,12 +59,12 @@ Plan review
      - active_uw from the system bench misses the controller, which runs as RTL.
      - minor
      - The controller's vccd current is added once it has a netlist.
-     - active_power row; the figure is the macro and the bench reference only until then (71.2 µW at tt, schematic, including the 1 µA bench reference).
+     - active_power row: the system bench adds the controller's vccd power from its netlist of kit cells at transistor level (benches/controller_power.sp). On 23db72d in .ci/run it gave 89.13 µW at tt, of which 0.86 µW is the controller (extracted core, schematic rest, controller as kit cells).
    * - 10
      - The whole-circuit transient may take 10 to 20 minutes per corner.
      - minor
      - Only the nodes that the figures need are saved; no fault runs on the system bench.
-     - CPU time per corner in the README (495 s of CPU at tt for the transistor run).
+     - CPU time per corner in the README. On 23db72d in .ci/run the transistor run took 889 to 937 s of CPU per corner and the whole .ci/run 38 minutes, over the 30-minute aim, so ci_time is listed in signoff/pending.
 
 Second review
 -------------

@@ -30,16 +30,19 @@ def rows():
 
 
 def source(row):
-    bench = row["figure"].split(".")[0]
+    """What a row's figure was simulated on; the drawn core is extracted in every bench."""
+    bench, figure = row["figure"].split(".")
     if bench == "model":
-        return "model"
+        return "model, on block values of the extracted core and schematic rest"
     if bench == "logic":
         return "RTL, Icarus"
     if bench == "flow":
         return "routed netlist, OpenSTA"
-    if row.get("cell") == "atitherm_core":
-        return "extracted core, schematic bias"
-    return "schematic"
+    if bench == "sleep" or figure == "active_uw":
+        return "extracted core, schematic rest, controller as kit cells"
+    if bench == "system":
+        return "extracted core, schematic rest, controller as RTL"
+    return "extracted core, schematic rest"
 
 
 def table_lines(table):

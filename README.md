@@ -2,6 +2,8 @@
 
 atitherm is a duty-cycled BJT thermal sensor hard macro for the hotspots of a many-core processor, on SKY130. A pnp_05v5 pair biased 1:8 by a cascoded high-overdrive PMOS mirror gives VBE and ΔVBE, and a first-order charge-balancing switched-capacitor converter counts how often VBE must be subtracted to balance α·ΔVBE over 1024 cycles of a 1 MHz clock. The ones count N1 gives μ = N1/1024 = αΔVBE/(VBE + αΔVBE), which firmware maps to degrees. A SystemVerilog controller wakes the macro, waits 10 cycles, resets the integrator, counts 1024 decisions and powers the macro down, so a conversion takes 1036 cycles. The target is ±2.5 °C after a one-point trim at 65 °C from 0 to 105 °C, a 10 µs wake and at most 2 µA in power-down.
 
+The reference manual of the macro, with its pins, conversion sequence, trim procedure, electrical characteristics and curves, is doc/datasheet.rst.
+
 ```
  ibias ──► bias ──► core ──vbeh,vbel──► sc ──► ota ──► comp ──► bit ──► ctrl ──► code, done
             ▲                              ▲              │      ▲           │
@@ -57,75 +59,74 @@ The packet_drift, trim_monotonic, trim_step_spread and clock_gap rows are the pr
 
 ## Results
 
-The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit 6f1e359 on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF OPEN (14 of 21 rows measured and met, the 7 open rows are the model, logic and flow rows of signoff/pending), and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The wake, noise, peaking and mirror-ratio rows simulate the extracted core (capacitance only) with the schematic bias, and signoff labels them "met on the schematic" because the bias cell is still a schematic. Every other figure is from the schematic netlists.
+The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit 23db72d on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF PASS with all 21 rows met and the three planted faults of that configuration caught, and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The stretch row on resolution is missed, as the architecture's budget predicts, and gates nothing. Every bench simulates the drawn core from its extracted layout (capacitance only) and the other leaves from their schematics, which is why signoff labels the rows "met on the schematic". The model rows are model figures on block values from those netlists. The logic rows are RTL simulations in Icarus, and the flow rows come from the routed controller. doc/datasheet.rst carries the same figures with their curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.066483 | uV | ff_hot | 0.022601 | 0.066483 | met on the schematic |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 |  | degC |  |  |  | not measured |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 |  | degC |  |  |  | not measured |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 | 0.67649 | degC | ss_cold | 0.37517 | 0.67649 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 | 1.4199 | degC | ss_cold sample 14 | 0.40914 | 1.4199 | met on the schematic |
 | integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.337 | uV | ff_hot | 34.049 | 46.337 | met on the schematic |
 | integrated noise on the QL diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 44.392 | uV | ff_hot | 33.083 | 44.392 | met on the schematic |
 | mirror-ratio error before trim, mean ± 3σ (transistors, mismatch run) | at least -1, at most 1 | -0.72195 | % | tt, 3sigma of 30 samples | -0.72195 | 0.70138 | met on the schematic |
-| average supply power while converting (transistors) | at most 180 | 88.261 | uW | tt | 88.261 | 88.261 | met on the schematic |
-| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.40109 | uA | ff_hot temp=105 | 0.046033 | 0.40109 | met on the schematic |
+| average supply power while converting (transistors) | at most 180 | 89.126 | uW | tt | 89.126 | 89.126 | met on the schematic |
+| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.4756 | uA | ff_hot temp=105 | 0.073499 | 0.4756 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 2 | 0 | count | tt | 0 | 0 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 3 | 0 | count | tt | 0 | 0 | met on the schematic |
 | OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 67.757 | deg | ss_cold | 67.757 | 79.014 | met on the schematic |
 | rise of the mirror-gate to diode-node response above its low-frequency value, from the Cgd zero (transistors) | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| failed checks of the self-checking bench around the model | at most 0 |  | count |  |  |  | not measured |
-| outputs that are unknown after reset in Icarus | at most 0 |  | count |  |  |  | not measured |
-| worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing DRC violations of the controller after detailed routing | at most 0 |  | count |  |  |  | not measured |
-| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 |  | degC |  |  |  | not measured (stretch) |
-| largest error from 0 to 105 °C after trim (model) | at most 1 |  | degC |  |  |  | not measured (stretch) |
+| failed checks of the self-checking bench around the model | at most 0 | 0 | count | tt | 0 | 0 | met |
+| outputs that are unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
+| worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.1762 | ns | tt | 0.1762 | 0.1762 | met |
+| worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.1527 | ns | tt | 0.1527 | 0.1527 | met |
+| routing DRC violations of the controller after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met |
+| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.20667 | degC | ss_cold | 0.20655 | 0.20667 | missed on the schematic (stretch) |
+| largest error from 0 to 105 °C after trim (model) | at most 1 | 0.67649 | degC | ss_cold | 0.37517 | 0.67649 | met on the schematic (stretch) |
 | change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.24923 | count | ss_cold | 0.076322 | 0.24923 | met on the schematic |
 | trim steps against the sense of the sweep over words 0, 15, 16, 17 and 31 (transistors) | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | largest departure of a trim step per word from the mean step of the sweep (transistors) | at most 30 | 7.4439 | % | tt | 7.4439 | 7.4439 | met on the schematic |
 | least time between the clock phases in the running macro, each switch taken as open or closed at half supply on both of its gates (transistors) | at least 0.5 | 1.6791 | ns | ff_hot | 1.6791 | 2.9417 | met on the schematic |
 
-The drawn core on its own, with bench bias (DRC zero in KLayout's and Magic's rules, LVS matched, 19 476 µm²):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| integrated noise on the QH diode node of the extracted core alone with bench bias, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.451 | uV | ff_hot | 34.102 | 46.451 | met |
+The drawn core on its own, with bench bias (DRC zero in KLayout's and Magic's rules, LVS matched, 19 476 µm²), met its noise row at 46.5 µV at ff_hot.
 
 Figures per corner from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake.dvbe_error_uv (µV, extracted core) | 0.023 | 0.036 | 0.066 |
-| wake.vbe_high_error_uv (µV, extracted core) | 7.9 | 4.9 | 22.2 |
-| frontend.vn_high_uv / vn_low_uv (µV rms, extracted core) | 37.9 / 36.8 | 34.0 / 33.1 | 46.3 / 44.4 |
-| core.vn_high_uv (µV rms, extracted core alone) | 38.0 | 34.1 | 46.5 |
+| wake.dvbe_error_uv (µV) | 0.023 | 0.036 | 0.066 |
+| frontend.vn_high_uv / vn_low_uv (µV rms, .noise estimate) | 37.9 / 36.8 | 34.0 / 33.1 | 46.3 / 44.4 |
 | ota.phase_margin_deg / pm_gap_deg | 75.9 / 64.5 | 67.8 / 57.8 | 79.0 / 68.2 |
-| sleep.idd_ua at 105 °C (µA, macro only) | 0.095 | 0.046 | 0.401 |
+| sleep.idd_ua at 105 °C, macro + controller (µA) | 0.095 + 0.031 | 0.046 + 0.027 | 0.399 + 0.076 |
 | packet.mu_error_counts at 0 °C / 105 °C | +0.22 / +0.03 | +0.16 / −0.09 | +0.17 / +0.09 |
 | packet.mu_drift_counts | 0.18 | 0.25 | 0.08 |
 | clock.gap_min_ns | 2.19 | 2.94 | 1.68 |
 | system.ones (transistors) / ones_model | 84 / 84 | 77 / 77 | 106 / 106 |
-| system.ones_fine_error (count in 200) | 0.13 | 0.14 | 0.08 |
-| system.changes_in_phase2 | 0 | 0 | 0 |
-| system.active_uw (µW) | 88.3 | 82.9 | 95.8 |
+| system.ones_fine_error, against the ideal model (count in 200) | 0.134 | 0.140 | 0.079 |
+| system.ones_fine_error_packet_model, with the packet errors (count in 200) | 0.107 | 0.161 | 0.053 |
+| system.active_uw, macro + controller (µW) | 88.26 + 0.86 | 82.91 + 0.76 | 95.78 + 1.54 |
+| model.reading_65 / trim_word | 485 / 16 | 483 / 13 | 487 / 20 |
+| model.untrimmed_error_c / trim_error_c (°C), nominal | 0.38 / 0.38 | 1.85 / 0.68 | 2.00 / 0.52 |
+| model.trim_error_c over 20 mismatch samples (°C) | 0.41 to 0.85 | 0.41 to 1.42 | 0.42 to 1.00 |
+| model.resolution_c (°C rms, stretch) | 0.207 | 0.207 | 0.207 |
+| model.packet_mu_error_counts at 0 °C / 105 °C, nominal | +0.18 / +0.10 | +0.10 / −0.07 | +0.10 / +0.13 |
 
-The trim bench at tt gave steps of one word that lie within 7.4 % of their mean and all in one sense. The active power holds the macro and the 1 µA bench reference. The controller runs as RTL in the system bench and draws nothing from vccd there, and the sleep figure holds the macro alone; both wait for the controller's netlist of kit cells. The crossings of the ranges are in doc/crossings.rst.
+The flow bench gave a worst slack of 0.176 ns at the slow corner and 0.153 ns at the fast corner (both hold, 5 % derate), no routing violation and 147 cells. The logic bench gave no failure and no unknown output. The trim bench at tt gave steps of one word within 7.4 % of their mean and all in one sense. The active power holds the macro, the 1 µA bench reference and the controller's vccd power from its netlist of kit cells at transistor level, which benches/controller_power.sp runs beside the whole circuit, where the controller is RTL. The model's refined count agrees with the transistors' to within 0.16 count in 200 with the packet errors, which is short of a tenth of a count at tt and ss_cold (listed in signoff/pending). The crossings of the ranges are in doc/crossings.rst and were not run again.
 
 ### CPU time
 
-Single-threaded ngspice time of each bench at each corner, from the run logs of the same sign-off run (the system bench's own cpu_s). The whole .ci/run took about 10 minutes on 8 cores, 559 s of it in the main configuration's benches.
+Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 38 minutes 11 seconds, over the 30-minute aim (signoff/pending). The run before it, on commit 91ab6c7 with the same benches except that the system bench ran its parts one after another, took 29 minutes, with every bench about 30 % faster on the same machine.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake | 1.6 s | 2.0 s | 1.6 s |
-| frontend | 0.6 s | 0.5 s | 0.4 s |
-| match, 30 mismatch samples at tt | 8.5 s | | |
-| ota | 1.4 s | 1.3 s | 1.2 s |
-| sleep | 35 s | 36 s | 36 s |
-| packet | 192 s | 192 s | 196 s |
-| trim, five words at tt | 442 s | | |
-| clock | 203 s | 187 s | 212 s |
-| system, whole circuit | 550 s | 547 s | 551 s |
+| wake, frontend, ota, match (30 samples at tt), logic | under 5 s each | | |
+| model, nominal | 101 s | 110 s | 96 s |
+| model, each of 20 mismatch samples | 69 to 140 s | | |
+| sleep at 105 °C | 171 s | 219 s | 196 s |
+| packet | 383 s | 337 s | 347 s |
+| clock | 324 s | 339 s | 307 s |
+| trim, five words at tt | 685 s | | |
+| system, whole circuit (CPU of its transient alone) | 1040 s (889 s) | 1079 s (937 s) | 1027 s (889 s) |
+| flow | 131 s | | |
 
 ## Documents
 
