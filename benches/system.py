@@ -124,12 +124,11 @@ def main():
             time, wave["v(xdut.vbeh)"], wave["v(xdut.vbel)"], edges, falls, bits)
         start, stop = edges[0], edges[-1]
         delta_average = window_mean(time, wave["v(xdut.vbeh)"] - wave["v(xdut.vbel)"], start, stop)
-        power = -(window_mean(time, wave["i(vdda)"], start, stop) * vdd
-                  + window_mean(time, wave["i(vccd)"], start, stop) * vccd
-                  + window_mean(time, wave["i(vref)"], start, stop) * vdd)
+        macro_power = -(window_mean(time, wave["i(vdda)"], start, stop) * vdd
+                        + window_mean(time, wave["i(vccd)"], start, stop) * vccd
+                        + window_mean(time, wave["i(vref)"], start, stop) * vdd)
 
         # the controller runs as RTL above, so its own vccd power comes from its kit-cell netlist
-        macro_power = power
         power = macro_power + controller_power
 
         model_bits, model_residue = run(values, DECISIONS, first_bit=int(bits[0]), residue=residue_start)

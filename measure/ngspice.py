@@ -21,9 +21,8 @@ def timed_run(folder, name, deck):
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text()
-    if process.returncode != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*(error|fatal)", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"ngspice failed on {path.name}, see {log}")
     return text, usage.ru_utime + usage.ru_stime
 

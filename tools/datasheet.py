@@ -80,6 +80,12 @@ def characteristics(run, name):
     return "\n".join(out) + "\n"
 
 
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def model_sweep(folder):
     """Temperature, untrimmed μ, code and reading after trim of one model run."""
     path = folder / "model_sweep.txt"
@@ -108,9 +114,7 @@ def plot_front_end(run, path):
     left.set(xlabel="temperature (°C)", ylabel="VBE_H (mV)")
     right.set(xlabel="temperature (°C)", ylabel="ΔVBE (mV)")
     left.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_transfer(run, path):
@@ -120,9 +124,7 @@ def plot_transfer(run, path):
     left.set(xlabel="temperature (°C)", ylabel="μ at trim word 16")
     right.step(temperature, code, where="mid", color="tab:blue", linewidth=0.8)
     right.set(xlabel="temperature (°C)", ylabel="code after trim")
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_trimmed_error(run, path):
@@ -138,9 +140,7 @@ def plot_trimmed_error(run, path):
             axis.axhline(limit, color="black", linewidth=0.8, linestyle="--")
         axis.set(title=f"{corner}, {len(samples)} samples", xlabel="temperature (°C)")
     axes[0].set(ylabel="error after trim (°C)")
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_noise(run, path):
@@ -150,9 +150,7 @@ def plot_noise(run, path):
         axis.loglog(spectrum["frequency"], spectrum["onoise_spectrum"] * 1e9, color=COLOURS[corner], label=corner)
     axis.set(xlabel="frequency (Hz)", ylabel="noise on vbeh (nV/√Hz)")
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_wake(run, path):
@@ -169,9 +167,7 @@ def plot_wake(run, path):
     axis.axhline(20, color="black", linewidth=0.8, linestyle=":")
     axis.set(xlabel="time after enable (µs)", ylabel="|ΔVBE − final| (µV)", xlim=(0, 40), ylim=(1e-3, 1e6))
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    save(figure, path)
 
 
 CURVES = [
