@@ -14,8 +14,8 @@ from model.trim import READ_WORD, TRIM_TEMPERATURE, TrimReadingError, pick_word
 
 ROOT = Path.cwd()
 ENDS = {"cold": sensor.COLD, "hot": sensor.HOT}
-# the transient ends after the reset cycle, the four skipped cycles and twelve counted packets
-STOP = "19.1u"
+# the transient ends after the reset cycle, one skipped cycle and twelve counted packets
+STOP = "16.1u"
 SWEEP = np.round(np.arange(0.0, 105.0 + 1e-9, 0.05), 2)
 NOISE_SEED = 6510
 READING_DRAW, UNTRIMMED_DRAW, TRIMMED_DRAW = 1, 2, 3

@@ -46,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save time i(vdda) i(vccd) i(vref) en
-tran 20n 40u
+tran 20n 16u
 wrdata sleep_supply.txt i(vdda) i(vccd) i(vref) v(en)
 rusage all
 .endc

@@ -35,7 +35,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {waves}
-tran 2n {stop}
+* ngspice runs a deck with A devices at trtol=1; a 10 ns largest step then lands within 0.1 count
+* in 1024 of a 0.2 ns run on the packet sizes, where a 2 ns one was 0.33 count off at 0 C
+tran 2n {stop} 0 10n
 wrdata system_wave.txt {waves}
 .endc
 .end

@@ -11,7 +11,7 @@ save v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(vbeh_ref) v(vbel_ref)
 foreach word 0 15 16 17 31
   alterparam trim=$word
   reset
-  tran 2n 53u
+  tran 2n 38u
   set file = trim_{$word}.txt
   wrdata $file v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(vbeh_ref) v(vbel_ref)
   destroy all

@@ -253,8 +253,10 @@ models of the 32 cell types follow it, with VPWR and VPB on ``vccd`` and VGND an
 
 The sleep bench (``benches/sleep.sp``) runs the macro and this netlist together with the bench
 clock running, ``rst_n`` released after 0.2 µs and ``start`` low, and prints the vdda and vccd
-currents apart (``idd_macro_ua``, ``idd_ctrl_ua``) and their sum (``idd_ua``). Figures at
-105 °C, schematic macro and kit cells:
+currents apart (``idd_macro_ua``, ``idd_ctrl_ua``) and their sum (``idd_ua``), each the mean
+from 6 to 16 µs. In the 40 µs runs of 23db72d both supplies had settled within 2 µs of the
+reset and stayed within 0.003 µA from there to 40 µs. Figures at 105 °C, schematic macro and
+kit cells:
 
 =============================== ============ =========== ========
 Run                             idd_macro_ua idd_ctrl_ua idd_ua

@@ -38,9 +38,12 @@ the netlist and the corner.
      - every MIM of atitherm_sc at 1 MHz, summed by role, mean of 0 °C and 105 °C
    * - packet errors, first decision
      - ``model_converter.sp``
-     - the macro enabled from the operating point, rst_int in the second cycle, a transient of 19.1 µs at 0 °C and at 105 °C
+     - the macro enabled from the operating point, rst_int in the second cycle, a transient of 16.1 µs at 0 °C and at 105 °C
 
-The converter deck counts twelve packets after the four that follow the reset. The state is
+The converter deck counts twelve packets after the one that follows the reset. The macro is
+enabled from the operating point, so nothing but the integrator leaves its reset. On the
+packet bench's runs of 23db72d, the four packets that bench leaves out after its wake had the
+steps of the later ones within their scatter (0.1 mV) at every corner. The state is
 read on nint before each falling clock edge and the decision at the rising edge before, as
 the packet bench does (``measure/packet.py``). The step of each packet, less the leak of the
 OTA's finite gain, is averaged by type and compared with the ideal step of the netlist's

@@ -12,6 +12,9 @@ SMOOTH_KNOT_SPACING = 15.0
 # several sigma of the comparator's offset: a decision against the sign of a state further
 # than this from zero is an error and not an offset
 DECISION_MARGIN = 0.1
+# the macro is enabled from the operating point, so only the cycle after the reset is left out;
+# on the packet bench's runs the four packets it skips after its wake matched the later ones
+SKIP = 1
 
 
 def front_end_sweep(table):
@@ -38,7 +41,7 @@ def packet_errors(table, vbe_high, delta_vbe, capacitors, keep):
     offset; a packet that starts or ends further outside that range follows a wrong
     decision and is left out, because the OTA is no longer linear there.
     """
-    state, bits = packet_states(table)
+    state, bits = packet_states(table, SKIP)
     ideal_up, ideal_down, mu_ideal = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM)
     kept = in_range(state, ideal_up, ideal_down)
     steps = state[1:] - keep * state[:-1]
@@ -57,7 +60,7 @@ def packet_leak(table, vbe_high, delta_vbe, capacitors):
 
     Each step is taken as its type's own step less the leak times the state before it.
     """
-    state, bits = packet_states(table)
+    state, bits = packet_states(table, SKIP)
     ideal_up, ideal_down, _ = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM)
     kept = in_range(state, ideal_up, ideal_down)
     before, bits, steps = state[:-1][kept], bits[kept], np.diff(state)[kept]
@@ -70,7 +73,7 @@ def packet_leak(table, vbe_high, delta_vbe, capacitors):
 
 def wrong_decisions(table, margin=DECISION_MARGIN):
     """Decisions against the sign of the state that they were taken on, beyond margin."""
-    state, bits = packet_states(table)
+    state, bits = packet_states(table, SKIP)
     before = state[:-1]
     return int(np.count_nonzero((np.abs(before) > margin) & (bits != (before > 0))))
 

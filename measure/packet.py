@@ -17,7 +17,7 @@ COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm
 RUNS = {"cold": 0.0, "hot": 105.0}
 
 
-def packet_states(table):
+def packet_states(table, skip=SKIP):
     """Integrator state before each packet, and the decision that selected each packet.
 
     The state is read just before each falling clock edge, at the end of phase 2 while the
@@ -30,7 +30,7 @@ def packet_states(table):
     if reset.size != 1:
         raise MeasureError(f"rst_int fell {reset.size} times")
     falls = crossings(time, table["v(clk)"], half, rising=False)
-    falls = falls[falls > reset[0]][SKIP:]
+    falls = falls[falls > reset[0]][skip:]
     if falls.size < 10:
         raise MeasureError(f"only {falls.size} clock cycles after the reset")
     state = np.interp(falls - BEFORE_EDGE, time, table["v(xdut.nint)"] - table["v(xdut.vcm)"])

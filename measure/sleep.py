@@ -4,7 +4,8 @@ import numpy as np
 
 from measure.wrdata import MeasureError, emit, read_table, run_folder, window_mean
 
-WINDOW = (20e-6, 40e-6)
+# the supplies settle within 2 us of the controller's reset
+WINDOW = (6e-6, 16e-6)
 COLUMNS = ["time", "i(vdda)", "i(vccd)", "v(en)"]
 
 

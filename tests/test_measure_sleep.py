@@ -7,8 +7,8 @@ from measure.wrdata import MeasureError, read_table, window_mean
 CASES = "tests/cases"
 
 
-def write_run(path, macro, controller, en=0.0, steps=4001):
-    time = np.linspace(0, 40e-6, steps)
+def write_run(path, macro, controller, en=0.0, steps=1601):
+    time = np.linspace(0, 16e-6, steps)
     ripple = 0.5e-6 * np.sin(2 * np.pi * 1e6 * time)
     columns = [time, -macro + ripple, -controller + 0.2 * ripple, np.full_like(time, en)]
     np.savetxt(path, np.column_stack(columns), header=" ".join(sleep.COLUMNS), comments="")
@@ -22,7 +22,7 @@ def test_known_supply_current(tmp_path):
 
 
 def test_current_returned_to_the_supply_reads_negative(tmp_path):
-    time = np.linspace(0, 40e-6, 401)
+    time = np.linspace(0, 16e-6, 161)
     path = tmp_path / "sleep_supply.txt"
     np.savetxt(path, np.column_stack([time, np.full_like(time, 2e-6)]), header="time i(vdda)", comments="")
     assert sleep.supply_current(read_table(path, ["time", "i(vdda)"]), "i(vdda)") == pytest.approx(-2e-6)
@@ -57,7 +57,7 @@ def test_window_outside_the_run_fails():
 
 
 def test_short_run_fails(monkeypatch, tmp_path):
-    time = np.linspace(0, 30e-6, 301)
+    time = np.linspace(0, 12e-6, 121)
     path = tmp_path / "sleep_supply.txt"
     np.savetxt(path, np.column_stack([time, -time, -time, 0 * time]), header=" ".join(sleep.COLUMNS), comments="")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -77,7 +77,7 @@ def test_garbled_file_fails():
 
 
 def test_missing_controller_supply_fails(monkeypatch, tmp_path):
-    time = np.linspace(0, 40e-6, 401)
+    time = np.linspace(0, 16e-6, 161)
     path = tmp_path / "sleep_supply.txt"
     np.savetxt(path, np.column_stack([time, 0 * time - 1e-7, 0 * time]), header="time i(vdda) v(en)", comments="")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
