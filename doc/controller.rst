@@ -261,8 +261,8 @@ kit cells:
 =============================== ============ =========== ========
 Run                             idd_macro_ua idd_ctrl_ua idd_ua
 =============================== ============ =========== ========
-``sleep --corner ff_hot``       0.399        0.078       0.477
-``sleep --corner tt``           0.095        0.031       0.125
+``sleep --corner ff_hot``       0.399        0.075       0.474
+``sleep --corner tt``           0.094        0.030       0.125
 routed netlist, ff_hot, by hand 0.400        0.283       0.682
 =============================== ============ =========== ========
 

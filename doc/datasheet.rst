@@ -126,7 +126,7 @@ ff_hot    ff      1.89 V 105 °C low
 ========= ======= ====== ====== ===================
 
 The table below is spec/table.md of the sign-off run of .ci/run on a clean clone of commit
-23db72d on 2026-12-23, which ended SIGNOFF PASS. Worst is the figure furthest towards the
+cb9ddf8 on 2026-12-23, which ended SIGNOFF PASS. Worst is the figure furthest towards the
 limit over the corners, or over the mismatch samples where Where says so. The resolution row
 is a stretch goal and is missed, by the quantisation of a first-order loop of 1024 cycles.
 The last four rows are design checks of the project's own.

@@ -59,12 +59,12 @@ Plan review
      - active_uw from the system bench misses the controller, which runs as RTL.
      - minor
      - The controller's vccd current is added once it has a netlist.
-     - active_power row: the system bench adds the controller's vccd power from its netlist of kit cells at transistor level (benches/controller_power.sp). On 23db72d in .ci/run it gave 89.13 µW at tt, of which 0.86 µW is the controller (extracted core, schematic rest, controller as kit cells).
+     - active_power row: the system bench adds the controller's vccd power from its netlist of kit cells at transistor level (benches/controller_power.sp). On cb9ddf8 in .ci/run it gave 89.13 µW at tt, of which 0.86 µW is the controller (extracted core, schematic rest, controller as kit cells).
    * - 10
      - The whole-circuit transient may take 10 to 20 minutes per corner.
      - minor
      - Only the nodes that the figures need are saved; no fault runs on the system bench.
-     - CPU time per corner in the README. On 23db72d in .ci/run the transistor run took 889 to 937 s of CPU per corner and the whole .ci/run 38 minutes, over the 30-minute aim, so ci_time is listed in signoff/pending.
+     - CPU time per corner in the README. On 23db72d in .ci/run the transistor run took 889 to 937 s of CPU per corner and the whole .ci/run 38 minutes, over the 30-minute aim. With a 10 ns largest step (row D12) it took 405 to 418 s on cb9ddf8, and the whole .ci/run 18 minutes 45 seconds.
 
 Second review
 -------------
@@ -201,3 +201,8 @@ Findings during the repairs
      - ngspice's trapezoidal rule at coarse steps rings on lightly loaded outputs. On the converter it flips a comparator decision now and then (model bench), and on the kit cells it made a false pulse on rst_int and miscounted ones.
      - The model bench counts wrong decisions and leaves out the packets around them (doc/failures/model_trap_ringing.rst). The controller power deck integrates with Gear's method and checks its own count (doc/failures/ctrl_power_timestep.rst).
      - Model bench (wrong_decisions printed at both ends), measure.controller's count check.
+
+   * - D12
+     - A deck with A devices runs at trtol=1 in ngspice, whatever the deck sets, so the whole-circuit transient with the controller in d_cosim took twice the time points per microsecond of the model's converter transient. At its 2 ns largest step μ also came out 0.33 count in 1024 from a 0.2 ns run at 0 °C.
+     - The system deck keeps trtol=1 and takes a 10 ns largest step, which was within 0.09 count in 1024 of the 0.2 ns run at tt and halved the time points (doc/failures/system_xspice_timestep.rst).
+     - System bench in .ci/run on cb9ddf8: ones_error 0 at every corner, 405 to 418 s of transient CPU per corner. The refined count moved by +0.05 count in 200 at tt, and model_agreement stays in signoff/pending at 0.164 count.

@@ -135,24 +135,24 @@ about a least-squares cubic spline with knots every 15 °C, both with quantisati
 noise. Because repeated conversions at one temperature return the same code, resolution is
 taken across temperature.
 
-The figures below are from ``signoff sim -j 3 --samples 20 signoff/atitherm.toml model``,
-which ran the three corners and 20 mismatch samples at each, on the model, with block values
-from the schematic netlists and the extracted core.
+The figures below are from the sign-off run of .ci/run on a clean clone of cb9ddf8, which ran
+the three corners and 20 mismatch samples at each, on the model, with block values from the
+schematic netlists and the extracted core.
 
 ================================ ============== ============== ==============
 Figure                           tt             ss_cold        ff_hot
 ================================ ============== ============== ==============
 reading_65 (count)               485            483            487
 trim_word                        16             13             20
-untrimmed_error_c (°C)           0.38           1.85           2.00
-trim_error_c (°C)                0.38           0.68           0.52
+untrimmed_error_c (°C)           0.40           1.88           1.95
+trim_error_c (°C)                0.39           0.67           0.57
 resolution_c (°C rms)            0.207          0.207          0.207
-packet μ error, 0 / 105 °C       +0.18 / +0.10  +0.10 / −0.07  +0.10 / +0.13
+packet μ error, 0 / 105 °C       +0.17 / +0.06  +0.12 / −0.10  +0.09 / +0.08
 gain, 0 / 105 °C                 5021 / 4844    4825 / 4759    5177 / 4807
 vn_high, 0 / 105 °C (µV rms)     35.8 / 44.1    34.0 / 42.0    37.6 / 46.3
-trim_error_c, 20 samples (°C)    0.41 to 0.85   0.41 to 1.42   0.42 to 1.00
-trim_word, 20 samples            15 to 16       11 to 15       18 to 20
-cpu_s, every run (s)             72 to 111      73 to 98       65 to 106
+trim_error_c, 20 samples (°C)    0.42 to 0.85   0.43 to 1.64   0.42 to 0.99
+trim_word, 20 samples            15 to 16       13 to 15       18 to 20
+cpu_s, every run (s)             51 to 58       49 to 55       52 to 57
 ================================ ============== ============== ==============
 
 The trimmed error meets the specification's ±2.5 °C at every corner and on every one of the
@@ -160,11 +160,12 @@ The trimmed error meets the specification's ±2.5 °C at every corner and on eve
 misses the 0.2 °C stretch row at 0.207 °C, which is the quantisation of a first-order loop of
 1024 cycles (0.72 °C / √12 = 0.21 °C). Before trim the corners read within 2 counts of the
 typical part at 65 °C, and their error is mostly the spread of VBE, which the trim removes.
-The largest sample error, 1.42 °C, is ss_cold sample 14. Its VBE packet came out 3.5 mV short
-at 0 °C, so the μ error of its packets was +1.9 counts at 0 °C and −0.1 at 105 °C, a drift
+The largest sample error, 1.64 °C, is ss_cold sample 14. Its VBE packet came out 4.1 mV short
+at 0 °C, so the μ error of its packets was +2.3 counts at 0 °C and −0.16 at 105 °C, a drift
 that a trim at one temperature cannot correct. Its steps at 0 °C grew with the state they
-started from by about 0.14 % of the state, three times the leak of the OTA's DC gain, which
-points at the OTA's output range in that sample.
+started from by about 0.34 % of the state, where the OTA's DC gain alone would make them
+shrink by 0.04 %, which points at the OTA's output range in that sample. The same sample gave
+1.42 °C with the four skipped packets of the earlier 19.1 µs transient.
 
 The planted fault ``tests/faults/sc_delta_unit_missing.patch`` leaves one of the five αCu
 units out. On a patched copy, ``signoff sim signoff/atitherm.toml model --corner tt`` read

@@ -17,6 +17,8 @@ The system deck now keeps ngspice's trtol=1 and raises the largest step to 10 ns
 tt transient that setting landed within 0.083 count of the fine run at 0 °C and 0.004 count
 at 105 °C, and the first 20 µs of the system deck took 7 711 time points and 45% less CPU,
 with the same mean supply current to 0.001%.
+In .ci/run on cb9ddf8 the whole transient took 405 to 418 s of CPU per corner, with the
+same ones counts as before and the refined count 0.05 count in 200 higher at tt.
 
 The model, packet and trim benches have no A device and keep trtol=7 with 2 ns, which
 cost 18% less CPU than trtol=1 with 10 ns on the model bench's transient.

@@ -59,18 +59,18 @@ The packet_drift, trim_monotonic, trim_step_spread and clock_gap rows are the pr
 
 ## Results
 
-The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit 23db72d on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF PASS with all 21 rows met and the three planted faults of that configuration caught, and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The stretch row on resolution is missed, as the architecture's budget predicts, and gates nothing. Every bench simulates the drawn core from its extracted layout (capacitance only) and the other leaves from their schematics, which is why signoff labels the rows "met on the schematic". The model rows are model figures on block values from those netlists. The logic rows are RTL simulations in Icarus, and the flow rows come from the routed controller. doc/datasheet.rst carries the same figures with their curves.
+The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit cb9ddf8 on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF PASS with all 21 rows met and the three planted faults of that configuration caught, and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The stretch row on resolution is missed, as the architecture's budget predicts, and gates nothing. Every bench simulates the drawn core from its extracted layout (capacitance only) and the other leaves from their schematics, which is why signoff labels the rows "met on the schematic". The model rows are model figures on block values from those netlists. The logic rows are RTL simulations in Icarus, and the flow rows come from the routed controller. doc/datasheet.rst carries the same figures with their curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.066483 | uV | ff_hot | 0.022601 | 0.066483 | met on the schematic |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 | 0.67649 | degC | ss_cold | 0.37517 | 0.67649 | met on the schematic |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 | 1.4199 | degC | ss_cold sample 14 | 0.40914 | 1.4199 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 | 0.66941 | degC | ss_cold | 0.38727 | 0.66941 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 | 1.6409 | degC | ss_cold sample 14 | 0.41944 | 1.6409 | met on the schematic |
 | integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.337 | uV | ff_hot | 34.049 | 46.337 | met on the schematic |
 | integrated noise on the QL diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 44.392 | uV | ff_hot | 33.083 | 44.392 | met on the schematic |
 | mirror-ratio error before trim, mean ± 3σ (transistors, mismatch run) | at least -1, at most 1 | -0.72195 | % | tt, 3sigma of 30 samples | -0.72195 | 0.70138 | met on the schematic |
-| average supply power while converting (transistors) | at most 180 | 89.126 | uW | tt | 89.126 | 89.126 | met on the schematic |
-| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.4756 | uA | ff_hot temp=105 | 0.073499 | 0.4756 | met on the schematic |
+| average supply power while converting (transistors) | at most 180 | 89.133 | uW | tt | 89.133 | 89.133 | met on the schematic |
+| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.47386 | uA | ff_hot temp=105 | 0.072669 | 0.47386 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 2 | 0 | count | tt | 0 | 0 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 3 | 0 | count | tt | 0 | 0 | met on the schematic |
 | OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 67.757 | deg | ss_cold | 67.757 | 79.014 | met on the schematic |
@@ -80,11 +80,11 @@ The tables below are spec/table.md of the two sign-off runs that .ci/run made on
 | worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.1762 | ns | tt | 0.1762 | 0.1762 | met |
 | worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.1527 | ns | tt | 0.1527 | 0.1527 | met |
 | routing DRC violations of the controller after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met |
-| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.20667 | degC | ss_cold | 0.20655 | 0.20667 | missed on the schematic (stretch) |
-| largest error from 0 to 105 °C after trim (model) | at most 1 | 0.67649 | degC | ss_cold | 0.37517 | 0.67649 | met on the schematic (stretch) |
+| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.20676 | degC | ff_hot | 0.2065 | 0.20676 | missed on the schematic (stretch) |
+| largest error from 0 to 105 °C after trim (model) | at most 1 | 0.66941 | degC | ss_cold | 0.38727 | 0.66941 | met on the schematic (stretch) |
 | change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.24923 | count | ss_cold | 0.076322 | 0.24923 | met on the schematic |
 | trim steps against the sense of the sweep over words 0, 15, 16, 17 and 31 (transistors) | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| largest departure of a trim step per word from the mean step of the sweep (transistors) | at most 30 | 7.4439 | % | tt | 7.4439 | 7.4439 | met on the schematic |
+| largest departure of a trim step per word from the mean step of the sweep (transistors) | at most 30 | 12.777 | % | tt | 12.777 | 12.777 | met on the schematic |
 | least time between the clock phases in the running macro, each switch taken as open or closed at half supply on both of its gates (transistors) | at least 0.5 | 1.6791 | ns | ff_hot | 1.6791 | 2.9417 | met on the schematic |
 
 The drawn core on its own, with bench bias (DRC zero in KLayout's and Magic's rules, LVS matched, 19 476 µm²), met its noise row at 46.5 µV at ff_hot.
@@ -96,37 +96,37 @@ Figures per corner from the same run:
 | wake.dvbe_error_uv (µV) | 0.023 | 0.036 | 0.066 |
 | frontend.vn_high_uv / vn_low_uv (µV rms, .noise estimate) | 37.9 / 36.8 | 34.0 / 33.1 | 46.3 / 44.4 |
 | ota.phase_margin_deg / pm_gap_deg | 75.9 / 64.5 | 67.8 / 57.8 | 79.0 / 68.2 |
-| sleep.idd_ua at 105 °C, macro + controller (µA) | 0.095 + 0.031 | 0.046 + 0.027 | 0.399 + 0.076 |
+| sleep.idd_ua at 105 °C, macro + controller (µA) | 0.094 + 0.030 | 0.046 + 0.027 | 0.399 + 0.075 |
 | packet.mu_error_counts at 0 °C / 105 °C | +0.22 / +0.03 | +0.16 / −0.09 | +0.17 / +0.09 |
 | packet.mu_drift_counts | 0.18 | 0.25 | 0.08 |
 | clock.gap_min_ns | 2.19 | 2.94 | 1.68 |
 | system.ones (transistors) / ones_model | 84 / 84 | 77 / 77 | 106 / 106 |
-| system.ones_fine_error, against the ideal model (count in 200) | 0.134 | 0.140 | 0.079 |
-| system.ones_fine_error_packet_model, with the packet errors (count in 200) | 0.107 | 0.161 | 0.053 |
-| system.active_uw, macro + controller (µW) | 88.26 + 0.86 | 82.91 + 0.76 | 95.78 + 1.54 |
+| system.ones_fine_error, against the ideal model (count in 200) | 0.188 | 0.108 | 0.096 |
+| system.ones_fine_error_packet_model, with the packet errors (count in 200) | 0.164 | 0.132 | 0.081 |
+| system.active_uw, macro + controller (µW) | 88.27 + 0.86 | 82.92 + 0.76 | 95.79 + 1.54 |
 | model.reading_65 / trim_word | 485 / 16 | 483 / 13 | 487 / 20 |
-| model.untrimmed_error_c / trim_error_c (°C), nominal | 0.38 / 0.38 | 1.85 / 0.68 | 2.00 / 0.52 |
-| model.trim_error_c over 20 mismatch samples (°C) | 0.41 to 0.85 | 0.41 to 1.42 | 0.42 to 1.00 |
+| model.untrimmed_error_c / trim_error_c (°C), nominal | 0.40 / 0.39 | 1.88 / 0.67 | 1.95 / 0.57 |
+| model.trim_error_c over 20 mismatch samples (°C) | 0.42 to 0.85 | 0.43 to 1.64 | 0.42 to 0.99 |
 | model.resolution_c (°C rms, stretch) | 0.207 | 0.207 | 0.207 |
-| model.packet_mu_error_counts at 0 °C / 105 °C, nominal | +0.18 / +0.10 | +0.10 / −0.07 | +0.10 / +0.13 |
+| model.packet_mu_error_counts at 0 °C / 105 °C, nominal | +0.17 / +0.06 | +0.12 / −0.10 | +0.09 / +0.08 |
 
-The flow bench gave a worst slack of 0.176 ns at the slow corner and 0.153 ns at the fast corner (both hold, 5 % derate), no routing violation and 147 cells. The logic bench gave no failure and no unknown output. The trim bench at tt gave steps of one word within 7.4 % of their mean and all in one sense. The active power holds the macro, the 1 µA bench reference and the controller's vccd power from its netlist of kit cells at transistor level, which benches/controller_power.sp runs beside the whole circuit, where the controller is RTL. The model's refined count agrees with the transistors' to within 0.16 count in 200 with the packet errors, which is short of a tenth of a count at tt and ss_cold (listed in signoff/pending). The crossings of the ranges are in doc/crossings.rst and were not run again.
+The flow bench gave a worst slack of 0.176 ns at the slow corner and 0.153 ns at the fast corner (both hold, 5 % derate), no routing violation and 147 cells. The logic bench gave no failure and no unknown output. The trim bench at tt gave steps of one word within 12.8 % of their mean and all in one sense. The active power holds the macro, the 1 µA bench reference and the controller's vccd power from its netlist of kit cells at transistor level, which benches/controller_power.sp runs beside the whole circuit, where the controller is RTL. The model's refined count agrees with the transistors' to within 0.17 count in 200 with the packet errors, which is short of a tenth of a count at tt and ss_cold (listed in signoff/pending). The crossings of the ranges are in doc/crossings.rst and were not run again.
 
 ### CPU time
 
-Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 38 minutes 11 seconds, over the 30-minute aim (signoff/pending). The run before it, on commit 91ab6c7 with the same benches except that the system bench ran its parts one after another, took 29 minutes, with every bench about 30 % faster on the same machine.
+Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 18 minutes 45 seconds (124 minutes of CPU), against 38 minutes on 23db72d. The system bench now takes a 10 ns largest step (doc/failures/system_xspice_timestep.rst), the model's transient leaves out one packet after the reset instead of four, and the sleep and trim runs are shorter. Runs of the same commit on this machine have differed in speed by about 30 %.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | wake, frontend, ota, match (30 samples at tt), logic | under 5 s each | | |
-| model, nominal | 101 s | 110 s | 96 s |
-| model, each of 20 mismatch samples | 69 to 140 s | | |
-| sleep at 105 °C | 171 s | 219 s | 196 s |
-| packet | 383 s | 337 s | 347 s |
-| clock | 324 s | 339 s | 307 s |
-| trim, five words at tt | 685 s | | |
-| system, whole circuit (CPU of its transient alone) | 1040 s (889 s) | 1079 s (937 s) | 1027 s (889 s) |
-| flow | 131 s | | |
+| model, nominal | 56 s | 52 s | 54 s |
+| model, each of 20 mismatch samples | 49 to 61 s | | |
+| sleep at 105 °C | 71 s | 108 s | 77 s |
+| packet | 269 s | 260 s | 271 s |
+| clock | 247 s | 195 s | 210 s |
+| trim, five words at tt | 361 s | | |
+| system, whole circuit (CPU of its transient alone) | 522 s (418 s) | 507 s (406 s) | 504 s (405 s) |
+| flow | 115 s | | |
 
 ## Documents
 
