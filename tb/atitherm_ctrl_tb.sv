@@ -199,6 +199,13 @@ module atitherm_ctrl_tb;
 
     logic [10:0] result;
 
+    // one-cycle request, one conversion with nothing else on the pins, then idle
+    task automatic single(input real mu, input real threshold, input int known);
+        request(1, result);
+        convert(mu, threshold, known, -1, -1, -1, 1'b0, result);
+        stay_idle(5, result);
+    endtask
+
     initial begin : stimulus
         $timeformat(-9, 0, " ns", 0);
 
@@ -214,46 +221,18 @@ module atitherm_ctrl_tb;
         convert(0.5, 0.0, 512, -1, -1, -1, 1'b0, result);
         stay_idle(5, result);
 
-        request(1, result);
-        convert(0.5, -0.25, 512, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
-
-        request(1, result);
-        convert(0.0, 0.0, 0, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
-
-        request(1, result);
-        convert(0.0, -0.25, 1, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
-
-        request(1, result);
-        convert(0.001, 0.0, -1, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
-
-        request(1, result);
-        convert(0.999, 0.0, -1, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
-
-        request(1, result);
-        convert(1.0, 0.0, 1023, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
-
-        request(1, result);
-        convert(1.0, -0.25, 1024, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
+        single(0.5, -0.25, 512);
+        single(0.0, 0.0, 0);
+        single(0.0, -0.25, 1);
+        single(0.001, 0.0, -1);
+        single(0.999, 0.0, -1);
+        single(1.0, 0.0, 1023);
+        single(1.0, -0.25, 1024);
 
         // across the sensor's range, first decision either way
-        request(1, result);
-        convert(0.384, 0.0, -1, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
-
-        request(1, result);
-        convert(0.528, 0.0, -1, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
-
-        request(1, result);
-        convert(0.4607, -0.3, -1, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
+        single(0.384, 0.0, -1);
+        single(0.528, 0.0, -1);
+        single(0.4607, -0.3, -1);
 
         // start while busy, as short pulses and one long level
         request(2, result);
@@ -291,9 +270,7 @@ module atitherm_ctrl_tb;
         convert(0.9, 0.0, -1, -1, -1, 600, 1'b0, result);
         request(1, result);
         convert(0.9, 0.0, -1, -1, -1, DONE_EDGE, 1'b0, result);
-        request(1, result);
-        convert(0.75, 0.0, -1, -1, -1, -1, 1'b0, result);
-        stay_idle(5, result);
+        single(0.75, 0.0, -1);
 
         // back to back with start held high, released in the third conversion
         request(3, result);
