@@ -60,7 +60,7 @@ logic:
 
 # once, outside CI: the crossings of the supply, temperature and process ranges
 crossings: all
-	signoff run signoff/crossings.toml
+	signoff run crossings/atitherm.toml
 
 tests: all
 	python3 -m pytest -q tests

@@ -4,7 +4,7 @@ Crossings
 The corners of the sign-off run pair slow devices with low supply and cold, and fast devices
 with high supply and heat. The crossings below pair the extremes the other way, as the
 specification's ranges allow, and each block's shortest bench is run there once. The
-configuration is signoff/crossings.toml, and ``make crossings`` runs it. CI does not run it.
+configuration is crossings/atitherm.toml, and ``make crossings`` runs it. CI does not run it.
 
 The figures below come from ``make crossings`` on commit 37ac2b8, which ended
 ``SIGNOFF PASS crossings`` with all 9 rows met at all six crossings in 497 s on 8 cores. The core

@@ -35,7 +35,7 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
     sh tools/setup.sh && make system
     sh tools/setup.sh && make tests
 
-`make` builds the cell netlists, the core's layout and the controller for d_cosim. The project needs `signoff`, the sign-off command of this machine, to run its benches and judge them against the specification's limits: `signoff run signoff/atitherm.toml` runs every bench at every corner, `signoff run signoff/atitherm_core.toml` signs off the drawn core (DRC, LVS, extraction and its noise row), and `signoff sim signoff/atitherm.toml BENCH --corner tt` runs one bench. Only a verdict of SIGNOFF PASS is signed off. Until then open items are listed in signoff/pending, which every run prints. `make crossings` runs signoff/crossings.toml once, outside CI, and its figures are recorded in doc/crossings.rst.
+`make` builds the cell netlists, the core's layout and the controller for d_cosim. The project needs `signoff`, the sign-off command of this machine, to run its benches and judge them against the specification's limits: `signoff run signoff/atitherm.toml` runs every bench at every corner, `signoff run signoff/atitherm_core.toml` signs off the drawn core (DRC, LVS, extraction and its noise row), and `signoff sim signoff/atitherm.toml BENCH --corner tt` runs one bench. Only a verdict of SIGNOFF PASS is signed off. Until then open items are listed in signoff/pending, which every run prints. `make crossings` runs crossings/atitherm.toml once, outside CI, and its figures are recorded in doc/crossings.rst.
 
 ## Benches
 
