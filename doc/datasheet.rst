@@ -107,7 +107,9 @@ Every part is trimmed once at 65 °C by ``model/trim.py``:
 
 A reading that can't come from a working part is rejected with ``TrimReadingError``. This
 covers a value that is not an integer, one outside 0 to 1024, a stuck code of 0 or 1024 (a part
-with no bias current reads so) and a code more than 30 counts from the nominal code at 65 °C.
+with no bias current reads so), a code more than 30 counts from the nominal code at 65 °C,
+and a code that no word can bring within half a step of the nominal code (about −9.7 to
++9.1 counts from it at the nominal step).
 The trim step is a share of ΔVBE, about 0.6 count or 0.43 °C at 65 °C, and the 32 words
 cover about −6.9 to +6.5 °C around the untrimmed reading.
 

@@ -119,8 +119,11 @@ Trim procedure
 at word w is predicted as N65 − 0.607·(w − 16), since a higher word lowers μ, and the word
 whose predicted code is nearest 484.83 is chosen (0 to 31). A reading is rejected with
 ``TrimReadingError`` when it is not an integer, lies outside 0 to 1024, is stuck at 0 or
-1024, or lies more than 30 counts from 484.83. A part without bias returns a stuck code,
-and the trim range itself spans only about ±10 counts.
+1024, or lies more than 30 counts from 484.83. A part without bias returns a stuck code.
+The 32 words reach only about −9.7 to +9.1 counts, so a reading is also rejected when the
+chosen word still leaves its predicted code more than half a step (0.30 count) from 484.83.
+Such a part would otherwise get an end word and keep several degrees of error without any
+sign of it.
 
 In the model bench a rejected reading makes the part a reject. The bench then prints its
 untrimmed error as trim_error_c together with rejected = 1, so that the row fails with a

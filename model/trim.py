@@ -39,4 +39,12 @@ def pick_word(reading, nominal=firmware_map.CODE_AT_65, step=firmware_map.TRIM_S
     reading = check_reading(reading, nominal)
     if not step > 0:
         raise ValueError(f"the trim step must be positive, got {step!r}")
-    return int(WORDS[np.argmin(np.abs(predicted_codes(reading, step) - nominal))])
+    predicted = predicted_codes(reading, step)
+    word = int(np.argmin(np.abs(predicted - nominal)))
+
+    # the 32 words reach about ten counts either way, far less than the window
+    if abs(predicted[word] - nominal) > step / 2:
+        raise TrimReadingError(
+            f"the 65 °C reading {reading} is out of the trim range: word {word} still leaves "
+            f"{predicted[word] - nominal:+.2f} counts")
+    return int(WORDS[word])

@@ -42,9 +42,24 @@ def test_the_committed_map_leaves_the_nominal_reading_at_the_centre_word():
     assert 0.5 < firmware_map.TRIM_STEP_COUNTS < 0.7
 
 
-def test_words_stop_at_the_ends_of_the_range():
-    assert pick_word(529, nominal=500.0, step=0.6) == 31
-    assert pick_word(471, nominal=500.0, step=0.6) == 0
+def test_the_end_words_take_the_last_readings_in_reach():
+    # word 31 lowers the code by 9.0 counts and word 0 raises it by 9.6
+    assert pick_word(509, nominal=500.0, step=0.6) == 31
+    assert pick_word(491, nominal=500.0, step=0.6) == 1
+    assert pick_word(490, nominal=499.8, step=0.6) == 0
+
+
+@pytest.mark.parametrize("reading", [510, 529, 490, 471])
+def test_readings_beyond_the_trim_range_fail(reading):
+    with pytest.raises(TrimReadingError, match="out of the trim range"):
+        pick_word(reading, nominal=500.0, step=0.6)
+
+
+@pytest.mark.parametrize("reading", [500, 514, 455])
+def test_committed_map_refuses_what_it_cannot_trim(reading):
+    # at the committed step the words reach about -9.7 and +9.1 counts from the nominal 484.8
+    with pytest.raises(TrimReadingError, match="out of the trim range"):
+        pick_word(reading)
 
 
 def test_a_high_reading_trims_up_and_a_low_one_down():
