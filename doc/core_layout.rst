@@ -36,8 +36,8 @@ The mirror and cascode rows share one order, by position from left to right:
 ======== ====== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ======
 Position 0      1     2     3     4     5     6     7     8     9     10    11
 ======== ====== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ======
-Mirror   dummy  MPh1  MPh2  MPh3  MPh4  MPr   MPl   MPh5  MPh6  MPh7  MPh8  dummy
-Cascode  dummy  MCh1  MCh2  MCh3  MCh4  MCr   MCl   MCh5  MCh6  MCh7  MCh8  dummy
+Mirror   dummy  MPh1  MPh2  MPh3  MPh4  MPl   MPh5  MPh6  MPh7  MPh8  MPr   dummy
+Cascode  dummy  MCh1  MCh2  MCh3  MCh4  MCl   MCh5  MCh6  MCh7  MCh8  MCr   dummy
 ======== ====== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ======
 
 The pnp array is a 3 × 3 grid at a pitch of 6.44 µm, with QH in the centre and the eight QL
@@ -52,14 +52,17 @@ QL  QL  QL
 Matching
 --------
 
-The eight units that feed QH have their centroid at the middle of the row, between positions
-5 and 6. MPl, which feeds QL, lies half a pitch (10.7 µm) to the right of that point, and the
-reference MPr half a pitch to the left. A single unit can't share a centroid with the group of
-eight, so this is the closest placement, and it leaves a linear gradient across the row with
-an error of half a pitch between MPl and the QH group. The dummies give the outer units the
-same neighbours as the inner ones. In the array, QH and the ring of QL units share a centroid
-at the centre of the grid. The two Cout capacitors are not matched to each other, since each
+MPl, which feeds QL, sits at position 5, and the eight units that feed QH lie four on each
+side of it, so both groups share their centroid at that position and a linear gradient along
+the row leaves the 1:8 ratio unchanged. The reference MPr takes position 10. It only sets vpm,
+so its offset from the centroid moves the common current and not the ratio. The dummies give
+the outer units the same neighbours as the inner ones. In the array, QH and the ring of QL
+units share a centroid at the centre of the grid. The two Cout capacitors are not matched to each other, since each
 only sets the pole and the noise of its own node.
+
+The drain of MCl drops on metal3 to a rail at y = −20 µm, above both capacitors, which runs
+to the top plate of CL. A second metal3 strap rises to that rail from the top row of the ring
+emitters, at the left column of the array.
 
 Guard rings and ties
 --------------------

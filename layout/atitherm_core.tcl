@@ -77,7 +77,7 @@ load atitherm_core -silent
 set pitch 21.43
 set mirror_y 0
 set cascode_y -12
-set order {dummy h h h h r l h h h h dummy}
+set order {dummy h h h h l h h h h r dummy}
 set mirror_drain 10.145
 set cascode_drain 1.145
 
@@ -183,10 +183,13 @@ set qh_y [expr {$array_y + $unit + 3.35}]
 via1 $qh_x $qh_y
 rect metal2 [expr {$qh_x - 0.2}] $qh_y [expr {$qh_x + 0.2}] $bus_y
 
+# vbel runs down to a metal3 rail above the caps, and the ring rises to it from its top row
 set ring_y [expr {$array_y + $far}]
-rect metal3 [expr {$vbel_x - 0.2}] $ring_y [expr {$vbel_x + 0.2}] [expr {$cascode_y - 1}]
-via2 $vbel_x $ring_y
-via1 $vbel_x $ring_y
+set ring_x [expr {$array_x + $near}]
+rect metal3 [expr {$vbel_x - 0.2}] -20.2 [expr {$vbel_x + 0.2}] [expr {$cascode_y - 1}]
+rect metal3 [expr {$ring_x - 0.2}] $ring_y [expr {$ring_x + 0.2}] -20
+via2 $ring_x $ring_y
+via1 $ring_x $ring_y
 
 # cout, top plates on metal4
 set cout_y -42
