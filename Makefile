@@ -6,7 +6,7 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all netlists rtl ctrl layout system logic crossings tests clean
+.PHONY: all netlists rtl ctrl layout system logic crossings tests versions clean
 
 all: netlists rtl ctrl layout
 
@@ -64,6 +64,9 @@ crossings: all
 
 tests: all
 	python3 -m pytest -q tests
+
+versions:
+	sh tools/versions.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,8 @@
 import numpy as np
 from scipy.interpolate import LSQUnivariateSpline
 
-from measure.packet import TRIM, ideal_mu, mu_from_steps, packet_states
+from measure import packet
+from measure.packet import TRIM, ideal_mu, in_range, mu_from_steps, packet_states
 from measure.system import SETTLE_BEFORE_EDGE, counting_edges, crossings, logic_at
 from measure.wrdata import MeasureError
 
@@ -9,9 +10,6 @@ COUNTS = 1024
 SWEEP_STEP = 1.0
 # knots of the smooth fit for the resolution, far wider than one count (about 0.7 °C)
 SMOOTH_KNOT_SPACING = 15.0
-# several sigma of the comparator's offset: a decision against the sign of a state further
-# than this from zero is an error and not an offset
-DECISION_MARGIN = 0.1
 # the macro is enabled from the operating point, so only the cycle after the reset is left out;
 # on the packet bench's runs the four packets it skips after its wake matched the later ones
 SKIP = 1
@@ -36,10 +34,8 @@ def packet_errors(table, vbe_high, delta_vbe, capacitors, keep):
     and the number of packets left out.
 
     The integrator keeps only a share keep of its state in each transfer, and the model
-    applies that leak on its own, so it is taken out of each measured step here. A loop
-    that decides right keeps its state between -down and +up, shifted by the comparator's
-    offset; a packet that starts or ends further outside that range follows a wrong
-    decision and is left out, because the OTA is no longer linear there.
+    applies that leak on its own, so it is taken out of each measured step here. Packets
+    outside the range of a loop that decides right are left out.
     """
     state, bits = packet_states(table, SKIP)
     ideal_up, ideal_down, mu_ideal = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM)
@@ -47,12 +43,6 @@ def packet_errors(table, vbe_high, delta_vbe, capacitors, keep):
     steps = state[1:] - keep * state[:-1]
     up, down, mu = mu_from_steps(steps[kept], bits[kept])
     return up - ideal_up, down - ideal_down, COUNTS * (mu - mu_ideal), int(np.count_nonzero(~kept))
-
-
-def in_range(state, up, down):
-    """Packets that start and end within the range of a loop that decides right."""
-    inside = (state > -down - DECISION_MARGIN) & (state < up + DECISION_MARGIN)
-    return inside[:-1] & inside[1:]
 
 
 def packet_leak(table, vbe_high, delta_vbe, capacitors):
@@ -71,11 +61,9 @@ def packet_leak(table, vbe_high, delta_vbe, capacitors):
     return float(solution[2])
 
 
-def wrong_decisions(table, margin=DECISION_MARGIN):
-    """Decisions against the sign of the state that they were taken on, beyond margin."""
-    state, bits = packet_states(table, SKIP)
-    before = state[:-1]
-    return int(np.count_nonzero((np.abs(before) > margin) & (bits != (before > 0))))
+def wrong_decisions(table):
+    """Decisions against the sign of the state that they were taken on, beyond the margin."""
+    return packet.wrong_decisions(*packet_states(table, SKIP))
 
 
 def first_bit(table):

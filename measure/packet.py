@@ -13,6 +13,9 @@ SKIP = 4
 # the integrator is read this long before the clock falls, ahead of the pin buffer's delay
 BEFORE_EDGE = 5e-9
 REFERENCE_WINDOW = 5e-6
+# several sigma of the comparator's offset: a decision against the sign of a state further
+# than this from zero is an error and not an offset
+DECISION_MARGIN = 0.1
 COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(vbeh_ref)", "v(vbel_ref)"]
 RUNS = {"cold": 0.0, "hot": 105.0}
 
@@ -57,6 +60,23 @@ def mu_from_steps(steps, bits):
     return up, down, up / (up + down)
 
 
+def in_range(state, up, down, margin=DECISION_MARGIN):
+    """Packets that start and end within the range of a loop that decides right.
+
+    Such a loop keeps its state between -down and +up, shifted by the comparator's offset.
+    A packet that starts or ends further out follows a wrong decision, and the OTA is no
+    longer linear there, so its step is not the packet's own.
+    """
+    inside = (state > -down - margin) & (state < up + margin)
+    return inside[:-1] & inside[1:]
+
+
+def wrong_decisions(state, bits, margin=DECISION_MARGIN):
+    """Decisions against the sign of the state that they were taken on, beyond margin."""
+    before = state[:-1]
+    return int(np.count_nonzero((np.abs(before) > margin) & (bits != (before > 0))))
+
+
 def ideal_mu(values, vbe_high, delta_vbe, trim):
     """Charge balance of the unloaded front end with the netlist's capacitors."""
     up = values["cd"] * delta_vbe
@@ -95,10 +115,11 @@ def converter_values(folder, temperatures):
 
 
 def figures(table, values, trim):
-    steps, bits = packet_steps(table)
-    up, down, mu = mu_from_steps(steps, bits)
+    state, bits = packet_states(table)
     vbe_high, delta_vbe = reference_front_end(table)
     ideal_up, ideal_down, mu_ideal = ideal_mu(values, vbe_high, delta_vbe, trim)
+    kept = in_range(state, ideal_up, ideal_down)
+    up, down, mu = mu_from_steps(np.diff(state)[kept], bits[kept])
     return {
         "step_up_mv": up * 1e3,
         "step_down_mv": down * 1e3,
@@ -106,7 +127,9 @@ def figures(table, values, trim):
         "step_down_ideal_mv": ideal_down * 1e3,
         "mu": mu,
         "mu_error_counts": COUNTS * (mu - mu_ideal),
-        "packets": steps.size,
+        "packets": int(np.count_nonzero(kept)),
+        "packets_left_out": int(np.count_nonzero(~kept)),
+        "wrong_decisions": wrong_decisions(state, bits),
     }
 
 

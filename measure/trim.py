@@ -41,6 +41,8 @@ def main():
             found = figures(read_table(folder / f"trim_{word}.txt", COLUMNS), values, word)
             emit(f"mu_{word}", found["mu"])
             emit(f"mu_error_counts_{word}", found["mu_error_counts"])
+            emit(f"packets_left_out_{word}", found["packets_left_out"])
+            emit(f"wrong_decisions_{word}", found["wrong_decisions"])
             mus.append(found["mu"])
         steps = trim_steps(WORDS, mus)
         for (first, second), step in zip(zip(WORDS, WORDS[1:]), steps):

@@ -67,6 +67,26 @@ def test_trim_word_moves_the_ideal_down_step():
     assert down20 - down16 == pytest.approx(4 * 2.65e-15 * 0.11 / 600e-15)
 
 
+def test_a_clean_loop_keeps_every_packet():
+    found = packet.figures(loop_table(up=0.180, down=0.250), VALUES, 16)
+    assert found["packets_left_out"] == 0
+    assert found["wrong_decisions"] == 0
+
+
+def test_packets_outside_the_loop_range_are_left_out():
+    # up 0.2, down 0.3: the range with its margin is -0.4 to +0.3
+    state = np.array([0.05, 0.25, -0.05, -0.35, -0.45, -0.25, 0.29, 0.31])
+    assert packet.in_range(state, 0.2, 0.3).tolist() == [True, True, True, False, False, True, False]
+
+
+def test_wrong_decisions_beyond_the_margin_in_both_signs():
+    state = np.array([0.15, -0.15, 0.05, -0.05, 0.15, 0.2, -0.15, 0.0])
+    bits = np.array([1, 0, 0, 1, 0, 0, 1])
+    # the last three go against their states; the two near zero lie within the offset
+    assert packet.wrong_decisions(state, bits) == 3
+    assert packet.wrong_decisions(state, 1 - bits) == 2
+
+
 def test_packets_of_one_type_fail():
     with pytest.raises(MeasureError):
         packet.mu_from_steps(np.full(10, 0.1), np.zeros(10, dtype=int))

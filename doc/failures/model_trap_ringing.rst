@@ -38,3 +38,10 @@ and 265.64 mV with trtol=1, while the five ΔVBE packets agreed within 0.04 mV. 
 errors that the model takes (0.1 to 0.4 mV at the nominal corners) are therefore known to
 about 0.4 mV, which is 0.35 count of 1024 before trim. A part of it that is the same at both
 ends of the range is trimmed out.
+
+The packet and trim benches measure the same packets with the same 2 ns trapezoidal
+transient, so they apply the same filter (measure/packet.py). Each prints
+wrong_decisions and packets_left_out beside its steps. The packet bench at ss_cold
+(``signoff sim signoff/atitherm.toml packet --corner ss_cold``, schematic with the extracted
+core) decided against the state twice at 105 °C and left out four packets, after which
+packet_drift read 0.276 count.

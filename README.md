@@ -128,6 +128,24 @@ Wall time of each run folder of the same sign-off run, from its files' times, on
 | system, whole circuit (CPU of its transient alone) | 522 s (418 s) | 507 s (406 s) | 504 s (405 s) |
 | flow | 115 s | | |
 
+## Versions
+
+`make versions` (tools/versions.sh) prints the kit and tool versions, and .ci/run prints them
+ahead of every sign-off run. The results below were made with these:
+
+| Kit or tool | Version |
+|---|---|
+| sky130A | open_pdks 1.0.493 (commit 3e0e31dcce85), sky130_fd_pr afc63d29f811, sky130_fd_sc_hd 2a8fc299668d |
+| ngspice | 45 |
+| xschem | 3.4.7 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| KLayout | 0.30.8 |
+| Icarus Verilog | 13.0 |
+| Yosys | 0.69+post |
+| OpenROAD | 26Q2 |
+| signoff | 1.6c |
+
 ## Documents
 
 - doc/datasheet.rst: the reference manual of the macro, with its electrical characteristics and curves from a sign-off run
