@@ -13,7 +13,7 @@ xncp vcasp nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=
 xpcp vcasp vcasp vdda vdda sky130_fd_pr__pfet_01v8 w=5.5 l=20 nf=1 ad=1.595 as=1.595 pd=12.16 ps=12.16
 
 * device under test
-xcore vdda vss vpm vcasp vbeh vbel atitherm_core
+xcore vdda vss vpm vcasp vbeh vbel vss atitherm_core
 
 * ac current into the mirror gate
 iinj 0 vpm dc 0 ac 1

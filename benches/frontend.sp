@@ -18,7 +18,7 @@ vboost boost 0 dc 0
 
 * device under test
 xbias vdda vss ibias en enb boost vpm vcasp iota vcm atitherm_bias
-xcore vdda vss vpm vcasp vbeh vbel atitherm_core
+xcore vdda vss vpm vcasp vbeh vbel enb atitherm_core
 
 * ac current into the mirror gate
 iinj 0 vpm dc 0 ac 1

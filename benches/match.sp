@@ -18,7 +18,7 @@ vboost boost 0 dc 0
 
 * device under test
 xbias vdda vss ibias en enb boost vpm vcasp iota vcm atitherm_bias
-xcore vdda vss vpm vcasp vbeh vbel atitherm_core
+xcore vdda vss vpm vcasp vbeh vbel enb atitherm_core
 
 * diode nodes held low
 * the sources take the mirror currents at 0.25 V and 0.14 V, where the pnps conduct less than

@@ -9,7 +9,7 @@ iref vref ibias 1u
 
 * core and bias, enabled and without boost
 xbias vdda 0 ibias vdda 0 0 vpm vcasp iota vcm atitherm_bias
-xcore vdda 0 vpm vcasp vbeh vbel atitherm_core
+xcore vdda 0 vpm vcasp vbeh vbel 0 atitherm_core
 
 * next-stage loads on the bias outputs: the OTA's bias diode on iota, its input gate on vcm
 xiota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16

@@ -9,7 +9,7 @@ iref vref ibias 1u
 
 * the ota on its own bias and vcm
 xbias vdda 0 ibias vdda 0 0 vpm vcasp iota vcm atitherm_bias
-xcore vdda 0 vpm vcasp vbeh vbel atitherm_core
+xcore vdda 0 vpm vcasp vbeh vbel 0 atitherm_core
 xota vdda 0 vdda 0 iota vcm inn out atitherm_ota
 
 * unity feedback at dc through a large inductor, driven through a large capacitor at 1 Hz

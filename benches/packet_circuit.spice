@@ -37,7 +37,7 @@ rtrim4 trim4_src trim4 1k
 
 * unloaded front end for the reference: core and bias with the OTA's bias diode, no converter
 xbias_ref vdda 0 ibias_ref vdda 0 0 vpm_ref vcasp_ref iota_ref vcm_ref atitherm_bias
-xcore_ref vdda 0 vpm_ref vcasp_ref vbeh_ref vbel_ref atitherm_core
+xcore_ref vdda 0 vpm_ref vcasp_ref vbeh_ref vbel_ref 0 atitherm_core
 vref2 vref2 0 {vdd}
 iref2 vref2 ibias_ref 1u
 xiota_ref iota_ref iota_ref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16

@@ -3,7 +3,7 @@
 .include {netlist}
 
 xbias vdda 0 ibias vdda 0 0 vpm vcasp iota vcm atitherm_bias
-xcore vdda 0 vpm vcasp vbeh vbel atitherm_core
+xcore vdda 0 vpm vcasp vbeh vbel 0 atitherm_core
 
 vdda vdda 0 {vdd}
 vref vref 0 {vdd}

@@ -23,7 +23,7 @@ xbo2 boostb boost vdda vss bench_inv
 
 * device under test
 xbias vdda vss ibias en enb boost vpm vcasp iota vcm atitherm_bias
-xcore vdda vss vpm vcasp vbeh vbel atitherm_core
+xcore vdda vss vpm vcasp vbeh vbel enb atitherm_core
 
 * next-stage loads
 * the sampling capacitors are held as fixed kit MIMs of the sampled value: alpha*Cu (1 pF) plus

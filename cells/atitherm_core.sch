@@ -13,6 +13,9 @@ lvt for headroom at ss_cold} 300 260 0 0 0.25 0.25 {}
 T {QH sits in the centre of a 3 x 3 common-centroid array,
 QL1 to QL8 around it. QH runs at 16 uA and the ring
 shares 2 uA, a density ratio of 64.} 200 615 0 0 0.25 0.25 {}
+T {clamps hold both diode nodes at vss in power-down,
+so that every node has a defined state and wake
+always starts from the same point} 1760 330 0 0 0.25 0.25 {}
 T {Cout on each diode node,
 32 x 32 um MIM of about 2 pF,
 sets noise and settling} 1150 615 0 0 0.25 0.25 {}
@@ -198,6 +201,19 @@ N 1280 600 1320 600 {lab=vss}
 N 1320 600 1440 600 {lab=vss}
 N 1440 600 1480 600 {lab=vss}
 N 1480 600 1620 600 {lab=vss}
+N -240 200 -160 200 {lab=enb}
+N 1840 380 1840 430 {lab=vbeh}
+N 2000 380 2000 430 {lab=vbel}
+N 1760 460 1800 460 {lab=enb}
+N 1920 460 1960 460 {lab=enb}
+N 1840 490 1840 600 {lab=vss}
+N 2000 490 2000 600 {lab=vss}
+N 1840 460 1880 460 {lab=vss}
+N 1880 460 1880 600 {lab=vss}
+N 2000 460 2040 460 {lab=vss}
+N 2040 460 2040 600 {lab=vss}
+N 1840 600 1880 600 {lab=vss}
+N 2000 600 2040 600 {lab=vss}
 C {devices/iopin.sym} -240 -200 0 1 {name=p1 lab=vdda}
 C {devices/iopin.sym} -240 600 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -240 -40 0 1 {name=p3 lab=vpm}
@@ -267,3 +283,13 @@ C {sky130_fd_pr/pnp_05v5.sym} 1300 460 0 0 {name=QL7 model=pnp_05v5_W3p40L3p40 m
 C {sky130_fd_pr/pnp_05v5.sym} 1460 460 0 0 {name=QL8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X comment="ring unit, eight share 2 ua"}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 460 0 0 {name=CL model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X comment="cout 2 pf, sets noise and settling"}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l32 lab=vbel}
+C {devices/iopin.sym} -240 200 0 1 {name=p7 lab=enb}
+C {devices/lab_pin.sym} -160 200 0 1 {name=l41 lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 460 0 0 {name=MNclh L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="power-down clamp, long channel to keep its leakage off the diode node"}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 460 0 0 {name=MNcll L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X comment="power-down clamp, long channel to keep its leakage off the diode node"}
+C {devices/lab_pin.sym} 1840 380 0 1 {name=l33 lab=vbeh}
+C {devices/lab_pin.sym} 2000 380 0 1 {name=l34 lab=vbel}
+C {devices/lab_pin.sym} 1760 460 0 0 {name=l35 lab=enb}
+C {devices/lab_pin.sym} 1920 460 0 0 {name=l36 lab=enb}
+C {devices/lab_pin.sym} 1840 600 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 2000 600 0 1 {name=l38 lab=vss}

@@ -64,6 +64,14 @@ The drain of MCl drops on metal3 to a rail at y = −20 µm, above both capacito
 to the top plate of CL. A second metal3 strap rises to that rail from the top row of the ring
 emitters, at the left column of the array.
 
+Two nfet_01v8 clamps of W/L = 1/0.5 µm lie right of CL, at x = 190 and 200 µm. They hold
+vbeh and vbel at vss while enb is high, so that the diode nodes have a defined state in
+power-down (doc/failures/wake_operating_point.rst). Each source is tied on local
+interconnect to the guard ring that the kit draws around the device, and a metal1 strap
+joins that ring to the substrate ring. The drain of the vbeh clamp rises on metal2 to the
+vbeh bus, and the drain of the vbel clamp reaches the metal3 rail through a via stack. A
+metal1 strap joins the two gates.
+
 Guard rings and ties
 --------------------
 
@@ -95,6 +103,7 @@ vpm    metal2 left end of the mirror gate bus, at (11.9, 5.8)
 vcasp  metal2 left end of the cascode gate bus, at (9.7, −14.3)
 vbeh   metal2 left end of the vbeh bus, at (9.1, −18.0)
 vbel   metal3 on the strap to CL, at (148.5, −20.0)
+enb    metal1 on the strap between the clamp gates, at (194.5, −39.2)
 ====== ====== ====================================================
 
 Verification

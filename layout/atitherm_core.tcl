@@ -71,6 +71,10 @@ dict set parameters w 32
 dict set parameters l 32
 sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
 
+device_cell atitherm_core_clamp sky130_fd_pr__nfet_01v8 1 0.5
+# source tied to its own guard ring, which is vss
+rect locali -1.05 -0.3 -0.31 0.3
+
 load atitherm_core -silent
 
 # floorplan
@@ -204,6 +208,20 @@ rect metal3 [expr {$vbel_x - 0.2}] -20.2 [expr {$cl_x + 0.2}] -19.8
 via3 $cl_x -20
 rect metal4 [expr {$cl_x - 1}] [expr {$cout_y + 15.5}] [expr {$cl_x + 1}] -20
 
+# power-down clamps on the diode nodes, right of CL
+set clamp_y -40
+set clamp_h_x 190
+set clamp_l_x 200
+foreach x [list $clamp_h_x $clamp_l_x] {
+    place atitherm_core_clamp $x $clamp_y
+    via1 [expr {$x + 0.395}] $clamp_y
+}
+rect metal1 $clamp_h_x [expr {$clamp_y + 0.66}] $clamp_l_x [expr {$clamp_y + 0.89}]
+rect metal2 [expr {$clamp_h_x + 0.235}] $clamp_y [expr {$clamp_h_x + 0.555}] $bus_y
+rect metal2 [expr {$clamp_l_x + 0.235}] $clamp_y [expr {$clamp_l_x + 0.555}] -20
+via2 [expr {$clamp_l_x + 0.395}] -20
+rect metal3 $cl_x -20.2 [expr {$clamp_l_x + 0.6}] -19.8
+
 # substrate guard ring on vss
 set left -17.75
 set right 248.75
@@ -224,6 +242,10 @@ foreach x [list $ch_x $cl_x] {
     via1 $x $bottom
 }
 rect locali [expr {$qh_x - 1}] $bottom [expr {$qh_x + 1}] [expr {$array_y + 0.3}]
+foreach x [list $clamp_h_x $clamp_l_x] {
+    square mcon $x [expr {$clamp_y - 1.285}] 0.17
+    rect metal1 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$clamp_y - 1.17}]
+}
 
 # ports in the schematic's order
 port_label vdda metal2 -15.2 2.6 -14.4 3.4 1
@@ -232,6 +254,7 @@ port_label vpm metal2 [expr {[mirror_x 1] - 9.98}] 5.62 [expr {[mirror_x 1] - 9}
 port_label vcasp metal2 [expr {[cascode_x 1] - 0.98}] [expr {$gate_y - 0.2}] [expr {[cascode_x 1]}] [expr {$gate_y + 0.2}] 4
 port_label vbeh metal2 [expr {[cascode_x 1] - 1.5}] [expr {$bus_y - 0.3}] [expr {[cascode_x 1] - 0.5}] [expr {$bus_y + 0.3}] 5
 port_label vbel metal3 [expr {$cl_x - 3}] -20.2 [expr {$cl_x - 2}] -19.8 6
+port_label enb metal1 [expr {$clamp_h_x + 4}] [expr {$clamp_y + 0.66}] [expr {$clamp_h_x + 5}] [expr {$clamp_y + 0.89}] 7
 
 select top cell
 gds write $out/atitherm_core.gds

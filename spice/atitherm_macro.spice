@@ -27,7 +27,7 @@ xbuf_bit vdda vss bit_i bit bit_ob atitherm_inbuf
 
 * front end
 xbias vdda vss ibias en_i en_ib boost_i vpm vcasp iota vcm atitherm_bias
-xcore vdda vss vpm vcasp vbeh vbel atitherm_core
+xcore vdda vss vpm vcasp vbeh vbel en_ib atitherm_core
 
 * converter
 xota vdda vss en_i en_ib iota vcm inn out atitherm_ota
