@@ -40,11 +40,13 @@ reference units} 1740 120 0 0 0.2 0.2 {}
 T {mirror cascodes} 2000 195 0 0 0.2 0.2 {}
 T {wide-swing mirror, long
 for output resistance} 1950 420 0 0 0.2 0.2 {}
+T {7 k, a zero near 40 MHz with CL,
+for margin in the gap before phase 2} 2270 80 0 0 0.2 0.2 {}
 T {sets the unity-gain frequency in
 the non-overlap gap, where the
-bottom plates float} 2120 140 0 0 0.2 0.2 {}
-N -300 -400 2400 -400 {lab=vdda}
-N -300 500 2400 500 {lab=vss}
+bottom plates float} 2270 180 0 0 0.2 0.2 {}
+N -300 -400 2600 -400 {lab=vdda}
+N -300 500 2600 500 {lab=vss}
 N -300 -160 20 -160 {lab=iota}
 N 20 -330 20 -400 {lab=vdda}
 N -20 -300 -40 -300 {lab=iota}
@@ -140,12 +142,13 @@ N 1520 410 1520 500 {lab=vss}
 N 1920 -70 1920 50 {lab=out}
 N 1920 50 1920 170 {lab=out}
 N 1920 50 2100 50 {lab=out}
-N 2100 50 2200 50 {lab=out}
-N 2200 50 2400 50 {lab=out}
+N 2100 50 2500 50 {lab=out}
+N 2500 50 2600 50 {lab=out}
 N 2100 50 2100 80 {lab=out}
-N 2100 140 2100 500 {lab=vss}
-N 2200 50 2200 80 {lab=out}
-N 2200 140 2200 500 {lab=vss}
+N 2100 140 2100 170 {lab=outz}
+N 2100 230 2100 500 {lab=vss}
+N 2500 50 2500 80 {lab=out}
+N 2500 140 2500 500 {lab=vss}
 N 1920 230 1920 290 {lab=s2}
 N 1920 290 1920 350 {lab=s2}
 N 1920 290 2000 290 {lab=s2}
@@ -158,7 +161,7 @@ C {devices/ipin.sym} -300 -40 0 0 {name=p4 lab=enb}
 C {devices/iopin.sym} -300 -160 0 1 {name=p5 lab=iota}
 C {devices/ipin.sym} -300 40 0 0 {name=p6 lab=inp}
 C {devices/ipin.sym} -300 80 0 0 {name=p7 lab=inn}
-C {devices/opin.sym} 2400 50 0 0 {name=p8 lab=out}
+C {devices/opin.sym} 2600 50 0 0 {name=p8 lab=out}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -300 0 0 {name=MP0 L=4 W=2 body=vdda nf=1 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 120 -300 0 0 {name=MP8 L=0.15 W=0.5 body=vdda nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -300 0 0 {name=l1 lab=en}
@@ -222,11 +225,14 @@ C {devices/capa.sym} 1440 340 0 0 {name=Cw_s1 m=1 value=2f}
 C {devices/lab_pin.sym} 1440 370 0 0 {name=l28 lab=vss}
 C {devices/capa.sym} 2000 340 0 0 {name=Cw_s2 m=1 value=2f}
 C {devices/lab_pin.sym} 2000 370 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 110 0 0 {name=CL model=cap_mim_m3_1 W=20 L=15 MF=1 spiceprefix=X}
-C {devices/capa.sym} 2200 110 0 0 {name=Cw_out m=1 value=8f}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 110 0 0 {name=RZ L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2080 110 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=CL model=cap_mim_m3_1 W=20 L=15 MF=1 spiceprefix=X}
+C {devices/capa.sym} 2500 110 0 0 {name=Cw_out m=1 value=8f}
 C {devices/lab_wire.sym} 1600 -200 0 0 {name=l30 lab=f1}
 C {devices/lab_wire.sym} 1860 -200 0 0 {name=l31 lab=f2}
 C {devices/lab_wire.sym} 1750 20 0 0 {name=l32 lab=tail}
 C {devices/lab_wire.sym} 1520 40 0 0 {name=l33 lab=m1}
 C {devices/lab_wire.sym} 1520 320 0 0 {name=l34 lab=s1}
 C {devices/lab_wire.sym} 1920 320 0 0 {name=l35 lab=s2}
+C {devices/lab_wire.sym} 2100 160 0 0 {name=l37 lab=outz}

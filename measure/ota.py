@@ -32,10 +32,17 @@ def margin(freq, loop):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if gain_db[0] <= 0:
         raise MeasureError('loop gain is below unity at the first frequency')
+
+    # a negative-feedback loop starts between 0 and -90 deg; a flipped sign starts near +90 or 180
+    if not -135 <= np.degrees(np.angle(loop[0])) <= 45:
+        raise MeasureError('loop gain has the sign of positive feedback at the first frequency')
+
     below = np.nonzero(gain_db <= 0)[0]
     if below.size == 0:
         raise MeasureError('loop gain never crosses unity')
     k = below[0]
+    if np.any(gain_db[k:] > 0):
+        raise MeasureError('loop gain crosses unity more than once')
     logf = np.log10(freq)
     share = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
     ugf = 10 ** (logf[k - 1] + share * (logf[k] - logf[k - 1]))

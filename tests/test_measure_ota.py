@@ -61,10 +61,17 @@ def test_negative_margin_is_not_folded():
     assert pm == pytest.approx(-52.7, abs=0.5)
 
 
-def test_positive_feedback_sign_is_seen():
+def test_positive_feedback_sign_fails():
     freq = np.logspace(2, 9, 281)
-    _, pm, _ = ota.margin(freq, -integrator_with_pole(freq, 10e6, 10e6))
-    assert pm < 0 or pm > 180
+    with pytest.raises(ota.MeasureError):
+        ota.margin(freq, -integrator_with_pole(freq, 10e6, 10e6))
+
+
+def test_second_crossing_fails():
+    freq = np.logspace(2, 9, 281)
+    resonance = 1 / (1 - (freq / 1e8) ** 2 + 1j * freq / (1e8 * 300))
+    with pytest.raises(ota.MeasureError):
+        ota.margin(freq, 1e6 / (1j * freq) * resonance)
 
 
 def test_no_crossing_fails():
