@@ -9,7 +9,9 @@ configuration is crossings/atitherm.toml, and ``make crossings`` runs it. CI doe
 The figures below come from ``make crossings`` on commit 37ac2b8, which ended
 ``SIGNOFF PASS crossings`` with all 9 rows met at all six crossings in 497 s on 8 cores. The core
 is the extracted layout (capacitance only), and bias, OTA, converter, comparator and clock
-generator are schematic netlists.
+generator are schematic netlists. The ota and vcmbuf rows come from runs of those two benches
+alone (``signoff sim crossings/atitherm.toml ota`` and ``vcmbuf``) on commit 5057986, after the
+OTA's zero resistor and the vcm buffer bench were added. The other rows were not run again.
 
 ========================= ======= ====== ======== ============= ==============
 Crossing                  Process Supply Temp     Resistors     Capacitors
@@ -39,8 +41,9 @@ frontend.vn_low_uv (µV rms)                  36.2      40.5      35.6      42.6
 frontend.peaking_db (dB)                     0         0         0         0         0         0         at most 1
 match, mean − 3σ of 10 samples (%)           −0.757    −0.649    −0.757    −0.643    −0.761    −0.649    at least −1
 match, mean + 3σ of 10 samples (%)           +0.637    +0.549    +0.637    +0.546    +0.639    +0.550    at most 1
-ota.phase_margin_deg, worse of φ1 and φ2     64.2      79.7      74.5      77.7      67.4      74.8      at least 55
-ota.pm_gap_deg, gap before φ2 (printed)      52.6      71.3      66.2      70.4      52.4      64.3      see below
+ota.phase_margin_deg, worse of φ1 and φ2     68.0      83.4      78.5      81.1      71.4      78.3      at least 55
+ota.pm_gap_deg, gap before φ2                68.2      94.2      87.5      89.8      70.4      82.6      at least 55
+vcmbuf.phase_margin_deg, worst state         86.7      88.1      86.9      87.6      87.1      87.6      at least 55
 sleep.idd_ua at 105 °C (µA)                  0.046     0.300     0.049     0.049     0.257     0.257     at most 2
 packet.mu_error_counts at 0 °C               +0.218    +0.101    +0.165    +0.165    +0.203    +0.203    printed
 packet.mu_error_counts at 105 °C             +0.170    −0.258    −0.038    −0.038    −0.092    −0.092    printed
@@ -65,9 +68,22 @@ Margin in the gap before phase 2
 
 The ota bench also prints the loop gain's margin in the gap at the start of phase 2, when pout
 has closed and the plates are still floating. That state lasts from pout closing to p2d or p2v
-closing, 7 to 9 ns in the clock bench. Its margin is 52.6° at ss_cold_rc_low and 52.4° at
-fs_cold, under the 55° that the specification asks of the OTA. The sign-off row takes the worse
-of φ1 and φ2, and is met. This case stays in signoff/pending as ota_gap_margin.
+closing, 7 to 9 ns in the clock bench. With the 600 fF load alone its margin was 52.6° at
+ss_cold_rc_low and 52.4° at fs_cold. A resistor in series with that load now adds a zero near
+38 MHz (doc/failures/ota_gap_margin_crossings.rst), and the row ota_gap_margin holds the gap to
+55° at every crossing.
+
+vcm buffer
+----------
+
+The vcmbuf bench breaks the buffer's loop at its inverting input, which atitherm_bias_vcmbuf
+brings out on a pin of its own, and loads vcm as the macro does: Cvcm, the comparator with its
+kickback capacitor, the OTA's input and the converter behind it, and the 10 fF wire between the
+leaves. nb comes from a diode of the reference's size fed with 1 µA, as in the bias cell. The
+loop is run in phase 1, phase 2 with either bit and the gap, with the strobe low. The margin
+stays within 0.3° across these states at every crossing, because Cvcm and the comparator's
+1 pF capacitor carry most of the load. The unity-gain frequency is 4.6 MHz at
+ff_hot_low_supply and 7.5 MHz at ss_cold_rc_low.
 
 Notes
 -----
