@@ -45,3 +45,6 @@ wrong_decisions and packets_left_out beside its steps. The packet bench at ss_co
 (``signoff sim signoff/atitherm.toml packet --corner ss_cold``, schematic with the extracted
 core) decided against the state twice at 105 °C and left out four packets, after which
 packet_drift read 0.276 count.
+The trim bench at tt decided against the state once at word 16 and left out two packets.
+Its step spread fell from 12.8 % in the sign-off run of cb9ddf8, where that packet was still
+counted, to 2.1 % (``signoff sim signoff/atitherm.toml trim --corner tt``).
