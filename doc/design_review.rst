@@ -206,3 +206,79 @@ Findings during the repairs
      - A deck with A devices runs at trtol=1 in ngspice, whatever the deck sets, so the whole-circuit transient with the controller in d_cosim took twice the time points per microsecond of the model's converter transient. At its 2 ns largest step μ also came out 0.33 count in 1024 from a 0.2 ns run at 0 °C.
      - The system deck keeps trtol=1 and takes a 10 ns largest step, which was within 0.09 count in 1024 of the 0.2 ns run at tt and halved the time points (doc/failures/system_xspice_timestep.rst).
      - System bench in .ci/run on cb9ddf8: ones_error 0 at every corner, 405 to 418 s of transient CPU per corner. The refined count moved by +0.05 count in 200 at tt, and model_agreement stays in signoff/pending at 0.164 count.
+Review of the second landing
+----------------------------
+
+The landed circuit of 5d8e392 was run on a clean clone and reviewed on short macro transients at ff 1.71 V 105 °C, ss 1.71 V 0 °C, fs 1.71 V 0 °C and tt, loop-gain runs of the vcm buffer and the OTA, and mismatch samples of both. Each finding below was shown by a run. Figures are from the schematic netlists with the extracted core, from ``signoff sim`` of the named bench, unless a scratch run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 16
+     - SYSTEM_16
+   * - 17
+     - The trim procedure accepted readings within ±30 counts, but the 32 words reach only −9.7 / +9.1 counts at tt. A reading of 500 returned word 31 and left 6.1 counts (4.4 °C), and 514 and 455 left about 20 counts, with no error.
+     - moderate
+     - ``pick_word`` rejects a reading whose predicted code at the chosen word lies more than half a step from the nominal code. The end-of-range test is now a failure case.
+     - tests/test_trim.py: the end words still take the last readings in reach, readings one count beyond them fail in both directions, and the committed map refuses 500, 514 and 455. The model bench at tt (nominal) read 485 at 65 °C, trimmed with word 16 and kept 0.38 °C.
+   * - 18
+     - The trim step per word is 0.607 count at tt, 0.693 at ss and 0.524 at ff, while the procedure uses tt's.
+     - minor
+     - None. The model uses each corner's own trim capacitor, so its rows include the effect.
+     - Model bench at every corner in .ci/run.
+   * - 19
+     - In the 7 to 9 ns between pout opening and the plates closing at the start of φ2, the OTA's margin was 52.4° at fs_cold and 52.6° at ss_cold_rc_low.
+     - minor
+     - A kit resistor of 6.93 kΩ (res_high_po_0p35) in series with the OTA's 600 fF load capacitor adds a zero near 38 MHz. It draws no current, and φ1 and φ2 gain 3 to 5° (doc/failures/ota_gap_margin_crossings.rst).
+     - ota bench, row ota_gap_margin of the project's own (at least 55°): 84.6° at tt, 80.0° at ss_cold and 84.1° at ff_hot, and at least 68.2° at the six crossings (doc/crossings.rst). The packet bench at ss_cold gave packet_drift 0.149 count, against 0.249 without the resistor.
+   * - 20
+     - The vcm buffer is a feedback amplifier, and no bench showed its stability.
+     - serious (a requirement)
+     - The buffer is drawn as its own slice, atitherm_bias_vcmbuf, with its inverting input on a pin, so that benches/vcmbuf.sp can break the loop there with its real load (Cvcm, the comparator, the OTA with the converter behind it) in φ1, φ2 with either decision and the gap. netgen matched the redrawn atitherm_bias with the old netlist uniquely and without property errors.
+     - vcmbuf bench, row vcmbuf_phase_margin of the project's own (at least 55°): 87.4° at tt, 87.2° at ss_cold and 87.5° at ff_hot, at least 86.7° at the six crossings, with 4.6 to 7.5 MHz of bandwidth. tests/test_measure_vcmbuf.py.
+   * - 21
+     - CI did not print signoff/pending, so the log showed SIGNOFF PASS and not the open items, and the crossings configuration lay in signoff/, which CI skipped.
+     - minor
+     - .ci/run runs every configuration in signoff/ and then prints signoff/pending. The crossings configuration is crossings/atitherm.toml, which ``make crossings`` runs.
+     - .ci/run log.
+   * - 22
+     - In the drawn core the mirror unit that feeds QL lay half a pitch (10.7 µm) from the centroid of the eight units that feed QH.
+     - minor
+     - MPl sits at the centre of the row, with four QH units on each side, and the reference unit moves to the end of the row (doc/core_layout.rst).
+     - ``signoff run signoff/atitherm_core.toml``: DRC zero in both decks, LVS matched, the layout fault caught, noise 46.5 µV at ff_hot.
+   * - 23
+     - SAMPLE_23
+
+Findings during the second repairs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by, result
+   * - D13
+     - The wake bench's operating point at ss_cold failed gmin and source stepping and was found only by ngspice's transient fallback, because the diode nodes float in power-down and their state is set by femtoampere leakage.
+     - Two nfet_01v8 clamps of W/L = 1/0.5 µm in the core hold vbeh and vbel at vss while enb is high, drawn right of CL (doc/failures/wake_operating_point.rst).
+     - Wake bench at tt, ss_cold and ff_hot: the operating point converges without stepping, dvbe_error_uv 0.024, 0.036 and 0.063 µV. ``signoff run signoff/atitherm_core.toml``: LVS matched with the clamps.
+   * - D14
+     - The packet and trim benches integrate with the trapezoidal rule at 2 ns and took the packets after a wrong decision into their steps. The trim bench's spread at tt read 12.8 % with one such packet in it.
+     - Both benches count decisions against the state and leave out the packets outside the range of a loop that decides right, as the model bench does (measure/packet.py).
+     - tests/test_measure_packet.py. Packet bench at ss_cold: two wrong decisions and four packets left out at 105 °C, drift 0.276 count. Trim bench at tt: one wrong decision at word 16, spread 2.1 %.
+   * - D15
+     - The OTA's margin measurement passed a loop gain with a flipped sign (over 180°) and read only the first unity crossing.
+     - A flipped sign and a second crossing now fail the measurement.
+     - tests/test_measure_ota.py.
+   * - D16
+     - The OTA's φ2 loop bandwidth is under the 4 MHz of the plan at ff_hot_low_supply (3.22 MHz), sf_hot (3.77) and fs_hot (3.76), before and after the zero resistor.
+     - None. A 480 ns phase still holds 9.7 time constants at 3.22 MHz.
+     - ota bench at the crossings (ugf_phase2v_mhz, doc/crossings.rst).

@@ -16,7 +16,7 @@ The reference manual of the macro, with its pins, conversion sequence, trim proc
 | Cell | Source | Contents |
 |---|---|---|
 | atitherm_core | cells/atitherm_core.sch, layout/atitherm_core.tcl | 3×3 pnp_05v5_W3p40L3p40 array (QH centre at 16 µA, QL ring of eight at 2 µA), pfet_01v8 mirror units with a reference unit, pfet_01v8_lvt cascodes, a 2 pF MIM on each diode node, clamps that hold the diode nodes at vss in power-down; drawn in Magic (doc/core_layout.rst) |
-| atitherm_bias | cells/atitherm_bias.sch | ibias reference diode, vpm and vcasp sinks with a fivefold boost, OTA bias current, vcm divider with a unity-gain buffer, power-down switches |
+| atitherm_bias | cells/atitherm_bias.sch, slice atitherm_bias_vcmbuf | ibias reference diode, vpm and vcasp sinks with a fivefold boost, OTA bias current, vcm divider with a unity-gain buffer, power-down switches |
 | atitherm_ota | cells/atitherm_ota.sch | single-ended folded-cascode OTA with an NMOS input pair |
 | atitherm_sc | cells/atitherm_sc.sch, slice atitherm_sc_trimbit | Cu = 200 fF, α·Cu = 1 pF, 5-bit trim array of 1 × 1 µm MIM units, Cint = 600 fF, transmission-gate switches, correlated double sampling, integrator reset; nint brought out to the comparator |
 | atitherm_comp | cells/atitherm_comp.sch | StrongARM comparator with an SR latch |
@@ -48,6 +48,7 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
 | sleep | benches/sleep.sp | the macro in power-down with the bench clock running, supply current from a transient |
 | packet | benches/packet.sp | the macro without the controller for 40 cycles after the integrator reset at 0 °C and 105 °C, the step of each packet type and the μ error against an unloaded front end and the netlist's capacitors |
 | trim | benches/trim.sp | the same run at trim words 0, 15, 16, 17 and 31, the μ step per word |
+| vcmbuf | benches/vcmbuf.sp | loop gain of the vcm buffer, broken at its inverting input, with Cvcm, the comparator and the OTA and converter behind it, in φ1, φ2 with either decision and the gap |
 | clock | benches/clock.sp | the clock generator in the running macro, the least margin of each ordering of the switch gates |
 | system | benches/system.py | the whole macro on transistors with the controller as RTL through d_cosim on Icarus, 200 decisions after the integrator reset, against the loop model on the same corner's front-end operating point and capacitor values, and against the model with the packet errors of its own short converter transient; active power adds the controller's vccd power from its kit-cell netlist (benches/controller_power.sp) |
 | model | benches/model.py | the front end over 0 to 105 °C, the OTA's gain, the capacitors, .noise of the diode nodes and a short converter transient at 0 °C and 105 °C for the packet errors, then the error-and-noise model (model/), the one-point trim at 65 °C and the firmware map over a 0.05 °C sweep (doc/model.rst) |
@@ -55,7 +56,7 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
 | flow | flow/run.py | the controller through the stock OpenROAD flow on sky130hd, routed, and timed at the slow and fast corners with a 5 % derate |
 | core | benches/core.sp | the extracted core alone with bench bias, noise on the QH diode node (signoff/atitherm_core.toml) |
 
-The packet_drift, trim_monotonic, trim_step_spread and clock_gap rows are the project's own and are not locked.
+The packet_drift, trim_monotonic, trim_step_spread, clock_gap, ota_gap_margin and vcmbuf_phase_margin rows are the project's own and are not locked. They use the specification's limits where it gives one.
 
 ## Results
 
