@@ -10,8 +10,8 @@ T {iota diode, long for
 matching to the sources} 40 -370 0 0 0.2 0.2 {}
 T {source gates to vdda
 when off} 160 -250 0 0 0.2 0.2 {}
-T {2 uA into the
-tail reference} 330 -250 0 0 0.2 0.2 {}
+T {2 uA into the tail
+reference, two 2 um fingers} 330 -250 0 0 0.2 0.2 {}
 T {tail reference diode} 220 360 0 0 0.2 0.2 {}
 T {tail gates to
 vss when off} 440 350 0 0 0.2 0.2 {}
@@ -29,14 +29,16 @@ vdda when off} 1160 -380 0 0 0.2 0.2 {}
 T {holds vcp against the
 cascode gate swing} 1250 -180 0 0 0.2 0.2 {}
 T {1 uA sink for the vcp diode} 1040 350 0 0 0.2 0.2 {}
-T {8 uA, eight iota units} 1550 -340 0 0 0.2 0.2 {}
-T {8 uA, eight iota units} 1950 -340 0 0 0.2 0.2 {}
+T {8 uA, eight 2 um fingers
+in the iota diode's model bin} 1550 -360 0 0 0.2 0.2 {}
+T {8 uA, eight 2 um fingers
+in the iota diode's model bin} 1950 -360 0 0 0.2 0.2 {}
 T {lvt cascodes, gate from 0.66 V
 (ss_cold) to 1.05 V (ff_hot)} 1950 -50 0 0 0.2 0.2 {}
 T {lvt and wide for tail
 headroom at ss_cold} 1680 -150 0 0 0.2 0.2 {}
-T {10 uA tail, five
-reference units} 1740 120 0 0 0.2 0.2 {}
+T {10 uA tail, five 2 um
+fingers like the reference} 1740 120 0 0 0.2 0.2 {}
 T {mirror cascodes} 2000 195 0 0 0.2 0.2 {}
 T {wide-swing mirror, long
 for output resistance} 1950 420 0 0 0.2 0.2 {}
@@ -164,7 +166,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 120 -300 0 0 {name=MP8 L=0.15 W=0.5 body=vdda nf
 C {devices/lab_pin.sym} 100 -300 0 0 {name=l1 lab=en}
 C {devices/capa.sym} -100 -100 0 0 {name=Cw_iota m=1 value=5f}
 C {devices/lab_pin.sym} -100 -70 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 280 -300 0 0 {name=MP3 L=4 W=4 body=vdda nf=1 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 280 -300 0 0 {name=MP3 L=4 W=4 body=vdda nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -300 0 0 {name=l3 lab=iota}
 C {sky130_fd_pr/nfet3_01v8.sym} 280 300 0 0 {name=MN3 L=2 W=2 body=vss nf=1 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 400 300 0 0 {name=MN10 L=0.15 W=0.5 body=vss nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -190,9 +192,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -200 2 0 {name=CBP model=cap_mim_m3_1 W=1
 C {devices/capa.sym} 1300 -60 0 0 {name=Cw_vcp m=1 value=3f}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 1360 -120 0 1 {name=l14 lab=vcp}
-C {sky130_fd_pr/pfet3_01v8.sym} 1500 -300 0 0 {name=MP1 L=4 W=16 body=vdda nf=1 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1500 -300 0 0 {name=MP1 L=4 W=16 body=vdda nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l15 lab=iota}
-C {sky130_fd_pr/pfet3_01v8.sym} 1900 -300 0 0 {name=MP2 L=4 W=16 body=vdda nf=1 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1900 -300 0 0 {name=MP2 L=4 W=16 body=vdda nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -300 0 0 {name=l16 lab=iota}
 C {devices/capa.sym} 1440 -140 0 0 {name=Cw_f1 m=1 value=4f}
 C {devices/lab_pin.sym} 1440 -110 0 0 {name=l17 lab=vss}
@@ -202,7 +204,7 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1620 -40 0 0 {name=MN1 L=1 W=10 body=vss nf=
 C {devices/lab_pin.sym} 1600 -40 0 0 {name=l19 lab=inp}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1820 -40 0 1 {name=MN2 L=1 W=10 body=vss nf=1 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -40 0 1 {name=l20 lab=inn}
-C {sky130_fd_pr/nfet3_01v8.sym} 1700 90 0 0 {name=MN0 L=2 W=10 body=vss nf=1 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 90 0 0 {name=MN0 L=2 W=10 body=vss nf=5 mult=1 ad=1.74 as=1.74 pd=13.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 90 0 0 {name=l21 lab=vbn}
 C {devices/capa.sym} 1860 70 0 0 {name=Cw_tail m=1 value=3f}
 C {devices/lab_pin.sym} 1860 100 0 0 {name=l22 lab=vss}

@@ -155,17 +155,18 @@ trim_word, 20 samples            15 to 16       13 to 15       18 to 20
 cpu_s, every run (s)             51 to 58       49 to 55       52 to 57
 ================================ ============== ============== ==============
 
-The trimmed error meets the specification's ±2.5 °C at every corner and on every one of the
-60 mismatch samples, and the nominal corners also meet the ±1.0 °C stretch row. Resolution
-misses the 0.2 °C stretch row at 0.207 °C, which is the quantisation of a first-order loop of
-1024 cycles (0.72 °C / √12 = 0.21 °C). Before trim the corners read within 2 counts of the
-typical part at 65 °C, and their error is mostly the spread of VBE, which the trim removes.
-The largest sample error, 1.64 °C, is ss_cold sample 14. Its VBE packet came out 4.1 mV short
-at 0 °C, so the μ error of its packets was +2.3 counts at 0 °C and −0.16 at 105 °C, a drift
-that a trim at one temperature cannot correct. Its steps at 0 °C grew with the state they
-started from by about 0.34 % of the state, where the OTA's DC gain alone would make them
-shrink by 0.04 %, which points at the OTA's output range in that sample. The same sample gave
-1.42 °C with the four skipped packets of the earlier 19.1 µs transient.
+The trimmed error meets the specification's ±2.5 °C at every corner and on every one of the 60
+mismatch samples, and the nominal corners also meet the ±1.0 °C stretch row. Resolution misses
+the 0.2 °C stretch row at 0.207 °C, which is the quantisation of a first-order loop of 1024
+cycles (0.72 °C / √12 = 0.21 °C). Before trim the corners read within 2 counts of the typical
+part at 65 °C, and their error is mostly the spread of VBE, which the trim removes. The largest
+sample error of that run, 1.64 °C, was ss_cold sample 14. Its VBE packet came out 4.1 mV short
+at 0 °C, because the OTA's folded branch carried 0.39 µA in place of 3 µA and out was still
+slewing at the end of φ2 (doc/failures/ota_mirror_model_bin.rst). The table predates the repair
+of the OTA's mirrors, which brought the gain on the nominal corners down to 1720 to 2410. After
+it, the bench at ss_cold with 20 samples read 0.45 to 1.30 °C, with sample 14 at 0.82 °C, and
+the nominal tt and ff_hot read 0.43 and 0.54 °C. The largest, sample 5, comes from the trim
+reading's quantisation and not from its packets.
 
 The planted fault ``tests/faults/sc_delta_unit_missing.patch`` leaves one of the five αCu
 units out. On a patched copy, ``signoff sim signoff/atitherm.toml model --corner tt`` read
