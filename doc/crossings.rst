@@ -10,8 +10,9 @@ The figures below come from ``make crossings`` on commit 37ac2b8, which ended
 ``SIGNOFF PASS crossings`` with all 9 rows met at all six crossings in 497 s on 8 cores. The core
 is the extracted layout (capacitance only), and bias, OTA, converter, comparator and clock
 generator are schematic netlists. The ota and vcmbuf rows come from runs of those two benches
-alone (``signoff sim crossings/atitherm.toml ota`` and ``vcmbuf``) on commit 5057986, after the
-OTA's zero resistor and the vcm buffer bench were added. The other rows were not run again.
+alone (``signoff sim crossings/atitherm.toml ota`` and ``vcmbuf``) on commit c6b82b7, which
+holds the OTA's zero resistor, its mirrors in fingers of their references' width and the vcm
+buffer bench. The other rows were not run again.
 
 ========================= ======= ====== ======== ============= ==============
 Crossing                  Process Supply Temp     Resistors     Capacitors
@@ -41,9 +42,9 @@ frontend.vn_low_uv (µV rms)                  36.2      40.5      35.6      42.6
 frontend.peaking_db (dB)                     0         0         0         0         0         0         at most 1
 match, mean − 3σ of 10 samples (%)           −0.757    −0.649    −0.757    −0.643    −0.761    −0.649    at least −1
 match, mean + 3σ of 10 samples (%)           +0.637    +0.549    +0.637    +0.546    +0.639    +0.550    at most 1
-ota.phase_margin_deg, worse of φ1 and φ2     68.0      83.4      78.5      81.1      71.4      78.3      at least 55
-ota.pm_gap_deg, gap before φ2                68.2      94.2      87.5      89.8      70.4      82.6      at least 55
-vcmbuf.phase_margin_deg, worst state         86.7      88.1      86.9      87.6      87.1      87.6      at least 55
+ota.phase_margin_deg, worse of φ1 and φ2     76.2      85.0      81.8      82.6      81.0      82.2      at least 55
+ota.pm_gap_deg, gap before φ2                87.3      100.0     96.7      94.4      94.6      93.1      at least 55
+vcmbuf.phase_margin_deg, worst state         86.8      88.1      87.0      87.6      87.3      87.7      at least 55
 sleep.idd_ua at 105 °C (µA)                  0.046     0.300     0.049     0.049     0.257     0.257     at most 2
 packet.mu_error_counts at 0 °C               +0.218    +0.101    +0.165    +0.165    +0.203    +0.203    printed
 packet.mu_error_counts at 105 °C             +0.170    −0.258    −0.038    −0.038    −0.092    −0.092    printed
