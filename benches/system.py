@@ -18,7 +18,7 @@ DECISIONS = 200
 TRIM = 16
 STOP = 222e-6
 WAVES = ["v(clk)", "v(bit)", "v(en)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(xdut.vbeh)", "v(xdut.vbel)",
-         "v(xdut.strobe)", "v(xdut.p2d)", "v(xdut.p2v)", "i(vdda)", "i(vccd)", "i(vref)"]
+         "v(xdut.p2d)", "v(xdut.p2v)", "i(vdda)", "i(vccd)", "i(vref)"]
 
 FRONT_END_DECK = ROOT / "benches" / "system_front_end.sp"
 SYSTEM_DECK = ROOT / "benches" / "system.sp"
@@ -116,8 +116,7 @@ def main():
         bits = measure.logic_at(time, wave["v(bit)"], half, edges[:-1] - measure.SETTLE_BEFORE_EDGE)
         ones = int(bits.sum())
         out = wave["v(xdut.nint)"] - wave["v(xdut.vcm)"]
-        strobes = measure.crossings(time, wave["v(xdut.strobe)"], half)
-        residue_start, residue_end = measure.residues(time, out, strobes, edges)
+        residue_start, residue_end = measure.residues(time, out, falls, edges)
         phase2 = np.maximum(wave["v(xdut.p2d)"], wave["v(xdut.p2v)"])
         changes = measure.changes_in_phase2(wave["v(bit)"], phase2, half)
         delta_end, vbe_high_end = measure.end_of_phase_voltages(

@@ -3,15 +3,13 @@ import sys
 import numpy as np
 
 from measure import capacitors
-from measure.system import crossings
+from measure.system import BEFORE_FALL, crossings
 from measure.wrdata import MeasureError, emit, read_table, run_folder
 
 COUNTS = 1024
 TRIM = 16
 # cycles after the integrator reset left out while the loop leaves its reset state
 SKIP = 4
-# the integrator is read this long before the clock falls, ahead of the pin buffer's delay
-BEFORE_EDGE = 5e-9
 REFERENCE_WINDOW = 5e-6
 COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(vbeh_ref)", "v(vbel_ref)"]
 RUNS = {"cold": 0.0, "hot": 105.0}
@@ -33,7 +31,7 @@ def packet_states(table, skip=SKIP):
     falls = falls[falls > reset[0]][skip:]
     if falls.size < 10:
         raise MeasureError(f"only {falls.size} clock cycles after the reset")
-    state = np.interp(falls - BEFORE_EDGE, time, table["v(xdut.nint)"] - table["v(xdut.vcm)"])
+    state = np.interp(falls - BEFORE_FALL, time, table["v(xdut.nint)"] - table["v(xdut.vcm)"])
     rises = crossings(time, table["v(clk)"], half)
     starts = np.array([rises[rises < fall][-1] for fall in falls[1:]])
     bits = (np.interp(starts, time, table["v(bit)"]) > half).astype(int)

@@ -3,6 +3,8 @@ import numpy as np
 from measure.wrdata import MeasureError
 
 SETTLE_BEFORE_EDGE = 10e-9
+# the integrator is read this long before the clock falls, ahead of the pin buffer's delay
+BEFORE_FALL = 5e-9
 
 
 def crossings(time, signal, threshold, rising=True):
@@ -38,13 +40,22 @@ def counting_edges(clock_rises, reset_fall, decisions):
     return edges
 
 
-def residues(time, out_minus_vcm, strobe_rises, edges):
-    """Integrator output at the strobe after the reset cycle and after the last packet."""
-    start = strobe_rises[(strobe_rises > edges[0] - 1e-6) & (strobe_rises < edges[0])]
-    end = strobe_rises[(strobe_rises > edges[-2]) & (strobe_rises < edges[-1])]
+def residues(time, out_minus_vcm, clock_falls, edges):
+    """Integrator state before the first counted packet and after the last.
+
+    A packet moves Cint in the φ2 that its counting edge starts, so the state before it is
+    read just before the falling edge that precedes that edge, and the state after the last
+    packet just before the falling edge ahead of the final edge. By the strobe, p1e has moved
+    out's charge onto inn, and nint no longer shows the state.
+    """
+    period = edges[1] - edges[0]
+    start = clock_falls[(clock_falls > edges[0] - period) & (clock_falls < edges[0])]
+    end = clock_falls[(clock_falls > edges[-2]) & (clock_falls < edges[-1])]
     if start.size != 1 or end.size != 1:
-        raise MeasureError(f"expected one strobe in each of the first and last cycles, found {start.size} and {end.size}")
-    return float(np.interp(start[0], time, out_minus_vcm)), float(np.interp(end[0], time, out_minus_vcm))
+        raise MeasureError(f"expected one falling clock edge ahead of the first and the last counting edge, "
+                           f"found {start.size} and {end.size}")
+    found = np.interp([start[0] - BEFORE_FALL, end[0] - BEFORE_FALL], time, out_minus_vcm)
+    return float(found[0]), float(found[1])
 
 
 def changes_in_phase2(bit, phase2, threshold):

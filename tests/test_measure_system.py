@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import system
-from measure.wrdata import MeasureError
+from measure.wrdata import MeasureError, read_table
 
 STEP = 1e-9
 PERIOD = 1e-6
@@ -46,20 +48,46 @@ def test_bit_sampled_before_each_edge():
     assert list(system.logic_at(time, bit, 0.9, rises - system.SETTLE_BEFORE_EDGE)) == [0, 0, 1, 0, 0, 0]
 
 
-def test_residues_at_the_first_and_last_strobe():
-    time = np.linspace(0, 6e-6, 6001)
-    out = 1e-3 * np.floor(time / 1e-6)
-    edges = np.array([1.5e-6, 2.5e-6, 3.5e-6, 4.5e-6])
-    strobes = np.array([1.02e-6, 2.02e-6, 3.02e-6, 4.02e-6, 5.02e-6])
-    start, end = system.residues(time, out, strobes, edges)
-    assert (start, end) == pytest.approx((1e-3, 4e-3))
+def integrator(states, gain_at_strobe=1.6):
+    """nint - vcm of a loop whose packets land in each high phase and settle 100 ns into it.
+
+    The clock rises at 0.5 µs and falls at whole microseconds. From 4.4 ns after each fall
+    the output holds gain_at_strobe times the state, as it does once p1e has closed."""
+    time = np.arange(0, (len(states) + 1) * PERIOD, STEP)
+    rises = PERIOD * np.arange(len(states)) + PERIOD / 2
+    falls = rises + PERIOD / 2
+    index = np.clip(np.searchsorted(rises + 100e-9, time, side="right") - 1, 0, None)
+    out = np.asarray(states, dtype=float)[index]
+    after_fall = np.searchsorted(falls + 4.4e-9, time, side="right") > index
+    return time, np.where(after_fall, gain_at_strobe * out, out), rises, falls
 
 
-def test_residues_with_a_missing_strobe_fail():
-    time = np.linspace(0, 6e-6, 61)
-    edges = np.array([1.5e-6, 2.5e-6, 3.5e-6])
+def test_residues_are_read_before_the_falls_around_the_count():
+    # two packets, from 3.5 µs and 4.5 µs, take the state from -0.1067 V to 0.11 V
+    states = [0.0, 0.02, -0.1067, -0.04, 0.11, 0.07, -0.12]
+    time, out, rises, falls = integrator(states)
+    start, end = system.residues(time, out, falls, rises[3:6])
+    assert (start, end) == pytest.approx((-0.1067, 0.11), abs=1e-9)
+
+
+def test_residues_take_neither_the_strobe_nor_a_neighbouring_cycle():
+    states = [0.0, 0.05, 0.03, -0.08, 0.06, -0.02]
+    time, out, rises, falls = integrator(states)
+    start, end = system.residues(time, out, falls, rises[2:5])
+    assert start == pytest.approx(0.05, abs=1e-9)
+    assert end == pytest.approx(-0.08, abs=1e-9)
+
+
+def test_residues_without_a_fall_before_the_first_edge_fail():
+    time, out, rises, falls = integrator([0.0, 0.05, 0.03, -0.08])
     with pytest.raises(MeasureError):
-        system.residues(time, np.zeros_like(time), np.array([1.02e-6]), edges)
+        system.residues(time, out, falls[1:], rises[1:3])
+
+
+def test_residues_without_a_fall_before_the_last_edge_fail():
+    time, out, rises, falls = integrator([0.0, 0.05, 0.03, -0.08])
+    with pytest.raises(MeasureError):
+        system.residues(time, out, falls[:2], rises[1:4])
 
 
 def test_changes_in_phase2_counts_only_flips_inside_the_phase():
@@ -92,3 +120,36 @@ def test_end_of_phase_voltages_need_both_packets():
 @pytest.mark.parametrize("ones, model, error", [(92, 90, 2), (88, 90, 2), (90, 90, 0)])
 def test_ones_error_is_a_magnitude(ones, model, error):
     assert system.ones_error(ones, model) == error
+
+
+# the tt run of the cut below: front end from its DC run, capacitors by the netlist's design values
+RECORDED = Path(__file__).parent / "cases" / "system_wave_tt.txt"
+RECORDED_COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)"]
+STEP_UP = 1000e-15 * 0.10966 / 600e-15
+STEP_DOWN = 200e-15 * 0.75274 / 600e-15
+
+
+def recorded_residues(decisions):
+    table = read_table(RECORDED, RECORDED_COLUMNS)
+    time = table["time"]
+    rises = system.crossings(time, table["v(clk)"], 0.9)
+    falls = system.crossings(time, table["v(clk)"], 0.9, rising=False)
+    reset = system.crossings(time, table["v(rst_int)"], 0.9, rising=False)
+    edges = system.counting_edges(rises, reset[0], decisions)
+    bits = system.logic_at(time, table["v(bit)"], 0.9, edges[:-1] - system.SETTLE_BEFORE_EDGE)
+    out = table["v(xdut.nint)"] - table["v(xdut.vcm)"]
+    return bits, system.residues(time, out, falls, edges)
+
+
+@pytest.mark.parametrize("decisions", [1, 2, 3])
+def test_recorded_residues_move_by_the_packets(decisions):
+    bits, (start, end) = recorded_residues(decisions)
+    expected = np.sum(np.where(bits == 1, -STEP_DOWN, STEP_UP))
+    assert list(bits) == [1, 0, 0][:decisions]
+    assert start == pytest.approx(0, abs=1e-3)
+    assert end - start == pytest.approx(expected, abs=1e-3)
+
+
+def test_recorded_run_too_short_for_the_count_fails():
+    with pytest.raises(MeasureError):
+        recorded_residues(4)
