@@ -32,16 +32,28 @@ $(BUILD)/rtl/atitherm_ctrl.vvp: $(wildcard rtl/*.sv)
 
 ctrl: $(BUILD)/ctrl/atitherm_ctrl.spice
 
-# the controller as kit cells at transistor level, for the sleep and power benches
+# the routed controller as kit cells at transistor level, with its wire capacitance, for the
+# sleep and power benches
 SC_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SC_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_FLOW := $(BUILD)/ctrl/flow
+CTRL_ROUTED := $(CTRL_FLOW)/results/sky130hd/atitherm_ctrl/base
 
-$(BUILD)/ctrl/atitherm_ctrl.json: rtl/atitherm_ctrl.sv tools/ctrl_synth.tcl
-	@mkdir -p $(BUILD)/ctrl
-	SC_LIB=$(SC_LIB) SYNTH_OUT=$(BUILD)/ctrl yosys -q -l $(BUILD)/ctrl/yosys.log -c tools/ctrl_synth.tcl
+# the flow's own make must not join this one's job server
+$(CTRL_ROUTED)/6_final.v: rtl/atitherm_ctrl.sv flow/config.mk flow/constraint.sdc
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME holds no OpenROAD flow"; exit 1; }
+	rm -rf $(CTRL_FLOW)
+	@mkdir -p $(CTRL_FLOW)
+	MAKEFLAGS= make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(CTRL_FLOW) \
+		finish > $(CTRL_FLOW)/flow.log 2>&1 || { tail -20 $(CTRL_FLOW)/flow.log; exit 1; }
+	@test -s $(CTRL_ROUTED)/6_final.spef || { echo "the flow wrote no 6_final.spef"; exit 1; }
+
+$(BUILD)/ctrl/atitherm_ctrl.json: $(CTRL_ROUTED)/6_final.v
+	yosys -q -l $(BUILD)/ctrl/yosys.log -p "read_liberty -lib $(SC_LIB); read_verilog $<; \
+		hierarchy -check -top atitherm_ctrl; check -assert; write_json $@"
 
 $(BUILD)/ctrl/atitherm_ctrl.spice: $(BUILD)/ctrl/atitherm_ctrl.json tools/ctrl_spice.py spice/atitherm_ctrl_cosim.spice
-	python3 tools/ctrl_spice.py $< $(SC_SPICE) spice/atitherm_ctrl_cosim.spice $@
+	python3 tools/ctrl_spice.py $< $(SC_SPICE) spice/atitherm_ctrl_cosim.spice $@ --spef $(CTRL_ROUTED)/6_final.spef
 
 layout: $(BUILD)/layout/atitherm_core.gds
 

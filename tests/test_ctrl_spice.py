@@ -83,3 +83,120 @@ def test_undriven_bit_fails():
 
 def test_ports_of_a_continued_subckt_line():
     assert ctrl_spice.subckt_ports(KIT, "sky130_fd_sc_hd__nand2_1") == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+LIBERTY_INV = {"ports": {"A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}}}
+
+
+def test_dummy_load_drives_a_node_of_its_own():
+    cells = {"$1": inv(2, 4), "$2": inv(3, 5), "load": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [4]}}}
+    routed = design(cells)
+    routed["modules"]["sky130_fd_sc_hd__inv_1"] = LIBERTY_INV
+    text, _, count = ctrl_spice.convert(routed, KIT, "top", PORTS)
+    assert "xload y0 vss vss vccd vccd load_y sky130_fd_sc_hd__inv_1" in text
+    assert count == 3
+
+
+def test_unconnected_input_of_a_known_cell_fails():
+    routed = design({"$1": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"Y": [4]}}})
+    routed["modules"]["sky130_fd_sc_hd__inv_1"] = LIBERTY_INV
+    with pytest.raises(NetlistError, match="pin A"):
+        ctrl_spice.convert(routed, KIT, "top", PORTS)
+
+
+def routed_design():
+    cells = {"first": inv(2, 6, hidden=0),
+             "gate[0]$x": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"A": [6], "B": [3], "Y": [4]}},
+             "last": inv(6, 5, hidden=0)}
+    return design(cells)
+
+
+SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "top"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 inner
+*2 first
+*3 gate\[0\]\$x
+*4 last
+
+*PORTS
+a I
+y[0] O
+
+*D_NET *1 0.0035
+*CONN
+*I *2:Y O *D sky130_fd_sc_hd__inv_1
+*I *3:A I *D sky130_fd_sc_hd__nand2_1
+*I *4:A I *D sky130_fd_sc_hd__inv_1
+*CAP
+1 *2:Y 0.001
+2 *1:5 0.0015
+3 *3:A 0.0005
+4 *1:5 a 0.0002
+5 *3:A y[0] 0.0003
+*RES
+1 *2:Y *1:5 10
+2 *1:5 *3:A 12
+*END
+
+*D_NET a 0.0012
+*CONN
+*P a I
+*I *2:A I *D sky130_fd_sc_hd__inv_1
+*CAP
+1 a 0.001
+2 a *1:5 0.0002
+*END
+
+*D_NET y[0] 0.0024
+*CONN
+*P y[0] O
+*I *3:Y O *D sky130_fd_sc_hd__nand2_1
+*CAP
+1 y[0] 0.002
+2 *3:Y *3:A 0.0003
+*END
+"""
+
+
+def wires(text):
+    return {tuple(line.split()[1:3]): float(line.split()[3]) for line in text.splitlines() if line.startswith("cw")}
+
+
+def test_wire_capacitance_from_the_spef():
+    text, _, _ = ctrl_spice.convert(routed_design(), KIT, "top", PORTS, SPEF)
+    found = wires(text)
+    # ground caps lumped per net, each coupling once whichever net lists it
+    assert found == pytest.approx({("inner", "vss"): 3e-15, ("a", "vss"): 1e-15, ("y0", "vss"): 2e-15,
+                                   ("a", "inner"): 0.2e-15, ("inner", "y0"): 0.3e-15})
+    assert text.index("cw0") < text.index(".ends")
+
+
+def test_femtofarad_unit():
+    text, _, _ = ctrl_spice.convert(routed_design(), KIT, "top", PORTS, SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+    assert wires(text)[("inner", "vss")] == pytest.approx(3e-18)
+
+
+def test_spef_without_a_capacitance_unit_fails():
+    with pytest.raises(NetlistError, match="unit"):
+        ctrl_spice.convert(routed_design(), KIT, "top", PORTS, SPEF.replace("*C_UNIT 1 PF\n", ""))
+
+
+def test_spef_net_that_joins_two_nodes_fails():
+    joined = SPEF.replace("*I *4:A I *D sky130_fd_sc_hd__inv_1", "*I *4:Y O *D sky130_fd_sc_hd__inv_1")
+    with pytest.raises(NetlistError, match="joins"):
+        ctrl_spice.convert(routed_design(), KIT, "top", PORTS, joined)
+
+
+def test_spef_pin_missing_from_the_netlist_fails():
+    with pytest.raises(NetlistError, match="lacks"):
+        ctrl_spice.convert(routed_design(), KIT, "top", PORTS, SPEF.replace("*3:Y O", "*3:Z O"))
+
+
+def test_garbled_capacitance_line_fails():
+    with pytest.raises(NetlistError, match="unread"):
+        ctrl_spice.convert(routed_design(), KIT, "top", PORTS, SPEF.replace("1 a 0.001", "1 a 0.001 0.002 7"))
