@@ -25,4 +25,9 @@ export HOLD_SLACK_MARGIN = 0.1
 # built from small buffers to keep its switching out of the sleep current
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 
+# The kit's ss model of pfet_01v8_hvt at W 0.42 um L 0.5 um fails BSIM4's own parameter
+# check and leaks 0.8 uA at 105 C with its gate off. Only dlygate4sd3_1 holds that device,
+# and four of them as hold buffers drew 3.3 uA in the sleep bench at ss_cold.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd3_1
+
 export NUM_CORES = 2
