@@ -222,17 +222,19 @@ The clock tree is built from ``clkbuf_2``, because the branch to the clock gate 
 synchroniser toggles in power-down and the flow's default ``clkbuf_16`` tree drew 1.25 µA there
 (routed netlist at ff_hot, below).
 
-Results of ``signoff sim signoff/atitherm.toml flow`` (routed layout, RCX parasitics), with the
-second synchroniser flop on the falling edge:
+The hold repair leaves out ``dlygate4sd3_1``, because the kit's ss model of one of its pfets
+leaks (doc/failures/ctrl_hold_buffer_ss_leakage.rst).
+
+Results of ``signoff sim signoff/atitherm.toml flow`` (routed layout, RCX parasitics):
 
 ============================== =========================
 Figure                         Value
 ============================== =========================
-cells (without taps and fill)  147
-cell area                      1652 µm²
+cells (without taps and fill)  149
+cell area                      1673 µm²
 die area                       4733 µm²
-slack at the slow corner       0.176 ns (hold, setup 298.6 ns)
-slack at the fast corner       0.153 ns (hold, setup 299.4 ns)
+slack at the slow corner       0.670 ns (hold, setup 298.7 ns)
+slack at the fast corner       0.206 ns (hold, setup 299.3 ns)
 routing violations             0
 ============================== =========================
 
@@ -243,39 +245,59 @@ with ``ff_n40C_1v95`` and 0.214 ns with ``tt_025C_1v80``, all of them hold.
 Transistor-level netlist
 ------------------------
 
-``make ctrl`` synthesises the RTL with Yosys to the kit's cells at the tt Liberty
-(``tools/ctrl_synth.tcl``, abc, the ``dlclkp_1`` instance kept) and writes
-``build/ctrl/atitherm_ctrl.spice`` with ``tools/ctrl_spice.py``. The subcircuit has the ports
-of ``spice/atitherm_ctrl_cosim.spice`` in the same order and holds 132 cells. The kit's SPICE
-models of the 32 cell types follow it, with VPWR and VPB on ``vccd`` and VGND and VNB on
-``vss``. Note that this netlist has neither the clock tree nor the buffers that the flow adds
-(143 cells when routed).
+``make ctrl`` runs the same flow configuration into ``build/ctrl/flow``, reads the routed
+``6_final.v`` into Yosys against the tt Liberty and writes ``build/ctrl/atitherm_ctrl.spice``
+with ``tools/ctrl_spice.py``. The subcircuit has the ports of ``spice/atitherm_ctrl_cosim.spice``
+in the same order and holds the 149 routed cells, clock tree, hold buffers and pin buffers
+included. The kit's SPICE models of the 36 cell types follow it, with VPWR and VPB on ``vccd``
+and VGND and VNB on ``vss``. The output of each of the two dummy loads that the clock tree
+inserts (``clkload0``, ``clkload1``) is a node of its own. The flow is run again only when the
+RTL, ``flow/config.mk`` or ``flow/constraint.sdc`` changes. The flow bench and ``make ctrl``
+wrote the same ``6_final.v`` and ``6_final.spef`` on 44d88b6.
+
+The converter also reads the flow's ``6_final.spef`` and adds the wire capacitance of every net,
+0.32 pF in all. The ground capacitance of a net is lumped on its node, and every coupling
+capacitance is placed once between the two nets, since the SPEF lists it under both. Wire
+resistance is left out. The largest segment is 50 Ω, which against the few femtofarads of a
+clock leaf is well under a picosecond. A SPEF net whose pins fall on two different nodes of the
+netlist, a pin the netlist lacks or an unread capacitance line stops the build.
 
 The sleep bench (``benches/sleep.sp``) runs the macro and this netlist together with the bench
 clock running, ``rst_n`` released after 0.2 µs and ``start`` low, and prints the vdda and vccd
 currents apart (``idd_macro_ua``, ``idd_ctrl_ua``) and their sum (``idd_ua``), each the mean
 from 6 to 16 µs. In the 40 µs runs of 23db72d both supplies had settled within 2 µs of the
-reset and stayed within 0.003 µA from there to 40 µs. Figures at 105 °C, schematic macro and
-kit cells:
+reset and stayed within 0.003 µA from there to 40 µs. Figures at 105 °C on 44d88b6, schematic
+macro and routed controller with its wires:
 
-=============================== ============ =========== ========
-Run                             idd_macro_ua idd_ctrl_ua idd_ua
-=============================== ============ =========== ========
-``sleep --corner ff_hot``       0.399        0.075       0.474
-``sleep --corner tt``           0.094        0.030       0.125
-routed netlist, ff_hot, by hand 0.400        0.283       0.682
-=============================== ============ =========== ========
+========================== ============ =========== ========
+Run                        idd_macro_ua idd_ctrl_ua idd_ua
+========================== ============ =========== ========
+``sleep --corner tt``      0.094        0.239       0.333
+``sleep --corner ss_cold`` 0.046        0.220       0.266
+``sleep --corner ff_hot``  0.400        0.351       0.751
+========================== ============ =========== ========
 
-The last row is the same deck with ``atitherm_ctrl`` taken from the flow's ``6_final.v``
-(``clkbuf_2`` tree) through the same converter. With the default tree of ``clkbuf_16`` it gave
-1.25 µA for the controller.
+The synthesised netlist without a clock tree, which the benches ran before, gave 0.075 µA for
+the controller at ff_hot. The routed netlist adds the free-running branch of the tree (four
+delay buffers and three ``clkbuf_2`` levels to the synchroniser, two levels to the clock gate),
+the hold and pin buffers and the wires. With the flow's default tree of ``clkbuf_16`` the
+controller drew 1.25 µA.
 
 ``benches/controller_power.sp`` runs the netlist alone through a start and 10 counting cycles
 with ``bit`` toggling every cycle, and ``measure.controller.active_power`` returns the mean vccd
 power over those cycles. It checks that the controller counted exactly the ones that it was fed.
-The deck integrates with Gear's method at a 5 ns step. With the trapezoidal rule at that step
-the count at tt came out two short after the synchroniser change, while a 1 ns step had given
-0.99 µW against 0.98 µW at 5 ns before it. The 30-cycle deck with Gear, run by hand with the
-model headers of the three corners, gave 0.87 µW at tt, 0.76 µW at ss_cold and 1.55 µW at
-ff_hot. The system bench adds this figure to ``active_uw``. The routed netlist stopped counting
-in the same deck (doc/failures/ctrl_routed_netlist_count.rst), so it has no active figure yet.
+The deck integrates with Gear's method at a 5 ns step, because the trapezoidal rule at that step
+rings on lightly loaded cell outputs and has miscounted (doc/failures/ctrl_power_timestep.rst,
+doc/failures/ctrl_routed_netlist_count.rst). The system bench runs the deck beside the whole
+circuit and adds its figure to ``active_uw``. Figures of ``signoff sim signoff/atitherm.toml
+system`` on 44d88b6, routed controller with its wires and schematic macro:
+
+======= ==================== =============== =========
+Corner  active_controller_uw active_macro_uw active_uw
+======= ==================== =============== =========
+tt      1.59                 88.27           89.86
+ss_cold 1.36                 82.92           84.28
+ff_hot  2.12                 95.79           97.91
+======= ==================== =============== =========
+
+The synthesised netlist without a tree had given 0.86 µW at tt in the same deck.
