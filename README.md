@@ -24,7 +24,7 @@ The reference manual of the macro, with its pins, conversion sequence, trim proc
 | atitherm_macro | spice/atitherm_macro.spice | the six leaves and the buffers of the digital pins |
 | atitherm_ctrl | rtl/atitherm_ctrl.sv | sequencer, ones counter, idle clock gate (sky130_fd_sc_hd__dlclkp_1); see doc/controller.rst |
 
-The leaves are xschem schematics drawn by hand, netlisted by `make netlists` into build/cells, and the core's layout is drawn by `make layout` into build/layout. `make ctrl` synthesises the controller with Yosys into kit cells and writes their transistor-level netlist into build/ctrl for the sleep and power benches. The error-and-noise model, the trim procedure (model/trim.py) and the firmware map (model/firmware_map.py, written by model/fit_map.py) are in model/, and the measurements that the benches print are in measure/.
+The leaves are xschem schematics drawn by hand, netlisted by `make netlists` into build/cells, and the core's layout is drawn by `make layout` into build/layout. `make ctrl` takes the controller through the stock OpenROAD flow into build/ctrl/flow and writes the routed netlist of kit cells at transistor level, with the wire capacitance of its SPEF, into build/ctrl for the sleep and power benches (doc/controller.rst). The error-and-noise model, the trim procedure (model/trim.py) and the firmware map (model/firmware_map.py, written by model/fit_map.py) are in model/, and the measurements that the benches print are in measure/.
 
 In each cycle the converter samples every capacitor set in φ1 and moves the bottom plates that the decision selects in φ2. At the falling clock edge pout opens first, so Cint holds the integrator state while the plates are still driven. p1e closes right after it, the φ2 switches open, the comparator reads nint, Cint's own plate, and only then does p1 close. doc/failures/sc_switch_charge.rst gives the reasons for this order.
 
