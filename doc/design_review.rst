@@ -209,7 +209,7 @@ Findings during the repairs
 Review of the second landing
 ----------------------------
 
-The landed circuit of 5d8e392 was run on a clean clone and reviewed on short macro transients at ff 1.71 V 105 °C, ss 1.71 V 0 °C, fs 1.71 V 0 °C and tt, loop-gain runs of the vcm buffer and the OTA, and mismatch samples of both. Each finding below was shown by a run. Figures are from the schematic netlists with the extracted core, from ``signoff sim`` of the named bench, unless a scratch run is named.
+The findings below come from a run of 5d8e392 on a clean clone, short macro transients at ff 1.71 V 105 °C, ss 1.71 V 0 °C, fs 1.71 V 0 °C and tt, loop-gain runs of the vcm buffer and the OTA, and mismatch samples of both. Each finding was shown by a run. Figures are from the schematic netlists with the extracted core, from ``signoff sim`` of the named bench, unless a scratch run is named.
 
 .. list-table::
    :header-rows: 1
