@@ -221,7 +221,10 @@ The findings below come from a run of 5d8e392 on a clean clone, short macro tran
      - Fix
      - Covered by, result
    * - 16
-     - SYSTEM_16
+     - The system bench read the integrator residue for its refined count at the strobe, after p1e had moved out's charge onto inn, so the reading was 1.46 to 1.68 times the state and the refined count was off by up to 0.39 count in 200 (model_agreement 0.164, 0.132 and 0.081 count at tt, ss_cold and ff_hot on cb9ddf8).
+     - serious
+     - measure/system.py reads the state 5 ns before the falling clock edge, while Cint is still in the loop, as the packet bench does. The agreement with the model's packet errors is a row of the project's own, model_agreement (at most 0.1 count in 200, every corner).
+     - tests/test_measure_system.py, on a synthetic loop with the strobe-time jump and on a cut of a recorded tt transient (tests/cases/system_wave_tt.txt). System bench before the OTA changes: 0.010, 0.010 and 0.013 count at tt, ss_cold and ff_hot. System bench at tt on b8a2ed6, with both OTA changes: 0.036 count, ones_error 0.
    * - 17
      - The trim procedure accepted readings within ±30 counts, but the 32 words reach only −9.7 / +9.1 counts at tt. A reading of 500 returned word 31 and left 6.1 counts (4.4 °C), and 514 and 455 left about 20 counts, with no error.
      - moderate
@@ -236,7 +239,7 @@ The findings below come from a run of 5d8e392 on a clean clone, short macro tran
      - In the 7 to 9 ns between pout opening and the plates closing at the start of φ2, the OTA's margin was 52.4° at fs_cold and 52.6° at ss_cold_rc_low.
      - minor
      - A kit resistor of 6.93 kΩ (res_high_po_0p35) in series with the OTA's 600 fF load capacitor adds a zero near 38 MHz. It draws no current, and φ1 and φ2 gain 3 to 5° (doc/failures/ota_gap_margin_crossings.rst).
-     - ota bench, row ota_gap_margin of the project's own (at least 55°): 84.6° at tt, 80.0° at ss_cold and 84.1° at ff_hot, and at least 68.2° at the six crossings (doc/crossings.rst). The packet bench at ss_cold gave packet_drift 0.149 count, against 0.249 without the resistor.
+     - ota bench, row ota_gap_margin of the project's own (at least 55°). With the resistor alone: 84.6° at tt, 80.0° at ss_cold, 84.1° at ff_hot and at least 68.2° at the crossings. With the mirrors of finding 23 as well (c6b82b7): 96.6°, 98.6° and 89.9°, and at least 87.3° at the crossings (doc/crossings.rst). The packet bench at ss_cold on c6b82b7 gave packet_drift 0.150 count, against 0.249 on cb9ddf8.
    * - 20
      - The vcm buffer is a feedback amplifier, and no bench showed its stability.
      - serious (a requirement)
@@ -253,7 +256,15 @@ The findings below come from a run of 5d8e392 on a clean clone, short macro tran
      - MPl sits at the centre of the row, with four QH units on each side, and the reference unit moves to the end of the row (doc/core_layout.rst).
      - ``signoff run signoff/atitherm_core.toml``: DRC zero in both decks, LVS matched, the layout fault caught, noise 46.5 µV at ff_hot.
    * - 23
-     - SAMPLE_23
+     - ss_cold mismatch sample 14 read 1.64 °C after trim, with its VBE packet 4.1 mV short at 0 °C. The OTA's folded branch carried 0.60 µA at ss_cold on nominal devices and 0.39 µA on that sample, against 3 µA by design, so out was still slewing down at the end of φ2 and every packet that lowered out came out short. The folding sources and the tail lay in other width bins of the kit's models than their 2 µm references.
+     - moderate
+     - MP1 and MP2 are eight fingers of 2 µm, MP3 two and MN0 five, each with the finger width of its reference (doc/failures/ota_mirror_model_bin.rst). The OTA draws 20.7 µA in place of 15.9 µA.
+     - Packet deck with the sample's header, by hand: drift 1.78 count before, 0.08 after. Model bench at ss_cold with 20 samples: sample 14 at 0.82 °C, the worst sample 5 at 1.30 °C, which comes from the quantised trim reading and the typical trim step (listed in signoff/pending as mismatch_stretch_aim).
+   * - R5
+     - The sleep and power benches ran the controller's Yosys netlist, which has no clock tree, and the routed netlist without wire loads miscounted in the power deck.
+     - minor
+     - ``make ctrl`` builds the routed netlist with the stock flow and converts it with the ground and coupling capacitance of its SPEF. The flow leaves out dlygate4sd3_1, whose pfet_01v8_hvt of 0.42/0.5 µm leaks 0.16 to 0.79 µA in the kit's ss model (doc/failures/ctrl_hold_buffer_ss_leakage.rst).
+     - Sleep bench at every corner (0.751 µA at ff_hot, controller 0.351 µA) and the power deck through the system bench at every corner, counting right. The cause of the old miscount is not confirmed (signoff/pending, ctrl_routed_count_cause).
 
 Findings during the second repairs
 ----------------------------------
@@ -279,6 +290,6 @@ Findings during the second repairs
      - A flipped sign and a second crossing now fail the measurement.
      - tests/test_measure_ota.py.
    * - D16
-     - The OTA's φ2 loop bandwidth is under the 4 MHz of the plan at ff_hot_low_supply (3.22 MHz), sf_hot (3.77) and fs_hot (3.76), before and after the zero resistor.
-     - None. A 480 ns phase still holds 9.7 time constants at 3.22 MHz.
-     - ota bench at the crossings (ugf_phase2v_mhz, doc/crossings.rst).
+     - The OTA's φ2 loop bandwidth is under the 4 MHz of the plan at ff_hot_low_supply, sf_hot and fs_hot (3.22, 3.77 and 3.76 MHz with the zero resistor alone, 3.43, 3.91 and 3.95 MHz on c6b82b7).
+     - None. A 480 ns phase still holds more than 9 time constants (signoff/pending, ota_phase2_bandwidth).
+     - ota bench at the crossings (ugf_phase2v_mhz).
