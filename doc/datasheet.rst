@@ -24,7 +24,7 @@ Block          Function
 ============== ===================================================================================
 core           3×3 array of pnp_05v5 (QH at the centre at 16 µA, eight QL units in the ring at
                2 µA together), cascoded PMOS mirror in common centroid, 2 pF MIM on each diode
-               node; drawn in Magic
+               node, clamps that hold the diode nodes at vss in power-down; drawn in Magic
 bias           reference diode for ``ibias``, mirror and cascode sinks with a fivefold boost, OTA
                bias, buffered common-mode voltage, power-down switches
 sc             sampling capacitors (Cu = 200 fF, 5·Cu for ΔVBE, 31 trim units of 1 × 1 µm MIM),
@@ -128,10 +128,10 @@ ff_hot    ff      1.89 V 105 °C low
 ========= ======= ====== ====== ===================
 
 The table below is spec/table.md of the sign-off run of .ci/run on a clean clone of commit
-cb9ddf8 on 2026-12-23, which ended SIGNOFF PASS. Worst is the figure furthest towards the
+1804f24 on 2026-12-23, which ended SIGNOFF PASS. Worst is the figure furthest towards the
 limit over the corners, or over the mismatch samples where Where says so. The resolution row
 is a stretch goal and is missed, by the quantisation of a first-order loop of 1024 cycles.
-The last four rows are design checks of the project's own.
+The last seven rows are design checks of the project's own.
 
 .. include:: datasheet_characteristics.rst
 

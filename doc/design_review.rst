@@ -224,7 +224,7 @@ The findings below come from a run of 5d8e392 on a clean clone, short macro tran
      - The system bench read the integrator residue for its refined count at the strobe, after p1e had moved out's charge onto inn, so the reading was 1.46 to 1.68 times the state and the refined count was off by up to 0.39 count in 200 (model_agreement 0.164, 0.132 and 0.081 count at tt, ss_cold and ff_hot on cb9ddf8).
      - serious
      - measure/system.py reads the state 5 ns before the falling clock edge, while Cint is still in the loop, as the packet bench does. The agreement with the model's packet errors is a row of the project's own, model_agreement (at most 0.1 count in 200, every corner).
-     - tests/test_measure_system.py, on a synthetic loop with the strobe-time jump and on a cut of a recorded tt transient (tests/cases/system_wave_tt.txt). System bench before the OTA changes: 0.010, 0.010 and 0.013 count at tt, ss_cold and ff_hot. System bench at tt on b8a2ed6, with both OTA changes: 0.036 count, ones_error 0.
+     - tests/test_measure_system.py, on a synthetic loop with the strobe-time jump and on a cut of a recorded tt transient (tests/cases/system_wave_tt.txt). System bench before the OTA changes: 0.010, 0.010 and 0.013 count at tt, ss_cold and ff_hot. Sign-off run of 1804f24, with both OTA changes: 0.036, 0.022 and 0.008 count, ones_error 0 at every corner.
    * - 17
      - The trim procedure accepted readings within ±30 counts, but the 32 words reach only −9.7 / +9.1 counts at tt. A reading of 500 returned word 31 and left 6.1 counts (4.4 °C), and 514 and 455 left about 20 counts, with no error.
      - moderate
@@ -259,12 +259,12 @@ The findings below come from a run of 5d8e392 on a clean clone, short macro tran
      - ss_cold mismatch sample 14 read 1.64 °C after trim, with its VBE packet 4.1 mV short at 0 °C. The OTA's folded branch carried 0.60 µA at ss_cold on nominal devices and 0.39 µA on that sample, against 3 µA by design, so out was still slewing down at the end of φ2 and every packet that lowered out came out short. The folding sources and the tail lay in other width bins of the kit's models than their 2 µm references.
      - moderate
      - MP1 and MP2 are eight fingers of 2 µm, MP3 two and MN0 five, each with the finger width of its reference (doc/failures/ota_mirror_model_bin.rst). The OTA draws 20.7 µA in place of 15.9 µA.
-     - Packet deck with the sample's header, by hand: drift 1.78 count before, 0.08 after. Model bench at ss_cold with 20 samples: sample 14 at 0.82 °C, the worst sample 5 at 1.30 °C, which comes from the quantised trim reading and the typical trim step (listed in signoff/pending as mismatch_stretch_aim).
+     - Packet deck with the sample's header, by hand: drift 1.78 count before, 0.08 after. Model bench at ss_cold with 20 samples before the zero resistor was merged: sample 14 at 0.82 °C, the worst sample 5 at 1.30 °C from the quantised trim reading and the typical trim step. Sign-off run of 1804f24: sample 14 at 0.80 °C, the worst at ss_cold sample 20 at 1.004 °C (signoff/pending, mismatch_stretch_aim).
    * - R5
      - The sleep and power benches ran the controller's Yosys netlist, which has no clock tree, and the routed netlist without wire loads miscounted in the power deck.
      - minor
      - ``make ctrl`` builds the routed netlist with the stock flow and converts it with the ground and coupling capacitance of its SPEF. The flow leaves out dlygate4sd3_1, whose pfet_01v8_hvt of 0.42/0.5 µm leaks 0.16 to 0.79 µA in the kit's ss model (doc/failures/ctrl_hold_buffer_ss_leakage.rst).
-     - Sleep bench at every corner (0.751 µA at ff_hot, controller 0.351 µA) and the power deck through the system bench at every corner, counting right. The cause of the old miscount is not confirmed (signoff/pending, ctrl_routed_count_cause).
+     - Sleep bench at every corner (0.751 µA at ff_hot in the sign-off run of 1804f24, controller 0.351 µA) and the power deck through the system bench at every corner, counting right. The cause of the old miscount is not confirmed (signoff/pending, ctrl_routed_count_cause).
 
 Findings during the second repairs
 ----------------------------------

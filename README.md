@@ -35,7 +35,7 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
     sh tools/setup.sh && make system
     sh tools/setup.sh && make tests
 
-`make` builds the cell netlists, the core's layout and the controller for d_cosim. The project needs `signoff`, the sign-off command of this machine, to run its benches and judge them against the specification's limits: `signoff run signoff/atitherm.toml` runs every bench at every corner, `signoff run signoff/atitherm_core.toml` signs off the drawn core (DRC, LVS, extraction and its noise row), and `signoff sim signoff/atitherm.toml BENCH --corner tt` runs one bench. Only a verdict of SIGNOFF PASS is signed off. Until then open items are listed in signoff/pending, which every run prints. `make crossings` runs crossings/atitherm.toml once, outside CI, and its figures are recorded in doc/crossings.rst.
+`make` builds the cell netlists, the core's layout and the controller for d_cosim. The project needs `signoff`, the sign-off command of this machine, to run its benches and judge them against the specification's limits: `signoff run signoff/atitherm.toml` runs every bench at every corner, `signoff run signoff/atitherm_core.toml` signs off the drawn core (DRC, LVS, extraction and its noise row), and `signoff sim signoff/atitherm.toml BENCH --corner tt` runs one bench. Only a verdict of SIGNOFF PASS is signed off. Until then open items are listed in signoff/pending, which .ci/run prints after the sign-off runs. `make crossings` runs crossings/atitherm.toml once, outside CI, and its figures are recorded in doc/crossings.rst.
 
 ## Benches
 
@@ -60,33 +60,36 @@ The packet_drift, trim_monotonic, trim_step_spread, clock_gap, ota_gap_margin an
 
 ## Results
 
-The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit cb9ddf8 on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF PASS with all 21 rows met and the three planted faults of that configuration caught, and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The stretch row on resolution is missed, as the architecture's budget predicts, and gates nothing. Every bench simulates the drawn core from its extracted layout (capacitance only) and the other leaves from their schematics, which is why signoff labels the rows "met on the schematic". The model rows are model figures on block values from those netlists. The logic rows are RTL simulations in Icarus, and the flow rows come from the routed controller. doc/datasheet.rst carries the same figures with their curves.
+The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit 1804f24 on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF PASS with all 24 rows met and the three planted faults of that configuration caught, and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The stretch row on resolution is missed, as the architecture's budget predicts, and gates nothing. Every bench simulates the drawn core from its extracted layout (capacitance only) and the other leaves from their schematics, which is why signoff labels the rows "met on the schematic". The model rows are model figures on block values from those netlists. The logic rows are RTL simulations in Icarus, and the flow rows come from the routed controller. doc/datasheet.rst carries the same figures with their curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.066483 | uV | ff_hot | 0.022601 | 0.066483 | met on the schematic |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 | 0.66941 | degC | ss_cold | 0.38727 | 0.66941 | met on the schematic |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 | 1.6409 | degC | ss_cold sample 14 | 0.41944 | 1.6409 | met on the schematic |
-| integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.337 | uV | ff_hot | 34.049 | 46.337 | met on the schematic |
-| integrated noise on the QL diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 44.392 | uV | ff_hot | 33.083 | 44.392 | met on the schematic |
-| mirror-ratio error before trim, mean ± 3σ (transistors, mismatch run) | at least -1, at most 1 | -0.72195 | % | tt, 3sigma of 30 samples | -0.72195 | 0.70138 | met on the schematic |
-| average supply power while converting (transistors) | at most 180 | 89.133 | uW | tt | 89.133 | 89.133 | met on the schematic |
-| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.47386 | uA | ff_hot temp=105 | 0.072669 | 0.47386 | met on the schematic |
+| ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.063461 | uV | ff_hot | 0.023514 | 0.063461 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 | 0.67955 | degC | ss_cold | 0.4604 | 0.67955 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 | 1.0038 | degC | ss_cold sample 20 | 0.44617 | 1.0038 | met on the schematic |
+| integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.308 | uV | ff_hot | 34.031 | 46.308 | met on the schematic |
+| integrated noise on the QL diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 44.31 | uV | ff_hot | 33.034 | 44.31 | met on the schematic |
+| mirror-ratio error before trim, mean ± 3σ (transistors, mismatch run) | at least -1, at most 1 | 0.66967 | % | tt, 3sigma of 30 samples | -0.61108 | 0.66967 | met on the schematic |
+| average supply power while converting (transistors) | at most 180 | 98.538 | uW | tt | 98.538 | 98.538 | met on the schematic |
+| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.75082 | uA | ff_hot temp=105 | 0.26616 | 0.75082 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 2 | 0 | count | tt | 0 | 0 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 3 | 0 | count | tt | 0 | 0 | met on the schematic |
-| OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 67.757 | deg | ss_cold | 67.757 | 79.014 | met on the schematic |
+| OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 79.108 | deg | ss_cold | 79.108 | 84.019 | met on the schematic |
 | rise of the mirror-gate to diode-node response above its low-frequency value, from the Cgd zero (transistors) | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.1762 | ns | tt | 0.1762 | 0.1762 | met |
-| worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.1527 | ns | tt | 0.1527 | 0.1527 | met |
+| worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.6701 | ns | tt | 0.6701 | 0.6701 | met |
+| worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.2059 | ns | tt | 0.2059 | 0.2059 | met |
 | routing DRC violations of the controller after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met |
-| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.20676 | degC | ff_hot | 0.2065 | 0.20676 | missed on the schematic (stretch) |
-| largest error from 0 to 105 °C after trim (model) | at most 1 | 0.66941 | degC | ss_cold | 0.38727 | 0.66941 | met on the schematic (stretch) |
-| change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.24923 | count | ss_cold | 0.076322 | 0.24923 | met on the schematic |
+| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.20681 | degC | ff_hot | 0.20661 | 0.20681 | missed on the schematic (stretch) |
+| largest error from 0 to 105 °C after trim (model) | at most 1 | 0.67955 | degC | ss_cold | 0.4604 | 0.67955 | met on the schematic (stretch) |
+| OTA loop-gain phase margin in the non-overlap gap before phase 2, with pout closed and the bottom plates floating (transistors) | at least 55 | 89.934 | deg | ff_hot | 89.934 | 98.561 | met on the schematic |
+| vcm buffer loop-gain phase margin with Cvcm, the comparator, the OTA and the converter as loads, worst of phase 1, phase 2 and the gap (transistors) | at least 55 | 87.327 | deg | ss_cold | 87.327 | 87.538 | met on the schematic |
+| change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.17084 | count | tt | 0.14965 | 0.17084 | met on the schematic |
 | trim steps against the sense of the sweep over words 0, 15, 16, 17 and 31 (transistors) | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| largest departure of a trim step per word from the mean step of the sweep (transistors) | at most 30 | 12.777 | % | tt | 12.777 | 12.777 | met on the schematic |
-| least time between the clock phases in the running macro, each switch taken as open or closed at half supply on both of its gates (transistors) | at least 0.5 | 1.6791 | ns | ff_hot | 1.6791 | 2.9417 | met on the schematic |
+| largest departure of a trim step per word from the mean step of the sweep (transistors) | at most 30 | 6.3109 | % | tt | 6.3109 | 6.3109 | met on the schematic |
+| whole circuit's ones count over 200 decisions, refined by the integrator state before the falling clock edges that open and close the count, against the model with the packet errors of the corner's converter transient (transistors against model) | at most 0.1 | 0.035687 | count | tt | 0.0084749 | 0.035687 | met on the schematic |
+| least time between the clock phases in the running macro, each switch taken as open or closed at half supply on both of its gates (transistors) | at least 0.5 | 1.6803 | ns | ff_hot | 1.6803 | 2.9418 | met on the schematic |
 
 The drawn core on its own, with bench bias (DRC zero in KLayout's and Magic's rules, LVS matched, 19 476 µm²), met its noise row at 46.5 µV at ff_hot.
 
@@ -94,40 +97,43 @@ Figures per corner from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake.dvbe_error_uv (µV) | 0.023 | 0.036 | 0.066 |
-| frontend.vn_high_uv / vn_low_uv (µV rms, .noise estimate) | 37.9 / 36.8 | 34.0 / 33.1 | 46.3 / 44.4 |
-| ota.phase_margin_deg / pm_gap_deg | 75.9 / 64.5 | 67.8 / 57.8 | 79.0 / 68.2 |
-| sleep.idd_ua at 105 °C, macro + controller (µA) | 0.094 + 0.030 | 0.046 + 0.027 | 0.399 + 0.075 |
-| packet.mu_error_counts at 0 °C / 105 °C | +0.22 / +0.03 | +0.16 / −0.09 | +0.17 / +0.09 |
-| packet.mu_drift_counts | 0.18 | 0.25 | 0.08 |
+| wake.dvbe_error_uv (µV) | 0.024 | 0.036 | 0.063 |
+| frontend.vn_high_uv / vn_low_uv (µV rms, .noise estimate) | 37.9 / 36.7 | 34.0 / 33.0 | 46.3 / 44.3 |
+| ota.phase_margin_deg / pm_gap_deg | 84.0 / 96.6 | 79.1 / 98.6 | 84.0 / 89.9 |
+| ota.ota_current_ua (µA) | 20.7 | 20.7 | 20.7 |
+| vcmbuf.phase_margin_deg | 87.4 | 87.3 | 87.5 |
+| sleep.idd_ua at 105 °C, macro + routed controller (µA) | 0.094 + 0.239 | 0.046 + 0.220 | 0.400 + 0.351 |
+| packet.mu_error_counts at 0 °C / 105 °C | +0.13 / −0.04 | +0.10 / −0.05 | +0.24 / +0.08 |
+| packet.mu_drift_counts | 0.17 | 0.15 | 0.16 |
+| packet.wrong_decisions at 105 °C (packets left out) | 0 (0) | 1 (2) | 0 (0) |
 | clock.gap_min_ns | 2.19 | 2.94 | 1.68 |
 | system.ones (transistors) / ones_model | 84 / 84 | 77 / 77 | 106 / 106 |
-| system.ones_fine_error, against the ideal model (count in 200) | 0.188 | 0.108 | 0.096 |
-| system.ones_fine_error_packet_model, with the packet errors (count in 200) | 0.164 | 0.132 | 0.081 |
-| system.active_uw, macro + controller (µW) | 88.27 + 0.86 | 82.92 + 0.76 | 95.79 + 1.54 |
+| system.ones_fine_error, against the ideal model (count in 200) | 0.038 | 0.032 | 0.031 |
+| system.ones_fine_error_packet_model, with the packet errors (count in 200) | 0.036 | 0.022 | 0.008 |
+| system.active_uw, macro + routed controller (µW) | 96.95 + 1.59 | 91.16 + 1.36 | 104.27 + 2.12 |
 | model.reading_65 / trim_word | 485 / 16 | 483 / 13 | 487 / 20 |
-| model.untrimmed_error_c / trim_error_c (°C), nominal | 0.40 / 0.39 | 1.88 / 0.67 | 1.95 / 0.57 |
-| model.trim_error_c over 20 mismatch samples (°C) | 0.42 to 0.85 | 0.43 to 1.64 | 0.42 to 0.99 |
+| model.untrimmed_error_c / trim_error_c (°C), nominal | 0.47 / 0.46 | 1.85 / 0.68 | 1.95 / 0.54 |
+| model.trim_error_c over 20 mismatch samples (°C) | 0.45 to 0.90 | 0.45 to 1.00 | 0.45 to 0.88 |
 | model.resolution_c (°C rms, stretch) | 0.207 | 0.207 | 0.207 |
-| model.packet_mu_error_counts at 0 °C / 105 °C, nominal | +0.17 / +0.06 | +0.12 / −0.10 | +0.09 / +0.08 |
+| model.packet_mu_error_counts at 0 °C / 105 °C, nominal | +0.04 / −0.01 | +0.05 / −0.04 | +0.15 / +0.11 |
 
-The flow bench gave a worst slack of 0.176 ns at the slow corner and 0.153 ns at the fast corner (both hold, 5 % derate), no routing violation and 147 cells. The logic bench gave no failure and no unknown output. The trim bench at tt gave steps of one word within 12.8 % of their mean and all in one sense. The active power holds the macro, the 1 µA bench reference and the controller's vccd power from its netlist of kit cells at transistor level, which benches/controller_power.sp runs beside the whole circuit, where the controller is RTL. The model's refined count agrees with the transistors' to within 0.17 count in 200 with the packet errors, which is short of a tenth of a count at tt and ss_cold (listed in signoff/pending). The crossings of the ranges are in doc/crossings.rst and were not run again.
+The flow bench gave a worst slack of 0.670 ns at the slow corner and 0.206 ns at the fast corner (both hold, 5 % derate), no routing violation and 149 cells. The logic bench gave no failure and no unknown output. The trim bench at tt gave steps of one word within 6.3 % of their mean and all in one sense. The active power holds the macro, the 1 µA bench reference and the controller's vccd power from its routed netlist of kit cells at transistor level with its wire capacitance, which benches/controller_power.sp runs beside the whole circuit, where the controller is RTL. The OTA draws 20.7 µA since its mirrors were drawn in fingers of their references' width (doc/failures/ota_mirror_model_bin.rst), which raised the active power from 89.1 to 98.5 µW at tt. The worst mismatch sample after trim is ss_cold sample 20 at 1.004 °C, just over the stretch limit of 1.0 °C (listed in signoff/pending). The crossings of the ranges are in doc/crossings.rst. Only the ota and vcmbuf rows there were run again for this change.
 
 ### CPU time
 
-Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 18 minutes 45 seconds (124 minutes of CPU), against 38 minutes on 23db72d. The system bench now takes a 10 ns largest step (doc/failures/system_xspice_timestep.rst), the model's transient leaves out one packet after the reset instead of four, and the sleep and trim runs are shorter. Runs of the same commit on this machine have differed in speed by about 30 %.
+Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 26 minutes 33 seconds, against 18 minutes 45 seconds on cb9ddf8. `make` now takes the controller through the OpenROAD flow (about 70 s), and the vcmbuf bench is new. Runs of the same commit on this machine have differed in speed by about 30 %.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake, frontend, ota, match (30 samples at tt), logic | under 5 s each | | |
-| model, nominal | 56 s | 52 s | 54 s |
-| model, each of 20 mismatch samples | 49 to 61 s | | |
-| sleep at 105 °C | 71 s | 108 s | 77 s |
-| packet | 269 s | 260 s | 271 s |
-| clock | 247 s | 195 s | 210 s |
-| trim, five words at tt | 361 s | | |
-| system, whole circuit (CPU of its transient alone) | 522 s (418 s) | 507 s (406 s) | 504 s (405 s) |
-| flow | 115 s | | |
+| wake, frontend, ota, vcmbuf, match (30 samples at tt), logic | under 5 s each | | |
+| model, nominal | 64 s | 65 s | 66 s |
+| model, each of 20 mismatch samples | 57 to 98 s | | |
+| sleep at 105 °C | 134 s | 165 s | 125 s |
+| packet | 333 s | 307 s | 291 s |
+| clock | 289 s | 251 s | 272 s |
+| trim, five words at tt | 459 s | | |
+| system, whole circuit (CPU of its transient alone) | 660 s (487 s) | 668 s (504 s) | 642 s (480 s) |
+| flow | 122 s | | |
 
 ## Versions
 
