@@ -169,7 +169,9 @@ slewing at the end of φ2 (doc/failures/ota_mirror_model_bin.rst). The table pre
 of the OTA's mirrors, which brought the gain on the nominal corners down to 1720 to 2410. After
 it, the bench at ss_cold with 20 samples read 0.45 to 1.30 °C, with sample 14 at 0.82 °C, and
 the nominal tt and ff_hot read 0.43 and 0.54 °C. The largest, sample 5, comes from the trim
-reading's quantisation and not from its packets.
+reading's quantisation and not from its packets. In the sign-off run of 1804f24, which also
+holds the OTA's zero resistor, the 60 samples read 0.45 to 1.004 °C after trim (the worst is
+ss_cold sample 20) and the nominal corners 0.46, 0.68 and 0.54 °C.
 
 The planted fault ``tests/faults/sc_delta_unit_missing.patch`` leaves one of the five αCu
 units out. On a patched copy, ``signoff sim signoff/atitherm.toml model --corner tt`` read
