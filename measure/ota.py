@@ -53,6 +53,14 @@ def margin(freq, loop):
     return ugf, 180 + phase_at, gain_db[0]
 
 
+def loop_figures(folder, tag):
+    """Phase margin of one loop-gain state, with the lines that print its figures."""
+    freq, loop = read_loop(os.path.join(folder, 'loop_%s.txt' % tag))
+    ugf, pm, low_db = margin(freq, loop)
+    return pm, ['pm_%s_deg = %.3f' % (tag, pm), 'ugf_%s_mhz = %.4f' % (tag, ugf / 1e6),
+                'gain_low_%s_db = %.2f' % (tag, low_db)]
+
+
 def main():
     folder = os.environ.get('SIGNOFF_DIR')
     if not folder:
@@ -62,12 +70,8 @@ def main():
         worst = {}
         for name, files in PHASES.items():
             for file in files:
-                freq, loop = read_loop(os.path.join(folder, file))
-                ugf, pm, low_db = margin(freq, loop)
-                tag = file[len('loop_'):-len('.txt')]
-                print('pm_%s_deg = %.3f' % (tag, pm))
-                print('ugf_%s_mhz = %.4f' % (tag, ugf / 1e6))
-                print('gain_low_%s_db = %.2f' % (tag, low_db))
+                pm, lines = loop_figures(folder, file[len('loop_'):-len('.txt')])
+                print('\n'.join(lines))
                 worst[name] = min(worst.get(name, math.inf), pm)
     except MeasureError as err:
         print('ota: %s' % err, file=sys.stderr)

@@ -1,7 +1,7 @@
 import os
 import sys
 
-from measure.ota import margin, read_loop
+from measure.ota import loop_figures
 from measure.wrdata import MeasureError
 
 STATES = ('phase1', 'phase2d', 'phase2v', 'gap')
@@ -16,11 +16,8 @@ def main():
         margins = {}
         lines = []
         for state in STATES:
-            freq, loop = read_loop(os.path.join(folder, 'loop_%s.txt' % state))
-            ugf, pm, low_db = margin(freq, loop)
-            margins[state] = pm
-            lines += ['pm_%s_deg = %.3f' % (state, pm), 'ugf_%s_mhz = %.4f' % (state, ugf / 1e6),
-                      'gain_low_%s_db = %.2f' % (state, low_db)]
+            margins[state], printed = loop_figures(folder, state)
+            lines += printed
     except MeasureError as err:
         print('vcmbuf: %s' % err, file=sys.stderr)
         return 1
