@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.wrdata import MeasureError
+from measure.wrdata import MeasureError, run_folder
 
 PHASES = {'phase1': ['loop_phase1.txt'], 'phase2': ['loop_phase2d.txt', 'loop_phase2v.txt'],
           'gap': ['loop_gap.txt']}
@@ -62,11 +62,8 @@ def loop_figures(folder, tag):
 
 
 def main():
-    folder = os.environ.get('SIGNOFF_DIR')
-    if not folder:
-        print('SIGNOFF_DIR is not set', file=sys.stderr)
-        return 1
     try:
+        folder = run_folder()
         worst = {}
         for name, files in PHASES.items():
             for file in files:

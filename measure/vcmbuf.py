@@ -1,18 +1,14 @@
-import os
 import sys
 
 from measure.ota import loop_figures
-from measure.wrdata import MeasureError
+from measure.wrdata import MeasureError, run_folder
 
 STATES = ('phase1', 'phase2d', 'phase2v', 'gap')
 
 
 def main():
-    folder = os.environ.get('SIGNOFF_DIR')
-    if not folder:
-        print('SIGNOFF_DIR is not set', file=sys.stderr)
-        return 1
     try:
+        folder = run_folder()
         margins = {}
         lines = []
         for state in STATES:
