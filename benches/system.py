@@ -109,10 +109,7 @@ def main():
         half = vdd / 2
         rises = measure.crossings(time, wave["v(clk)"], half)
         falls = measure.crossings(time, wave["v(clk)"], half, rising=False)
-        reset_fall = measure.crossings(time, wave["v(rst_int)"], half, rising=False)
-        if reset_fall.size != 1:
-            raise MeasureError(f"rst_int fell {reset_fall.size} times")
-        edges = measure.counting_edges(rises, reset_fall[0], DECISIONS)
+        edges = measure.counting_edges(rises, measure.reset_end(time, wave["v(rst_int)"], half), DECISIONS)
         bits = measure.logic_at(time, wave["v(bit)"], half, edges[:-1] - measure.SETTLE_BEFORE_EDGE)
         ones = int(bits.sum())
         out = wave["v(xdut.nint)"] - wave["v(xdut.vcm)"]

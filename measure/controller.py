@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import ngspice
-from measure.system import SETTLE_BEFORE_EDGE, counting_edges, crossings, logic_at
+from measure.system import SETTLE_BEFORE_EDGE, counting_edges, crossings, logic_at, reset_end
 from measure.wrdata import MeasureError, read_table, window_mean
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,10 +21,8 @@ def counting_power(table, vccd, cycles=CYCLES):
     so that a netlist which never counts can't pass for a quiet one."""
     time = table["time"]
     half = vccd / 2
-    reset_falls = crossings(time, table["v(rst_int)"], half, rising=False)
-    if reset_falls.size != 1:
-        raise MeasureError(f"rst_int fell {reset_falls.size} times")
-    edges = counting_edges(crossings(time, table["v(clk)"], half), reset_falls[0], cycles)
+    reset = reset_end(time, table["v(rst_int)"], half)
+    edges = counting_edges(crossings(time, table["v(clk)"], half), reset, cycles)
     start, stop = edges[0], edges[-1]
 
     if not np.all(logic_at(time, table["v(en)"], half, edges[:-1] + SETTLE_BEFORE_EDGE)):

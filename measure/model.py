@@ -3,7 +3,7 @@ from scipy.interpolate import LSQUnivariateSpline
 
 from measure import packet
 from measure.packet import TRIM, ideal_mu, in_range, mu_from_steps, packet_states
-from measure.system import SETTLE_BEFORE_EDGE, counting_edges, crossings, logic_at
+from measure.system import SETTLE_BEFORE_EDGE, counting_edges, crossings, logic_at, reset_end
 from measure.wrdata import MeasureError
 
 COUNTS = 1024
@@ -70,10 +70,8 @@ def first_bit(table):
     """Decision latched at the end of the integrator reset, which selects the first packet."""
     time = table["time"]
     half = 0.5 * float(np.max(table["v(clk)"]))
-    reset = crossings(time, table["v(rst_int)"], half, rising=False)
-    if reset.size != 1:
-        raise MeasureError(f"rst_int fell {reset.size} times")
-    edges = counting_edges(crossings(time, table["v(clk)"], half), reset[0], 1)
+    reset = reset_end(time, table["v(rst_int)"], half)
+    edges = counting_edges(crossings(time, table["v(clk)"], half), reset, 1)
     return int(logic_at(time, table["v(bit)"], half, edges[:1] - SETTLE_BEFORE_EDGE)[0])
 
 

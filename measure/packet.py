@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from measure import capacitors
-from measure.system import BEFORE_FALL, crossings
+from measure.system import BEFORE_FALL, crossings, reset_end
 from measure.wrdata import MeasureError, emit, read_table, run_folder
 
 COUNTS = 1024
@@ -27,11 +27,9 @@ def packet_states(table, skip=SKIP):
     """
     time = table["time"]
     half = 0.5 * float(np.max(table["v(clk)"]))
-    reset = crossings(time, table["v(rst_int)"], half, rising=False)
-    if reset.size != 1:
-        raise MeasureError(f"rst_int fell {reset.size} times")
+    reset = reset_end(time, table["v(rst_int)"], half)
     falls = crossings(time, table["v(clk)"], half, rising=False)
-    falls = falls[falls > reset[0]][skip:]
+    falls = falls[falls > reset][skip:]
     if falls.size < 10:
         raise MeasureError(f"only {falls.size} clock cycles after the reset")
     state = np.interp(falls - BEFORE_FALL, time, table["v(xdut.nint)"] - table["v(xdut.vcm)"])

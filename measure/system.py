@@ -23,6 +23,14 @@ def logic_at(time, signal, threshold, at):
     return (np.interp(at, time, signal) > threshold).astype(int)
 
 
+def reset_end(time, reset, threshold):
+    """Time at which the single integrator reset of a run ends."""
+    falls = crossings(time, reset, threshold, rising=False)
+    if falls.size != 1:
+        raise MeasureError(f"rst_int fell {falls.size} times")
+    return float(falls[0])
+
+
 def counting_edges(clock_rises, reset_fall, decisions):
     """Clock edges at which the counted decisions are sampled.
 

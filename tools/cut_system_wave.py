@@ -22,10 +22,8 @@ def cut(table, cycles):
     half = 0.5 * float(np.max(table["v(clk)"]))
     rises = system.crossings(time, table["v(clk)"], half)
     falls = system.crossings(time, table["v(clk)"], half, rising=False)
-    reset = system.crossings(time, table["v(rst_int)"], half, rising=False)
-    if reset.size != 1:
-        raise MeasureError(f"rst_int fell {reset.size} times")
-    edges = system.counting_edges(rises, reset[0], cycles)
+    reset = system.reset_end(time, table["v(rst_int)"], half)
+    edges = system.counting_edges(rises, reset, cycles)
     period = edges[1] - edges[0]
     first, last = edges[0] - 1.1 * period, edges[-1] + 0.1 * period
     inside = np.nonzero((time >= first) & (time <= last))[0]
@@ -34,7 +32,7 @@ def cut(table, cycles):
     keep[inside[::STRIDE]] = True
     keep[inside[[0, -1]]] = True
     near = np.zeros(time.size, dtype=bool)
-    for edge in np.concatenate([rises, falls, reset]):
+    for edge in np.concatenate([rises, falls, [reset]]):
         near |= np.abs(time - edge) < NEAR_EDGE
     near_inside = np.nonzero(near & (time >= first) & (time <= last))[0]
     keep[near_inside[::NEAR_STRIDE]] = True
