@@ -1,7 +1,7 @@
 * atitherm clock generator timing in the running macro
 .include ../spice/atitherm_macro.spice
 
-xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit atitherm_macro
+xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit ratio atitherm_macro
 
 * supplies, reference on its own source
 vdda vdda 0 {vdd}
@@ -23,6 +23,11 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
+
+* classic balance
+vratio ratio_src 0 0
+rratio ratio_src ratio 1k
+
 * controller input on bit
 cbit bit 0 20f
 

@@ -3,7 +3,7 @@
 .include {netlist}
 .include {root}/spice/atitherm_macro.spice
 
-xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit atitherm_macro
+xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit ratio atitherm_macro
 
 * supplies and reference
 vdda vdda 0 {vdd}
@@ -32,6 +32,10 @@ rtrim1 trim_low trim1 1k
 rtrim2 trim_low trim2 1k
 rtrim3 trim_low trim3 1k
 rtrim4 trim_high trim4 1k
+
+* classic balance
+vratio ratio_src 0 0
+rratio ratio_src ratio 1k
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * macro without the controller, its pins driven as the controller drives them
 .include ../spice/atitherm_macro.spice
 
-xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit atitherm_macro
+xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit ratio atitherm_macro
 
 * supplies, reference on its own source
 vdda vdda 0 {vdd}
@@ -34,6 +34,10 @@ rtrim1 trim1_src trim1 1k
 rtrim2 trim2_src trim2 1k
 rtrim3 trim3_src trim3 1k
 rtrim4 trim4_src trim4 1k
+
+* classic balance
+vratio ratio_src 0 0
+rratio ratio_src ratio 1k
 
 * unloaded front end for the reference: core and bias with the OTA's bias diode, no converter
 xbias_ref vdda 0 ibias_ref vdda 0 0 vpm_ref vcasp_ref iota_ref vcm_ref atitherm_bias

@@ -2,7 +2,7 @@
 .include ../spice/atitherm_macro.spice
 .include ../build/ctrl/atitherm_ctrl.spice
 
-xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit atitherm_macro
+xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit mode atitherm_macro
 xctrl vccd 0 clk rst_n start bit en boost rst_int done busy
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 atitherm_ctrl
 
@@ -25,6 +25,9 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
+
+* classic balance
+vmode mode 0 0
 
 * wire loads on the controller's outputs to the system
 cdone done 0 5f

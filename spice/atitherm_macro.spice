@@ -11,7 +11,7 @@ cw_outb outb vss 2f
 cw_out out vss 5f
 .ends
 
-.subckt atitherm_macro vdda vss ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit
+.subckt atitherm_macro vdda vss ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit ratio
 
 * pin buffers
 xbuf_clk vdda vss clk clk_i clk_ib atitherm_inbuf
@@ -23,6 +23,7 @@ xbuf_trim1 vdda vss trim1 trim1_i trim1_ib atitherm_inbuf
 xbuf_trim2 vdda vss trim2 trim2_i trim2_ib atitherm_inbuf
 xbuf_trim3 vdda vss trim3 trim3_i trim3_ib atitherm_inbuf
 xbuf_trim4 vdda vss trim4 trim4_i trim4_ib atitherm_inbuf
+xbuf_ratio vdda vss ratio ratio_i ratio_ib atitherm_inbuf
 xbuf_bit vdda vss bit_i bit bit_ob atitherm_inbuf
 
 * front end
