@@ -35,8 +35,9 @@ rtrim2 trim2_src trim2 1k
 rtrim3 trim3_src trim3 1k
 rtrim4 trim4_src trim4 1k
 
-* classic balance
-vratio ratio_src 0 0
+* balance from the parameter mode: 0 classic, 1 ratio
+.param mode=0
+vratio ratio_src 0 {vdd*mode}
 rratio ratio_src ratio 1k
 
 * unloaded front end for the reference: core and bias with the OTA's bias diode, no converter

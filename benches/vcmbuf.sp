@@ -49,6 +49,8 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 rtrim4 high_src trim4 1k
+rratio ratio 0 1k
+rratiob high_src ratiob 1k
 rstrobe strobe 0 1k
 
 * buffer with its loop broken at the inverting input
@@ -58,7 +60,7 @@ iprobe 0 x dc 0 ac 0
 
 * loads on vcm as the macro connects them
 xota vdda 0 en enb iota vcm inn out atitherm_ota
-xsc vdda 0 vbeh vbel inn out nint rst rstb p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb trim0 trim1 trim2 trim3 trim4 atitherm_sc
+xsc vdda 0 vbeh vbel inn out nint rst rstb p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb trim0 trim1 trim2 trim3 trim4 ratio ratiob atitherm_sc
 xcomp vdda 0 nint vcm strobe bit bitb atitherm_comp
 cw_vcm vcm 0 10f
 

@@ -30,6 +30,8 @@ C {devices/ipin.sym} -400 210 0 0 {name=p21 lab=trim1}
 C {devices/ipin.sym} -400 240 0 0 {name=p22 lab=trim2}
 C {devices/ipin.sym} -400 270 0 0 {name=p23 lab=trim3}
 C {devices/ipin.sym} -400 300 0 0 {name=p24 lab=trim4}
+C {devices/ipin.sym} -400 350 0 0 {name=p26 lab=ratio}
+C {devices/ipin.sym} -400 380 0 0 {name=p27 lab=ratiob}
 
 T {vbe set} 60 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -240 0 0 {name=CV model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
@@ -56,58 +58,95 @@ C {devices/lab_pin.sym} 360 -120 0 0 {name=l9 lab=p2vb}
 C {devices/lab_pin.sym} 400 -120 2 0 {name=l10 lab=vdda}
 C {devices/lab_pin.sym} 300 -90 0 0 {name=l11 lab=vbeh}
 C {devices/lab_pin.sym} 400 -150 2 0 {name=l12 lab=bv}
-T {wide lvt switches settle the 0.8 V of vbeh at ss and 0 C within the phase; cint has let go before they open} 180 -60 0 0 0.2 0.2 {}
+T {wide lvt switches settle the 0.8 V of vbeh at ss and 0 C within the phase;} 60 -60 0 0 0.2 0.2 {}
+T {cint has let go before they open} 60 -40 0 0 0.2 0.2 {}
 
-T {delta-vbe set, five cu units} 480 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -240 0 0 {name=CD0 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -240 0 0 {name=CD1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -240 0 0 {name=CD2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -240 0 0 {name=CD3 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -240 0 0 {name=CD4 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+T {delta-vbe set: CDR0 to CDR2 move in both modes, CD3 and CD4 only in classic} 480 -420 0 0 0.3 0.3 {}
+T {drawn as 3 x 3 around CV, rows CDR0 dummy CD3 / dummy CV CDR1 / CD4 CDR2 dummy, so the three and all five share the centroid of CV} 480 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -240 0 0 {name=CD3 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -240 0 0 {name=CD4 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -240 0 0 {name=CDR0 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -240 0 0 {name=CDR1 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -240 0 0 {name=CDR2 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
 N 500 -300 500 -270 {lab=inn}
 N 580 -300 580 -270 {lab=inn}
 N 660 -300 660 -270 {lab=inn}
 N 740 -300 740 -270 {lab=inn}
 N 820 -300 820 -270 {lab=inn}
-N 500 -210 580 -210 {lab=bd}
-N 580 -210 660 -210 {lab=bd}
-N 660 -210 740 -210 {lab=bd}
-N 740 -210 820 -210 {lab=bd}
-N 820 -210 900 -210 {lab=bd}
-N 900 -210 900 -150 {lab=bd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -120 0 0 {name=MN7 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -120 0 0 {name=MP5 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-N 900 -150 1000 -150 {lab=bd}
+N 660 -210 740 -210 {lab=bdr}
+N 740 -210 820 -210 {lab=bdr}
+N 820 -210 900 -210 {lab=bdr}
+N 900 -210 900 -150 {lab=bdr}
+N 500 -210 580 -210 {lab=bdc}
+N 580 -210 580 70 {lab=bdc}
+N 580 70 900 70 {lab=bdc}
+
+T {CDR0 to CDR2, 600 fF} 880 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -120 0 0 {name=MN7 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.68 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -120 0 0 {name=MP5 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.68 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 900 -150 1000 -150 {lab=bdr}
 N 900 -90 1000 -90 {lab=vbeh}
 C {devices/lab_pin.sym} 860 -120 0 0 {name=l13 lab=p1}
 C {devices/lab_pin.sym} 900 -120 2 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 960 -120 0 0 {name=l15 lab=p1b}
 C {devices/lab_pin.sym} 1000 -120 2 0 {name=l16 lab=vdda}
 C {devices/lab_pin.sym} 900 -90 0 0 {name=l17 lab=vbeh}
-T {samples vbeh onto 1 pF} 880 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -120 0 0 {name=MN8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -120 0 0 {name=MP6 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1000 -150 1100 -150 {lab=bd}
-N 1100 -150 1200 -150 {lab=bd}
-N 1100 -90 1200 -90 {lab=vbeh}
+T {samples vbeh} 880 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -120 0 0 {name=MN8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.68 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -120 0 0 {name=MP6 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.68 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1000 -150 1100 -150 {lab=bdr}
+N 1100 -150 1200 -150 {lab=bdr}
+N 1100 -90 1200 -90 {lab=hr}
 C {devices/lab_pin.sym} 1060 -120 0 0 {name=l18 lab=p2v}
 C {devices/lab_pin.sym} 1100 -120 2 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1160 -120 0 0 {name=l20 lab=p2vb}
 C {devices/lab_pin.sym} 1200 -120 2 0 {name=l21 lab=vdda}
-C {devices/lab_pin.sym} 1100 -90 0 0 {name=l22 lab=vbeh}
-T {holds vbeh for bit 1} 1080 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -120 0 0 {name=MN9 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 -120 0 0 {name=MP7 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-N 1200 -150 1300 -150 {lab=bd}
-N 1300 -150 1400 -150 {lab=bd}
+C {devices/lab_pin.sym} 1100 -90 0 0 {name=l22 lab=hr}
+T {bit 1: holds vbeh, or moves to vbel in ratio} 1080 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -120 0 0 {name=MN9 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.68 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -120 0 0 {name=MP7 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.68 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1200 -150 1300 -150 {lab=bdr}
+N 1300 -150 1400 -150 {lab=bdr}
 N 1300 -90 1400 -90 {lab=vbel}
 C {devices/lab_pin.sym} 1260 -120 0 0 {name=l23 lab=p2d}
 C {devices/lab_pin.sym} 1300 -120 2 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 1360 -120 0 0 {name=l25 lab=p2db}
 C {devices/lab_pin.sym} 1400 -120 2 0 {name=l26 lab=vdda}
 C {devices/lab_pin.sym} 1300 -90 0 0 {name=l27 lab=vbel}
-C {devices/lab_pin.sym} 1400 -150 2 0 {name=l28 lab=bd}
-T {moves 1 pF to vbel for bit 0} 1280 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 -150 2 0 {name=l28 lab=bdr}
+T {bit 0: moves to vbel} 1280 -60 0 0 0.2 0.2 {}
+
+T {CD3 and CD4, 400 fF, switched as the three but through the mode select} 880 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 100 0 0 {name=MN15 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 100 0 0 {name=MP13 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 900 70 1000 70 {lab=bdc}
+N 900 130 1000 130 {lab=rac}
+C {devices/lab_pin.sym} 860 100 0 0 {name=l176 lab=p1}
+C {devices/lab_pin.sym} 900 100 2 0 {name=l177 lab=vss}
+C {devices/lab_pin.sym} 960 100 0 0 {name=l178 lab=p1b}
+C {devices/lab_pin.sym} 1000 100 2 0 {name=l179 lab=vdda}
+C {devices/lab_pin.sym} 900 130 0 0 {name=l180 lab=rac}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 100 0 0 {name=MN16 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 100 0 0 {name=MP14 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1000 70 1100 70 {lab=bdc}
+N 1100 70 1200 70 {lab=bdc}
+N 1100 130 1200 130 {lab=rac}
+C {devices/lab_pin.sym} 1060 100 0 0 {name=l181 lab=p2v}
+C {devices/lab_pin.sym} 1100 100 2 0 {name=l182 lab=vss}
+C {devices/lab_pin.sym} 1160 100 0 0 {name=l183 lab=p2vb}
+C {devices/lab_pin.sym} 1200 100 2 0 {name=l184 lab=vdda}
+C {devices/lab_pin.sym} 1100 130 0 0 {name=l185 lab=rac}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 100 0 0 {name=MN17 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 100 0 0 {name=MP15 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1200 70 1300 70 {lab=bdc}
+N 1300 70 1400 70 {lab=bdc}
+N 1300 130 1400 130 {lab=rbc}
+C {devices/lab_pin.sym} 1260 100 0 0 {name=l186 lab=p2d}
+C {devices/lab_pin.sym} 1300 100 2 0 {name=l187 lab=vss}
+C {devices/lab_pin.sym} 1360 100 0 0 {name=l188 lab=p2db}
+C {devices/lab_pin.sym} 1400 100 2 0 {name=l189 lab=vdda}
+C {devices/lab_pin.sym} 1300 130 0 0 {name=l190 lab=rbc}
+C {devices/lab_pin.sym} 1400 70 2 0 {name=l228 lab=bdc}
 
 T {trim, t = trim - 16: bits 0 to 3 add units in the sense of the vbe packet, bit 4 clear takes sixteen away} 1600 -420 0 0 0.3 0.3 {}
 T {each unit 1 x 1 um, 2.65 fF at tt because the model grows each edge by 0.15 um} 1600 -390 0 0 0.2 0.2 {}
@@ -444,6 +483,61 @@ C {devices/lab_pin.sym} 900 320 2 0 {name=l138 lab=vdda}
 C {devices/lab_pin.sym} 900 450 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 900 420 2 0 {name=l140 lab=vss}
 
+
+T {mode select, static through a conversion} 60 520 0 0 0.3 0.3 {}
+T {wide, because each lies in series with a bottom-plate switch} 60 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 640 0 0 {name=MN18 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 640 0 0 {name=MP16 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 120 610 220 610 {lab=hr}
+N 120 670 220 670 {lab=vbeh}
+C {devices/lab_pin.sym} 80 640 0 0 {name=l191 lab=ratiob}
+C {devices/lab_pin.sym} 120 640 2 0 {name=l192 lab=vss}
+C {devices/lab_pin.sym} 180 640 0 0 {name=l193 lab=ratio}
+C {devices/lab_pin.sym} 220 640 2 0 {name=l194 lab=vdda}
+C {devices/lab_pin.sym} 120 670 0 0 {name=l195 lab=vbeh}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 640 0 0 {name=MN19 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MP17 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+N 220 610 320 610 {lab=hr}
+N 320 610 420 610 {lab=hr}
+N 320 670 420 670 {lab=vbel}
+C {devices/lab_pin.sym} 280 640 0 0 {name=l196 lab=ratio}
+C {devices/lab_pin.sym} 320 640 2 0 {name=l197 lab=vss}
+C {devices/lab_pin.sym} 380 640 0 0 {name=l198 lab=ratiob}
+C {devices/lab_pin.sym} 420 640 2 0 {name=l199 lab=vdda}
+C {devices/lab_pin.sym} 320 670 0 0 {name=l200 lab=vbel}
+C {devices/lab_pin.sym} 420 610 2 0 {name=l201 lab=hr}
+T {hr: vbeh in classic, vbel in ratio} 100 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 640 0 0 {name=MN20 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 640 0 0 {name=MP18 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 640 0 0 {name=MN21 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 560 610 660 610 {lab=rac}
+N 660 610 760 610 {lab=rac}
+N 560 670 660 670 {lab=vbeh}
+C {devices/lab_pin.sym} 520 640 0 0 {name=l202 lab=ratiob}
+C {devices/lab_pin.sym} 560 640 2 0 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 620 640 0 0 {name=l204 lab=ratio}
+C {devices/lab_pin.sym} 660 640 2 0 {name=l205 lab=vdda}
+C {devices/lab_pin.sym} 560 670 0 0 {name=l206 lab=vbeh}
+C {devices/lab_pin.sym} 720 640 0 0 {name=l207 lab=ratio}
+C {devices/lab_pin.sym} 760 640 2 0 {name=l208 lab=vss}
+C {devices/lab_pin.sym} 760 670 2 0 {name=l209 lab=vss}
+C {devices/lab_pin.sym} 760 610 2 0 {name=l210 lab=rac}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 640 0 0 {name=MN22 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 640 0 0 {name=MP19 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 640 0 0 {name=MN23 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 900 610 1000 610 {lab=rbc}
+N 1000 610 1100 610 {lab=rbc}
+N 900 670 1000 670 {lab=vbel}
+C {devices/lab_pin.sym} 860 640 0 0 {name=l211 lab=ratiob}
+C {devices/lab_pin.sym} 900 640 2 0 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 960 640 0 0 {name=l213 lab=ratio}
+C {devices/lab_pin.sym} 1000 640 2 0 {name=l214 lab=vdda}
+C {devices/lab_pin.sym} 900 670 0 0 {name=l215 lab=vbel}
+C {devices/lab_pin.sym} 1060 640 0 0 {name=l216 lab=ratio}
+C {devices/lab_pin.sym} 1100 640 2 0 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 1100 670 2 0 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 1100 610 2 0 {name=l219 lab=rbc}
+T {rac and rbc: vbeh and vbel in classic; in ratio they park on vss, as an unused trim bit does} 540 700 0 0 0.2 0.2 {}
 T {wire loads} 1200 240 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1220 340 0 0 {name=Cw_inn m=1 value=6f}
 C {devices/lab_pin.sym} 1220 310 0 0 {name=l141 lab=inn}
@@ -454,8 +548,8 @@ C {devices/lab_pin.sym} 1300 370 0 0 {name=l144 lab=vss}
 C {devices/capa.sym} 1380 340 0 0 {name=Cw_bv m=1 value=3f}
 C {devices/lab_pin.sym} 1380 310 0 0 {name=l145 lab=bv}
 C {devices/lab_pin.sym} 1380 370 0 0 {name=l146 lab=vss}
-C {devices/capa.sym} 1460 340 0 0 {name=Cw_bd m=1 value=6f}
-C {devices/lab_pin.sym} 1460 310 0 0 {name=l147 lab=bd}
+C {devices/capa.sym} 1460 340 0 0 {name=Cw_bdr m=1 value=4f}
+C {devices/lab_pin.sym} 1460 310 0 0 {name=l147 lab=bdr}
 C {devices/lab_pin.sym} 1460 370 0 0 {name=l148 lab=vss}
 C {devices/capa.sym} 1540 340 0 0 {name=Cw_bt0 m=1 value=2f}
 C {devices/lab_pin.sym} 1540 310 0 0 {name=l149 lab=bt0}
@@ -472,3 +566,15 @@ C {devices/lab_pin.sym} 1780 370 0 0 {name=l156 lab=vss}
 C {devices/capa.sym} 1860 340 0 0 {name=Cw_bt4 m=1 value=2f}
 C {devices/lab_pin.sym} 1860 310 0 0 {name=l157 lab=bt4}
 C {devices/lab_pin.sym} 1860 370 0 0 {name=l158 lab=vss}
+C {devices/capa.sym} 1940 340 0 0 {name=Cw_bdc m=1 value=5f}
+C {devices/lab_pin.sym} 1940 310 0 0 {name=l220 lab=bdc}
+C {devices/lab_pin.sym} 1940 370 0 0 {name=l221 lab=vss}
+C {devices/capa.sym} 2020 340 0 0 {name=Cw_hr m=1 value=3f}
+C {devices/lab_pin.sym} 2020 310 0 0 {name=l222 lab=hr}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l223 lab=vss}
+C {devices/capa.sym} 2100 340 0 0 {name=Cw_rac m=1 value=3f}
+C {devices/lab_pin.sym} 2100 310 0 0 {name=l224 lab=rac}
+C {devices/lab_pin.sym} 2100 370 0 0 {name=l225 lab=vss}
+C {devices/capa.sym} 2180 340 0 0 {name=Cw_rbc m=1 value=3f}
+C {devices/lab_pin.sym} 2180 310 0 0 {name=l226 lab=rbc}
+C {devices/lab_pin.sym} 2180 370 0 0 {name=l227 lab=vss}

@@ -7,11 +7,11 @@ V {}
 S {}
 E {}
 L 4 -120 -260 120 -260 {}
-L 4 120 -260 120 260 {}
-L 4 120 260 -120 260 {}
-L 4 -120 260 -120 -260 {}
+L 4 120 -260 120 300 {}
+L 4 120 300 -120 300 {}
+L 4 -120 300 -120 -260 {}
 L 4 0 -280 0 -260 {}
-L 4 0 260 0 280 {}
+L 4 0 300 0 320 {}
 L 4 -140 -220 -120 -220 {}
 L 4 -140 -200 -120 -200 {}
 L 4 -140 -140 -120 -140 {}
@@ -31,11 +31,13 @@ L 4 -140 160 -120 160 {}
 L 4 -140 180 -120 180 {}
 L 4 -140 200 -120 200 {}
 L 4 -140 220 -120 220 {}
+L 4 -140 240 -120 240 {}
+L 4 -140 260 -120 260 {}
 L 4 120 -40 140 -40 {}
 L 4 120 40 140 40 {}
 L 4 120 120 140 120 {}
 B 5 -2.5 -282.5 2.5 -277.5 {name=vdda dir=inout}
-B 5 -2.5 277.5 2.5 282.5 {name=vss dir=inout}
+B 5 -2.5 317.5 2.5 322.5 {name=vss dir=inout}
 B 5 -142.5 -222.5 -137.5 -217.5 {name=vbeh dir=in}
 B 5 -142.5 -202.5 -137.5 -197.5 {name=vbel dir=in}
 B 5 137.5 -42.5 142.5 -37.5 {name=inn dir=inout}
@@ -58,8 +60,10 @@ B 5 -142.5 157.5 -137.5 162.5 {name=trim1 dir=in}
 B 5 -142.5 177.5 -137.5 182.5 {name=trim2 dir=in}
 B 5 -142.5 197.5 -137.5 202.5 {name=trim3 dir=in}
 B 5 -142.5 217.5 -137.5 222.5 {name=trim4 dir=in}
+B 5 -142.5 237.5 -137.5 242.5 {name=ratio dir=in}
+B 5 -142.5 257.5 -137.5 262.5 {name=ratiob dir=in}
 T {vdda} 4 -275 0 0 0.15 0.15 {}
-T {vss} 4 245 0 0 0.15 0.15 {}
+T {vss} 4 285 0 0 0.15 0.15 {}
 T {vbeh} -115 -226 0 0 0.15 0.15 {}
 T {vbel} -115 -206 0 0 0.15 0.15 {}
 T {inn} 90 -46 0 0 0.15 0.15 {}
@@ -82,5 +86,7 @@ T {trim1} -115 154 0 0 0.15 0.15 {}
 T {trim2} -115 174 0 0 0.15 0.15 {}
 T {trim3} -115 194 0 0 0.15 0.15 {}
 T {trim4} -115 214 0 0 0.15 0.15 {}
+T {ratio} -115 234 0 0 0.15 0.15 {}
+T {ratiob} -115 254 0 0 0.15 0.15 {}
 T {@name} 125 -275 0 0 0.2 0.2 {}
 T {atitherm_sc} -50 -10 0 0 0.25 0.25 {}

@@ -6,7 +6,7 @@ from measure import ngspice
 from measure.wrdata import MeasureError
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "capacitors.sp"
-ROLES = ("cint", "cv", "cd", "ct")
+ROLES = ("cint", "cv", "cd", "cr", "ct")
 
 
 def converter_mims(netlist):
@@ -49,18 +49,23 @@ def measure(mims, header, folder, temperatures):
 
 
 def sets(values):
-    """Sum the MIMs of each role: xcint, xcv the VBE unit, xcd the ΔVBE set; mean trim unit as ct."""
+    """Sum the MIMs of each role: xcint, xcv the VBE unit, xcd the whole ΔVBE set, of which
+    xcdr are the units that move in the ratio mode as cr; mean trim unit as ct."""
     sums = {role: 0.0 for role in ROLES}
     trim_units = []
     for name, value in values.items():
-        role = re.match(r"x(cint|cv|cd|ct)", name)
+        role = re.match(r"x(cint|cv|cdr|cd|ct)", name)
         if not role:
             raise MeasureError(f"MIM {name} of atitherm_sc has no known role")
-        if role.group(1) == "ct":
+        kind = role.group(1)
+        if kind == "ct":
             trim_units.append(value)
-        else:
-            sums[role.group(1)] += value
-    if not trim_units or not all(sums[role] > 0 for role in ("cint", "cv", "cd")):
+            continue
+        if kind == "cdr":
+            sums["cr"] += value
+            kind = "cd"
+        sums[kind] += value
+    if not trim_units or not all(sums[role] > 0 for role in ("cint", "cv", "cd", "cr")):
         raise MeasureError(f"atitherm_sc lacks a capacitor set: {sums}, {len(trim_units)} trim units")
     sums["ct"] = sum(trim_units) / len(trim_units)
     return sums

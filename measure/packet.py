@@ -16,6 +16,8 @@ REFERENCE_WINDOW = 5e-6
 DECISION_MARGIN = 0.1
 COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(vbeh_ref)", "v(vbel_ref)"]
 RUNS = {"cold": 0.0, "hot": 105.0}
+# file and figure prefix of each balance
+MODES = {0: "", 1: "ratio_"}
 
 
 def packet_states(table, skip=SKIP):
@@ -73,10 +75,21 @@ def wrong_decisions(state, bits, margin=DECISION_MARGIN):
     return int(np.count_nonzero((np.abs(before) > margin) & (bits != (before > 0))))
 
 
-def ideal_mu(values, vbe_high, delta_vbe, trim):
-    """Charge balance of the unloaded front end with the netlist's capacitors."""
-    up = values["cd"] * delta_vbe
-    down = values["cv"] * vbe_high + (trim - TRIM) * values["ct"] * delta_vbe
+def ideal_mu(values, vbe_high, delta_vbe, trim, mode=0):
+    """Charge balance of the unloaded front end with the netlist's capacitors.
+
+    Mode 0 is the classic balance. In mode 1, the ratio balance, the cr units move ΔVBE in
+    every cycle, so a bit of 1 moves the VBE packet less their share.
+    """
+    if mode not in (0, 1):
+        raise MeasureError(f"no balance of mode {mode}")
+    trim_packet = (trim - TRIM) * values["ct"] * delta_vbe
+    if mode == 0:
+        up = values["cd"] * delta_vbe
+        down = values["cv"] * vbe_high + trim_packet
+    else:
+        up = values["cr"] * delta_vbe
+        down = values["cv"] * vbe_high + trim_packet - up
     return up / values["cint"], down / values["cint"], up / (up + down)
 
 
@@ -110,10 +123,10 @@ def converter_values(folder, temperatures):
     return {temperature: capacitors.sets(found) for temperature, found in values.items()}
 
 
-def figures(table, values, trim):
+def figures(table, values, trim, mode=0):
     state, bits = packet_states(table)
     vbe_high, delta_vbe = reference_front_end(table)
-    ideal_up, ideal_down, mu_ideal = ideal_mu(values, vbe_high, delta_vbe, trim)
+    ideal_up, ideal_down, mu_ideal = ideal_mu(values, vbe_high, delta_vbe, trim, mode)
     kept = in_range(state, ideal_up, ideal_down)
     up, down, mu = mu_from_steps(np.diff(state)[kept], bits[kept])
     return {
@@ -129,18 +142,25 @@ def figures(table, values, trim):
     }
 
 
+def mode_figures(folder, values, mode):
+    """Figures of one balance at both temperatures, named with its prefix."""
+    prefix = MODES[mode]
+    results = {name: figures(read_table(folder / f"packet_{prefix}{name}.txt", COLUMNS), values[temperature], TRIM, mode)
+               for name, temperature in RUNS.items()}
+    found = {f"{prefix}{key}_{name}": value for name, result in results.items() for key, value in result.items()}
+    found[f"{prefix}mu_drift_counts"] = abs(results["hot"]["mu_error_counts"] - results["cold"]["mu_error_counts"])
+    return found
+
+
 def main():
     try:
         folder = run_folder()
         values = converter_values(folder, list(RUNS.values()))
-        results = {}
-        for name, temperature in RUNS.items():
-            table = read_table(folder / f"packet_{name}.txt", COLUMNS)
-            results[name] = figures(table, values[temperature], TRIM)
-        for name, found in results.items():
-            for key, value in found.items():
-                emit(f"{key}_{name}", value)
-        emit("mu_drift_counts", abs(results["hot"]["mu_error_counts"] - results["cold"]["mu_error_counts"]))
+        found = {}
+        for mode in MODES:
+            found.update(mode_figures(folder, values, mode))
+        for name, value in found.items():
+            emit(name, value)
     except MeasureError as error:
         print(f"packet: {error}", file=sys.stderr)
         return 1

@@ -33,7 +33,7 @@ xcore vdda vss vpm vcasp vbeh vbel en_ib atitherm_core
 * converter
 xota vdda vss en_i en_ib iota vcm inn out atitherm_ota
 xsc vdda vss vbeh vbel inn out nint rst_i rst_ib p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb
-+ trim0_i trim1_i trim2_i trim3_i trim4_i atitherm_sc
++ trim0_i trim1_i trim2_i trim3_i trim4_i ratio_i ratio_ib atitherm_sc
 * the comparator reads Cint's own plate, which holds the integrator state once pout opens
 xcomp vdda vss nint vcm strobe bit_i bit_ib atitherm_comp
 xclk vdda vss clk_i en_i bit_i p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb strobe atitherm_clkgen
@@ -50,4 +50,6 @@ cw_out out vss 8f
 cw_nint nint vss 5f
 cw_strobe strobe vss 5f
 cw_bit bit_i vss 5f
+cw_ratio ratio_i vss 5f
+cw_ratiob ratio_ib vss 5f
 .ends

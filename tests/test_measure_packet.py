@@ -33,7 +33,7 @@ def loop_table(up, down, cycles=40, reset_at=3.02e-6):
     }
 
 
-VALUES = {"cint": 600e-15, "cv": 200e-15, "cd": 1000e-15, "ct": 2.65e-15}
+VALUES = {"cint": 600e-15, "cv": 200e-15, "cd": 1000e-15, "cr": 600e-15, "ct": 2.65e-15}
 
 
 def test_steps_of_a_known_loop():
@@ -65,6 +65,72 @@ def test_trim_word_moves_the_ideal_down_step():
     _, down16, _ = packet.ideal_mu(VALUES, 0.65, 0.11, 16)
     _, down20, _ = packet.ideal_mu(VALUES, 0.65, 0.11, 20)
     assert down20 - down16 == pytest.approx(4 * 2.65e-15 * 0.11 / 600e-15)
+
+
+def test_ratio_balance_of_three_units():
+    # t = 0: up = 600f * 0.11 / 600f, down = (200f * 0.65 - 600f * 0.11) / 600f, μ = 3 * 0.11 / 0.65
+    up, down, mu = packet.ideal_mu(VALUES, 0.65, 0.11, 16, mode=1)
+    assert (up, down) == pytest.approx((0.11, (0.13 - 0.066) / 0.6))
+    assert mu == pytest.approx(3 * 0.11 / 0.65)
+    assert packet.ideal_mu(VALUES, 0.65, 0.11, 16)[2] == pytest.approx(5 * 0.11 / (0.65 + 5 * 0.11))
+
+
+def test_trim_word_moves_the_ratio_down_step_as_the_classic_one():
+    _, down16, _ = packet.ideal_mu(VALUES, 0.65, 0.11, 16, mode=1)
+    _, down20, _ = packet.ideal_mu(VALUES, 0.65, 0.11, 20, mode=1)
+    assert down20 - down16 == pytest.approx(4 * 2.65e-15 * 0.11 / 600e-15)
+
+
+def test_unknown_balance_fails():
+    with pytest.raises(MeasureError):
+        packet.ideal_mu(VALUES, 0.65, 0.11, 16, mode=2)
+
+
+def test_ratio_mu_error_against_the_ratio_balance():
+    up, down = 600e-15 * 0.11 / 600e-15, (200e-15 * 0.65 - 600e-15 * 0.11) / 600e-15
+    assert packet.figures(loop_table(up, down), VALUES, 16, mode=1)["mu_error_counts"] == pytest.approx(0, abs=1e-6)
+    assert packet.figures(loop_table(up, down * 0.99), VALUES, 16, mode=1)["mu_error_counts"] > 0
+    assert packet.figures(loop_table(up, down * 1.01), VALUES, 16, mode=1)["mu_error_counts"] < 0
+    # the classic balance would read this loop as far off
+    assert abs(packet.figures(loop_table(up, down), VALUES, 16)["mu_error_counts"]) > 50
+
+
+def write_table(table, path):
+    names = list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="", fmt="%.12e")
+
+
+RATIO_UP, RATIO_DOWN = 0.11, (0.13 - 0.066) / 0.6
+
+
+def test_ratio_figures_are_prefixed_with_their_drift(tmp_path):
+    # cold reads +1 % on the up step, hot -1 %, so the drift is the sum of both errors
+    write_table(loop_table(RATIO_UP * 1.01, RATIO_DOWN), tmp_path / "packet_ratio_cold.txt")
+    write_table(loop_table(RATIO_UP * 0.99, RATIO_DOWN), tmp_path / "packet_ratio_hot.txt")
+    found = packet.mode_figures(tmp_path, {0.0: VALUES, 105.0: VALUES}, 1)
+    assert found["ratio_mu_error_counts_cold"] > 0 > found["ratio_mu_error_counts_hot"]
+    assert found["ratio_mu_drift_counts"] == pytest.approx(
+        found["ratio_mu_error_counts_cold"] - found["ratio_mu_error_counts_hot"])
+    assert {"ratio_step_up_mv_cold", "ratio_packets_left_out_hot", "ratio_wrong_decisions_cold"} <= set(found)
+    assert not any(name.startswith("mu_") for name in found)
+
+
+def test_classic_figures_keep_their_names(tmp_path):
+    up, down = 1000e-15 * 0.11 / 600e-15, 200e-15 * 0.65 / 600e-15
+    write_table(loop_table(up, down), tmp_path / "packet_cold.txt")
+    write_table(loop_table(up, down), tmp_path / "packet_hot.txt")
+    found = packet.mode_figures(tmp_path, {0.0: VALUES, 105.0: VALUES}, 0)
+    assert found["mu_drift_counts"] == pytest.approx(0, abs=1e-6)
+    assert {"mu_error_counts_cold", "step_up_mv_hot", "packets_left_out_cold", "wrong_decisions_hot"} <= set(found)
+
+
+@pytest.mark.parametrize("garbled", [False, True])
+def test_a_missing_or_garbled_ratio_run_fails(tmp_path, garbled):
+    write_table(loop_table(RATIO_UP, RATIO_DOWN), tmp_path / "packet_ratio_cold.txt")
+    if garbled:
+        (tmp_path / "packet_ratio_hot.txt").write_text("time v(clk)\n0 0\n1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        packet.mode_figures(tmp_path, {0.0: VALUES, 105.0: VALUES}, 1)
 
 
 def test_a_clean_loop_keeps_every_packet():
@@ -130,8 +196,20 @@ def test_converter_mims_without_the_cell_fail():
 
 
 def test_capacitor_sets_sum_by_role():
-    found = capacitors.sets({"xcint": 6e-13, "xcv": 2e-13, "xcd0": 2e-13, "xcd1": 2e-13, "xct0_0": 2e-15, "xct1_0": 3e-15})
-    assert found == pytest.approx({"cint": 6e-13, "cv": 2e-13, "cd": 4e-13, "ct": 2.5e-15})
+    found = capacitors.sets({"xcint": 6e-13, "xcv": 2e-13, "xcd0": 2e-13, "xcdr1": 2e-13, "xct0_0": 2e-15, "xct1_0": 3e-15})
+    assert found == pytest.approx({"cint": 6e-13, "cv": 2e-13, "cd": 4e-13, "cr": 2e-13, "ct": 2.5e-15})
+
+
+def test_ratio_units_are_cr_and_part_of_cd():
+    units = {"xcd3": 2.03e-13, "xcd4": 2.04e-13, "xcdr0": 2.00e-13, "xcdr1": 1.98e-13, "xcdr2": 2.01e-13}
+    found = capacitors.sets({"xcint": 6e-13, "xcv": 2e-13, "xct0_0": 2.65e-15, **units})
+    assert found["cr"] == pytest.approx(5.99e-13)
+    assert found["cd"] == pytest.approx(sum(units.values()))
+
+
+def test_capacitor_sets_without_ratio_units_fail():
+    with pytest.raises(MeasureError):
+        capacitors.sets({"xcint": 6e-13, "xcv": 2e-13, "xcd0": 2e-13, "xcd1": 2e-13, "xct0_0": 2e-15})
 
 
 def test_capacitor_of_no_known_role_fails():
