@@ -24,8 +24,9 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 
-* classic balance
-vratio ratio_src 0 0
+* balance from the parameter mode: 0 classic, 1 ratio
+.param mode=0
+vratio ratio_src 0 {vdd*mode}
 rratio ratio_src ratio 1k
 
 * controller input on bit
@@ -39,7 +40,14 @@ option numdgt=9
 save v(vdda) v(clk) v(en) v(bit) v(xdut.p1) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb) v(xdut.p2d) v(xdut.p2db)
 + v(xdut.p2v) v(xdut.p2vb) v(xdut.pout) v(xdut.poutb) v(xdut.strobe)
 tran 0.1n 10.6u 0 0.1n
-wrdata clock_wave.txt v(vdda) v(clk) v(en) v(bit) v(xdut.p1) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb) v(xdut.p2d)
+wrdata clock_wave_classic.txt v(vdda) v(clk) v(en) v(bit) v(xdut.p1) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb) v(xdut.p2d)
++ v(xdut.p2db) v(xdut.p2v) v(xdut.p2vb) v(xdut.pout) v(xdut.poutb) v(xdut.strobe)
+destroy all
+
+alterparam mode=1
+reset
+tran 0.1n 10.6u 0 0.1n
+wrdata clock_wave_ratio.txt v(vdda) v(clk) v(en) v(bit) v(xdut.p1) v(xdut.p1b) v(xdut.p1e) v(xdut.p1eb) v(xdut.p2d)
 + v(xdut.p2db) v(xdut.p2v) v(xdut.p2vb) v(xdut.pout) v(xdut.poutb) v(xdut.strobe)
 rusage all
 .endc

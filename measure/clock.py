@@ -16,6 +16,7 @@ PAIRS = {
     "pout": ("v(xdut.pout)", "v(xdut.poutb)"),
 }
 STROBE = "v(xdut.strobe)"
+MODES = ("classic", "ratio")
 COLUMNS = ["time", "v(vdda)", "v(clk)", "v(en)", STROBE] + [name for pair in PAIRS.values() for name in pair]
 
 ORDERINGS = [
@@ -135,11 +136,21 @@ def clock_margins(table):
     return figures
 
 
+def both_modes(margins):
+    """Figures of each balance with its suffix, and the least gap of either as gap_min_ns."""
+    missing = [mode for mode in MODES if mode not in margins]
+    if missing:
+        raise MeasureError(f"no clock margins in the {', '.join(missing)} balance")
+    figures = {"gap_min_ns": min(found["gap_min_ns"] for found in margins.values())}
+    for mode, found in margins.items():
+        figures.update({f"{name}_{mode}": value for name, value in found.items()})
+    return figures
+
+
 def main():
     try:
-        table = read_table(run_folder() / "clock_wave.txt", COLUMNS)
-        figures = clock_margins(table)
-        for name, value in figures.items():
+        margins = {mode: clock_margins(read_table(run_folder() / f"clock_wave_{mode}.txt", COLUMNS)) for mode in MODES}
+        for name, value in both_modes(margins).items():
             emit(name, value)
     except MeasureError as error:
         print(f"clock: {error}", file=sys.stderr)

@@ -129,21 +129,50 @@ def test_known_case_file():
         assert figures[name] == pytest.approx(value, abs=1e-3), name
 
 
-def run_main(tmp_path, monkeypatch, case):
-    if case is not None:
-        shutil.copy(CASES / case, tmp_path / "clock_wave.txt")
+def run_main(tmp_path, monkeypatch, classic, ratio):
+    for mode, case in [("classic", classic), ("ratio", ratio)]:
+        if case is not None:
+            shutil.copy(CASES / case, tmp_path / f"clock_wave_{mode}.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return clock.main()
 
 
-def test_main_prints_every_ordering(tmp_path, monkeypatch, capsys):
-    assert run_main(tmp_path, monkeypatch, "clock_two_cycles.txt") == 0
+def test_main_prints_every_ordering_of_both_modes(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, "clock_two_cycles.txt", "clock_two_cycles.txt") == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(lines) == set(EXPECTED)
+    assert set(lines) == {"gap_min_ns"} | {f"{name}_{mode}" for name in EXPECTED for mode in clock.MODES}
     assert float(lines["gap_min_ns"]) == pytest.approx(1.6, abs=1e-3)
+    assert float(lines["pout_to_p2_ns_ratio"]) == pytest.approx(9.5, abs=1e-3)
 
 
-@pytest.mark.parametrize("case", [None, "clock_garbled.txt"])
-def test_missing_or_garbled_input_fails(tmp_path, monkeypatch, capsys, case):
-    assert run_main(tmp_path, monkeypatch, case) != 0
+# ratio cycles whose pout_to_p1e margin is 0.7 ns, below every classic margin
+TIGHT = {**CYCLE_B, "f": {**CYCLE_B["f"], "p1e": (3.4, 3.3)}}
+
+
+@pytest.mark.parametrize("order", [("classic", "ratio"), ("ratio", "classic")])
+def test_worst_mode_sets_the_gap_in_either_order(order):
+    margins = {"classic": clock.clock_margins(waveforms([CYCLE_A, CYCLE_A, CYCLE_B])),
+               "ratio": clock.clock_margins(waveforms([CYCLE_A, TIGHT, CYCLE_A]))}
+    figures = clock.both_modes({mode: margins[mode] for mode in order})
+    assert figures["gap_min_ns"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["gap_min_ns_classic"] == pytest.approx(1.6, abs=1e-3)
+    assert figures["pout_to_p1e_ns_ratio"] == pytest.approx(0.7, abs=1e-3)
+    swapped = clock.both_modes({"classic": margins["ratio"], "ratio": margins["classic"]})
+    assert swapped["gap_min_ns"] == pytest.approx(0.7, abs=1e-3)
+    assert swapped["gap_min_ns_ratio"] == pytest.approx(1.6, abs=1e-3)
+
+
+def test_one_mode_only_fails():
+    with pytest.raises(MeasureError):
+        clock.both_modes({"classic": clock.clock_margins(waveforms([CYCLE_A, CYCLE_A, CYCLE_B]))})
+
+
+@pytest.mark.parametrize("classic, ratio", [
+    (None, None),
+    ("clock_garbled.txt", "clock_two_cycles.txt"),
+    ("clock_two_cycles.txt", None),
+    ("clock_two_cycles.txt", "clock_garbled.txt"),
+])
+def test_missing_or_garbled_input_fails(tmp_path, monkeypatch, capsys, classic, ratio):
+    assert run_main(tmp_path, monkeypatch, classic, ratio) != 0
     assert "gap_min_ns" not in capsys.readouterr().out
