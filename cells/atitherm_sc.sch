@@ -6,6 +6,7 @@ S {}
 E {}
 T {atitherm_sc: bit 0 adds alpha.Cu.dVBE to Cint, bit 1 takes Cu.VBE_H plus the trim packet away} 0 -620 0 0 0.5 0.5 {}
 T {every set samples in phase 1; the bit only picks which bottom plates move in phase 2} 0 -570 0 0 0.3 0.3 {}
+T {ratio high: CDR0 to CDR2 move in every phase 2 and CD3, CD4 park on vss, so bit 1 moves the vbe packet less 3.Cu.dVBE} 0 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=vbeh}
