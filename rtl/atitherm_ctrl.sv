@@ -5,11 +5,13 @@ module atitherm_ctrl (
     input  wire        clk,
     input  wire        rst_n,
     input  wire        start,
+    input  wire        ratio,
     // bit is a keyword in SystemVerilog, so the port keeps its name as an escaped identifier
     input  wire        \bit ,
     output wire        en,
     output reg         boost,
     output reg         rst_int,
+    output reg         mode,
     output reg  [10:0] code,
     output reg         done,
     output reg         busy
@@ -79,6 +81,15 @@ module atitherm_ctrl (
             code <= 11'd0;
         else if (counting && \bit )
             code <= code + 11'd1;
+
+    // Ratio goes to the mode flop without a synchroniser, so it must be set with or before
+    // start and held until busy rises. A change in that window can leave mode metastable for
+    // the whole conversion.
+    always_ff @(posedge gated_clk or negedge rst_n)
+        if (!rst_n)
+            mode <= 1'b0;
+        else if (launch)
+            mode <= ratio;
 
     assign en = busy;
 

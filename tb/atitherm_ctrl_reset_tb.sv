@@ -4,11 +4,11 @@
 module atitherm_ctrl_reset_tb;
 
     localparam int HALF_PERIOD = 500;
-    localparam int OUTPUTS = 16;
+    localparam int OUTPUTS = 17;
 
-    // clk, start and bit each at 0, 1, x or z, and clk also running: 4 x 4 x 5 cases
+    // clk, start, bit and ratio each at 0, 1, x or z, and clk also running: 4 x 4 x 4 x 5 cases
     localparam int CLOCK_CASES = 5;
-    localparam int CASES = 4 * 4 * CLOCK_CASES;
+    localparam int CASES = 4 * 4 * 4 * CLOCK_CASES;
 
     logic rst_n;
     logic running_clk = 1'b0;
@@ -30,29 +30,33 @@ module atitherm_ctrl_reset_tb;
     for (genvar index = 0; index < CASES; index++) begin : cases
         localparam int START_LEVEL = index % 4;
         localparam int BIT_LEVEL = (index / 4) % 4;
-        localparam int CLOCK_LEVEL = index / 16;
+        localparam int RATIO_LEVEL = (index / 16) % 4;
+        localparam int CLOCK_LEVEL = index / 64;
 
-        // after release every clock runs and start is held low, while bit keeps its level
+        // after release every clock runs and start is held low, while bit and ratio keep their levels
         wire clk = released || CLOCK_LEVEL == 4 ? running_clk : level(CLOCK_LEVEL);
         wire start = released ? 1'b0 : level(START_LEVEL);
         wire decision = level(BIT_LEVEL);
-        wire en, boost, rst_int, done, busy;
+        wire ratio = level(RATIO_LEVEL);
+        wire en, boost, rst_int, mode, done, busy;
         wire [10:0] code;
 
         atitherm_ctrl dut (
             .clk    (clk),
             .rst_n  (rst_n),
             .start  (start),
+            .ratio  (ratio),
             .\bit   (decision),
             .en     (en),
             .boost  (boost),
             .rst_int(rst_int),
+            .mode   (mode),
             .code   (code),
             .done   (done),
             .busy   (busy)
         );
 
-        assign outputs[index] = {en, boost, rst_int, done, busy, code};
+        assign outputs[index] = {en, boost, rst_int, mode, done, busy, code};
     end
 
     // a bit counts once per case, however many checks find it unknown
@@ -63,8 +67,8 @@ module atitherm_ctrl_reset_tb;
             for (int position = 0; position < OUTPUTS; position++)
                 if (outputs[index][position] === 1'bx || outputs[index][position] === 1'bz) begin
                     if (!unknown[index][position])
-                        $display("unknown: case %0d (clk %0d, bit %0d, start %0d), output %s is %b %s", index,
-                                 index / 16, (index / 4) % 4, index % 4, name(position),
+                        $display("unknown: case %0d (clk %0d, ratio %0d, bit %0d, start %0d), output %s is %b %s",
+                                 index, index / 64, (index / 16) % 4, (index / 4) % 4, index % 4, name(position),
                                  outputs[index][position], when);
                     unknown[index][position] = 1'b1;
                 end
@@ -72,9 +76,10 @@ module atitherm_ctrl_reset_tb;
 
     function automatic string name(input int position);
         case (position)
-            15: return "en";
-            14: return "boost";
-            13: return "rst_int";
+            16: return "en";
+            15: return "boost";
+            14: return "rst_int";
+            13: return "mode";
             12: return "done";
             11: return "busy";
             default: return $sformatf("code[%0d]", position);
