@@ -7,13 +7,13 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_input_delay -clock clk -clock_fall -max 100 [get_ports bit]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports bit]
 
-# start and rst_n come from logic on the same clock
-set_input_delay -clock clk -max 200 [get_ports {start rst_n}]
-set_input_delay -clock clk -min 0 [get_ports {start rst_n}]
+# start, ratio and rst_n come from logic on the same clock
+set_input_delay -clock clk -max 200 [get_ports {start ratio rst_n}]
+set_input_delay -clock clk -min 0 [get_ports {start ratio rst_n}]
 
-# en, boost and rst_int settle through the pin buffers well ahead of the falling edge
-set_output_delay -clock clk -max 600 [get_ports {en boost rst_int}]
-set_output_delay -clock clk -min 0 [get_ports {en boost rst_int}]
+# en, boost, rst_int and mode settle through the pin buffers well ahead of the falling edge
+set_output_delay -clock clk -max 600 [get_ports {en boost rst_int mode}]
+set_output_delay -clock clk -min 0 [get_ports {en boost rst_int mode}]
 
 set_output_delay -clock clk -max 200 [get_ports {code[*] done busy}]
 set_output_delay -clock clk -min 0 [get_ports {code[*] done busy}]
