@@ -1,4 +1,6 @@
+import re
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -200,3 +202,52 @@ def test_spef_pin_missing_from_the_netlist_fails():
 def test_garbled_capacitance_line_fails():
     with pytest.raises(NetlistError, match="unread"):
         ctrl_spice.convert(routed_design(), KIT, "top", PORTS, SPEF.replace("1 a 0.001", "1 a 0.001 0.002 7"))
+
+
+ROOT = Path(__file__).resolve().parents[1]
+PORT = re.compile(r"^\s*(input|output)\s+(?:wire|reg|logic)?\s*(?:\[(\d+):(\d+)\])?\s*\\?(\w+)", re.MULTILINE)
+
+
+def rtl_ports():
+    """Input and output bits of the controller in declaration order, vectors from the top bit down."""
+    ports = {"input": [], "output": []}
+    for direction, high, low, name in PORT.findall((ROOT / "rtl" / "atitherm_ctrl.sv").read_text()):
+        if high:
+            ports[direction] += [f"{name}{index}" for index in range(int(high), int(low) - 1, -1)]
+        else:
+            ports[direction].append(name)
+    return ports
+
+
+def joined(text):
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
+def test_cosim_vectors_follow_the_declaration_order():
+    wrapper = " ".join(joined((ROOT / "spice" / "atitherm_ctrl_cosim.spice").read_text()))
+    found = re.search(r"\bactrl\s+\[([^\]]*)\]\s*\[([^\]]*)\]\s*controller\b", wrapper)
+    assert found, "no actrl instance in the wrapper"
+    inputs, outputs = ([word.removeprefix("d_") for word in group.split()] for group in found.groups())
+    ports = rtl_ports()
+    assert inputs == ports["input"]
+    assert outputs == ports["output"]
+
+
+def test_wrapper_has_every_port_of_the_rtl():
+    ports = ctrl_spice.subckt_ports((ROOT / "spice" / "atitherm_ctrl_cosim.spice").read_text(), "atitherm_ctrl")
+    assert ports[:2] == ["vccd", "vss"]
+    assert sorted(ports[2:]) == sorted(rtl_ports()["input"] + rtl_ports()["output"])
+    assert {"ratio", "mode"} <= set(ports)
+
+
+def test_every_deck_wires_the_controller_by_its_pin_names():
+    ports = ctrl_spice.subckt_ports((ROOT / "spice" / "atitherm_ctrl_cosim.spice").read_text(), "atitherm_ctrl")
+    expected = ["0" if port == "vss" else port for port in ports]
+    decks = []
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        for line in joined(deck.read_text()):
+            words = line.split()
+            if len(words) > 1 and words[0].lower().startswith("x") and words[-1] == "atitherm_ctrl":
+                assert words[1:-1] == expected, deck.name
+                decks.append(deck.name)
+    assert decks == ["controller_power.sp", "sleep.sp", "system.sp"]
