@@ -2,7 +2,7 @@
 .include {header}
 .include {netlist}
 
-xctrl vccd 0 clk rst_n start bit en boost rst_int done busy
+xctrl vccd 0 clk rst_n start ratio bit en boost rst_int mode done busy
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 atitherm_ctrl
 
 vccd vccd 0 {vccd}
@@ -16,11 +16,14 @@ vstart start_src 0 pwl(0 0 0.3u 0 0.301u {vccd} 1.3u {vccd} 1.301u 0)
 rstart start_src start 1k
 vbit bit_src 0 pulse(0 {vccd} 1.05u 1n 1n 999n 2u)
 rbit bit_src bit 1k
+vratio ratio_src 0 0
+rratio ratio_src ratio 1k
 
-* macro pin buffers on en, boost and rst_int, wire loads on the rest
+* macro pin buffers on en, boost, rst_int and mode, wire loads on the rest
 cen en 0 10f
 cboost boost 0 10f
 crst_int rst_int 0 10f
+cmode mode 0 10f
 cdone done 0 5f
 cbusy busy 0 5f
 ccode0 code0 0 5f

@@ -3,7 +3,7 @@
 .include ../build/ctrl/atitherm_ctrl.spice
 
 xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit mode atitherm_macro
-xctrl vccd 0 clk rst_n start bit en boost rst_int done busy
+xctrl vccd 0 clk rst_n start ratio bit en boost rst_int mode done busy
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 atitherm_ctrl
 
 * supplies, reference on its own source so that it is left out
@@ -27,9 +27,11 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 
 * classic balance
-vmode mode 0 0
+vratio ratio_src 0 0
+rratio ratio_src ratio 1k
 
 * wire loads on the controller's outputs to the system
+cmode mode 0 5f
 cdone done 0 5f
 cbusy busy 0 5f
 ccode0 code0 0 5f
