@@ -5,7 +5,9 @@ The controller ``atitherm_ctrl`` (``rtl/atitherm_ctrl.sv``) sequences one conver
 macro and counts its decisions. A request on ``start`` wakes the macro with ``en``, raises
 ``boost`` for the first two cycles of the wake, pulses ``rst_int`` for one cycle after ten
 cycles of wake, counts the ones among the next 1024 decisions on ``bit`` and powers the macro
-down. The ones counter itself holds the result, so there is no separate result register.
+down. The ones counter itself holds the result, so there is no separate result register. The
+level of ``ratio`` at the start of a conversion is held in the flop ``mode``, which selects the
+macro's balance for that conversion (low for the classic mode, high for the ratio mode).
 
 Between conversions the controller stops its own clock with the kit's clock-gating cell
 ``sky130_fd_sc_hd__dlclkp_1``. While idle only the two flops of the start synchroniser and the
@@ -21,10 +23,14 @@ clk      in        1 MHz clock, free-running, also in power-down
 rst_n    in        asynchronous reset, active low
 start    in        conversion request, synchronised by two flops; a request seen while idle
                    starts a conversion, one sampled at E1035 or later starts the next one
+ratio    in        balance of the next conversion, low for the classic mode and high for the
+                   ratio mode; sampled at E0 without a synchroniser
 bit      in        comparator decision from the macro, sampled at the rising edge of ``clk``
 en       out       powers the macro up, high from the first cycle of wake to the end of counting
 boost    out       high for the first two cycles of wake
 rst_int  out       integrator reset, high for the eleventh cycle after ``en`` rises
+mode     out       balance of the conversion in progress or of the last one, drives the macro's
+                   ``ratio`` pin; low after reset
 code     out       ones count of the last conversion (11 bits, ``code[10:0]``); valid only from
                    ``done`` until the next ``start``, and shows a partial count while ``busy``
                    is high
@@ -34,6 +40,15 @@ busy     out       high from the start of a conversion until ``done``
 
 Every output comes from a flop, so none of them glitches. The port ``bit`` is written as the
 escaped identifier ``\bit`` in the source, because ``bit`` is a keyword of SystemVerilog.
+
+``mode`` takes the level of ``ratio`` at E0, the same edge that clears ``code``, and holds it
+until the next E0. It drives the macro for the whole conversion and is read together with
+``code``, so both are valid from ``done`` until the next start. A change of ``ratio`` while
+``busy`` is high takes effect at the next conversion. Reset clears ``mode``, so the classic mode
+is used after reset and whenever ``ratio`` is tied low. Because ``ratio`` has no synchroniser, it
+must be set no later than ``start`` rises and held until ``busy`` rises. With ``start`` held
+high for back-to-back conversions, the next conversion samples ``ratio`` at E1036 of the one
+before, so a new level must be set while that one is still busy.
 
 Sequence
 --------
@@ -46,7 +61,8 @@ sequencer on the gated clock sees the request half a cycle from any of its edges
 ============ ==================================================================================
 Edge         Event
 ============ ==================================================================================
-E0           ``busy`` and ``en`` rise, ``boost`` rises, ``code`` is cleared
+E0           ``busy`` and ``en`` rise, ``boost`` rises, ``code`` is cleared, ``mode`` takes
+             ``ratio``
 E2           ``boost`` falls
 E10          ``rst_int`` rises, ending the wake of ten cycles
 E11          ``rst_int`` falls; the decision latched at the end of the reset cycle is sampled
@@ -72,7 +88,8 @@ boost               1
 rst_int             1
 done                1
 ones counter (code) 11
-total               28
+mode                1
+total               29
 =================== =====
 
 The clock gate adds one latch inside ``sky130_fd_sc_hd__dlclkp_1``.
@@ -89,7 +106,7 @@ the root module.
 
 .. code-block:: spice
 
-   xctrl vccd vss clk rst_n start bit en boost rst_int done busy
+   xctrl vccd vss clk rst_n start ratio bit en boost rst_int mode done busy
    + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 atitherm_ctrl
 
 for ngspice's ``d_cosim`` on Icarus (``simulation="ivlng"``). The model reads the file name
@@ -97,7 +114,11 @@ for ngspice's ``d_cosim`` on Icarus (``simulation="ivlng"``). The model reads th
 ``build/rtl/atitherm_ctrl.vvp`` into its run folder first. Inputs pass through ADC bridges with
 their threshold at 0.9 V. Each output leaves through a DAC bridge with 1 ns edges, is scaled to
 the level of ``vccd`` and drives its pin through 1 kΩ. The wrapper draws no current from
-``vccd``, so the controller's supply current needs its gate-level netlist.
+``vccd``, so the controller's supply current needs its gate-level netlist. The input and output
+vectors of ``d_cosim`` follow the declaration order of the ports in the RTL, with ``code`` from
+its top bit down, and ``tests/test_ctrl_spice.py`` checks that order and the pins of every
+controller instance in the benches. The model sees its inputs only from their first change, so
+a bench must hold ``rst_n`` low across at least one edge of ``clk``.
 
 Verification
 ------------
@@ -106,32 +127,41 @@ The controller is verified in Icarus by two testbenches in ``tb/``. Both are com
 kit's functional models of the clock gate, as in ``make rtl``.
 
 The self-checking testbench ``tb/atitherm_ctrl_tb.sv`` closes the loop through a behavioural
-model of the macro (``tb/atitherm_macro_model.sv``). The model is a first-order
-charge-balancing loop in real arithmetic at a set μ, with the integrator in units of
-VBE + α·ΔVBE. At each falling edge of ``clk`` while ``en`` is high it clears the integrator if
-``rst_int`` is high and otherwise adds μ minus the old decision, and then sets ``bit`` high if
-the integrator lies above a comparator threshold. The controller samples that decision half a
-cycle later. While ``en`` is low the model holds its integrator and ``bit``. A negative
+model of the macro (``tb/atitherm_macro_model.sv``). The model is a first-order charge-balancing
+loop in real arithmetic with a μ of its own for each balance, chosen by the ``mode`` that the
+controller drives. The integrator is in units of VBE + α·ΔVBE in the classic balance and of VBE′
+in the ratio balance, where μr = αr·ΔVBE/VBE′. At each falling edge of ``clk`` while ``en`` is
+high it clears the integrator if ``rst_int`` is high and otherwise adds the μ of the balance
+minus the old decision, and then sets ``bit`` high if the integrator lies above a comparator
+threshold. An unknown ``mode`` gives an unknown decision. The controller samples that decision
+half a cycle later. While ``en`` is low the model holds its integrator and ``bit``. A negative
 threshold makes the decision latched in the reset cycle a one, so the threshold chooses the
-first decision. The testbench counts its own edges from the request, takes as reference the
-ones that the model presents at E11 to E1034, and adds one to its failure count for every
-check that fails.
+first decision. Each conversion gives the model the μ under test for the balance that ``ratio``
+selects at E0 and 1 − μ for the other, so a conversion in the wrong mode counts the wrong value.
+The testbench counts its own edges from the request, takes as reference the ones that the model
+presents at E11 to E1034, and adds one to its failure count for every check that fails.
 
 =================== ================================================================================
 Check               Cases
 =================== ================================================================================
-sequence            ``en``, ``busy``, ``boost``, ``rst_int`` and ``done`` after every edge from E0 to
-                    E1036 against the sequence table, with E0 on the second rising edge after
-                    ``start`` rises, and ``code`` at zero from E0 to E10
+sequence            ``en``, ``busy``, ``boost``, ``rst_int``, ``mode`` and ``done`` after every edge
+                    from E0 to E1036 against the sequence table, with E0 on the second rising edge
+                    after ``start`` rises, and ``code`` at zero from E0 to E10
 result              ``code`` after E1035 against the reference count, which must itself lie within
-                    2 of 1024·μ and equal the known answer where there is one
-μ                   0 and 1 with either first decision (known answers 0, 1, 1023 and 1024), 0.5 with
+                    2 of 1024·μ of the mode sampled at E0 and equal the known answer where there is
+                    one
+μ, classic mode     0 and 1 with either first decision (known answers 0, 1, 1023 and 1024), 0.5 with
                     either first decision (512), 0.001, 0.999, the ends of the sensor's range (0.384
-                    and 0.528) and ten other values from 0.125 to 0.875
+                    and 0.528) and 13 other values from 0.125 to 0.875
+μ, ratio mode       0 (known answer 0), 1 and 0.5 with a first decision of one (1024 and 512), the
+                    ends of the sensor's range (0.375 and 0.672) and five other values from 0.2 to
+                    0.6
 code held (R4)      ``code`` unchanged from ``done`` until the next E0, at every edge and on any change
                     of the signal
-idle                every output at rest, ``code`` held and the gated clock stopped while idle and
-                    during the edge of a request
+mode held           ``mode`` unchanged except at E0 and in reset, at every edge and on any change of
+                    the signal
+idle                every output at rest, ``code`` and ``mode`` held and the gated clock stopped while
+                    idle and during the edge of a request, also with ``ratio`` changed while idle
 start while busy    a level from the request to E5, pulses at E10, E501 to E502 and E1034, and a
                     level from E21 to E1000, change nothing
 reset               ``rst_n`` falls half a cycle after E1, E10, E600 and E1035, when ``boost``,
@@ -141,6 +171,14 @@ reset               ``rst_n`` falls half a cycle after E1, E10, E600 and E1035, 
 back to back        ``start`` held high through three conversions, each E0 on the E1036 of the one
                     before, and a pulse sampled only at E1035, which chains the next conversion the
                     same way
+ratio while busy    ``ratio`` raised after E5 and E1034 and lowered after E600 changes neither
+                    ``mode`` nor the count, and the next conversion takes the new level
+ratio after reset   ``ratio`` high through the power-up reset and while idle after it leaves ``mode``
+                    low. ``rst_n`` falls after E600 and E1035 of conversions in the ratio mode with
+                    ``ratio`` left high, ``mode`` is low 1 ns later and stays low until the next E0,
+                    which takes the ratio mode again
+ratio back to back  three conversions with ``start`` held high and ``ratio`` changed after E500 of
+                    the first and E20 of the second run in the ratio, classic and ratio modes
 =================== ================================================================================
 
 The start synchroniser adds one and a half cycles of latency to every request, and ``start``
@@ -148,19 +186,20 @@ must be high at one rising edge of ``clk`` to be seen at all. Start sampled high
 reaches the second flop while ``busy`` is still high and is dropped. Start sampled high at
 E1035 starts the next conversion at E1036, right after ``done``.
 
-The reset test ``tb/atitherm_ctrl_reset_tb.sv`` holds 80 copies of the controller, one for
-each combination of ``start`` and ``bit`` at 0, 1, x or z and ``clk`` at 0, 1, x, z or running.
-Every copy powers up with ``rst_n`` unknown, is held in reset for three cycles and is released
-between clock edges. After release every clock runs, ``start`` is low and ``bit`` keeps its
-level. Each of the 16 output bits of a copy, with every bit of ``code`` on its own, counts once
-if it is x or z in reset, at release or five cycles later.
+The reset test ``tb/atitherm_ctrl_reset_tb.sv`` holds 320 copies of the controller, one for
+each combination of ``start``, ``bit`` and ``ratio`` at 0, 1, x or z and ``clk`` at 0, 1, x, z or
+running. Every copy powers up with ``rst_n`` unknown, is held in reset for three cycles and is
+released between clock edges. After release every clock runs, ``start`` is low and ``bit`` and
+``ratio`` keep their levels. Each of the 17 output bits of a copy, with every bit of ``code`` on
+its own, counts once if it is x or z in reset, at release or five cycles later.
 
 ``make logic`` compiles and runs both testbenches in ``build/logic`` and leaves their logs
 there, and ``signoff sim signoff/atitherm.toml logic`` runs the same script
 (``benches/logic.py``) as the ``logic`` bench. The script prints ``failures`` and
 ``unknown_outputs`` and exits non-zero if a compile or a run fails or either line is missing,
-repeated or not a count. Each testbench stops at a time limit of 40 ms of simulated time with
-``$fatal``. The script's reading of the lines is tested in ``tests/test_bench_logic.py``.
+repeated or not a count. The self-checking testbench stops at a time limit of 80 ms of simulated
+time with ``$fatal`` and the reset test at 40 ms. The script's reading of the lines is tested in
+``tests/test_bench_logic.py``.
 
 Results
 ~~~~~~~
@@ -171,15 +210,16 @@ revision, from ``make logic``.
 =================== ================================================================================
 Figure              Result
 =================== ================================================================================
-failures            0 in 148 400 checks over 26 conversions, 4 of them cut short by reset
-unknown_outputs     0 of 1280 output bits in 80 cases
+failures            0 in 294 587 checks over 43 conversions, 6 of them cut short by reset
+unknown_outputs     0 of 5440 output bits in 320 cases
 =================== ================================================================================
 
 The planted fault ``tests/faults/ctrl_counter_drops_last.patch`` makes the ones counter drop
-the decision sampled at E1034. Applied to a copy of the project, it gave ``failures = 142`` and
+the decision sampled at E1034. Applied to a copy of the project, it gave ``failures = 213`` and
 ``unknown_outputs = 0``. Variants of the RTL made by hand in scratch copies were each caught as
-follows. These variants were run on the revision before the second synchroniser flop moved to
-the falling edge, and were not run again after it.
+follows. The first eleven were run on the revision before the second synchroniser flop moved to
+the falling edge and were not run again after it. The six variants of ``mode`` were run on this
+revision.
 
 ======================================================= ========== ===============
 Variant                                                 failures   unknown_outputs
@@ -195,6 +235,12 @@ clock gate always open                                  70         0
 one synchroniser flop skipped                           386        0
 ``code`` without reset                                  38         880
 ``done`` without reset                                  7          80
+``mode`` follows ``ratio`` at every edge                3091       0
+``mode`` sampled when the request reaches the sequencer 1554       0
+``mode`` sampled at done                                5254       0
+``mode`` cleared at done                                102        0
+``mode`` reset to ``ratio``                             26         160
+``mode`` without reset                                  25         320
 ======================================================= ========== ===============
 
 Physical design
@@ -209,10 +255,10 @@ violations are counted from the detailed router's report and must agree with the
 iteration in its log.
 
 The constraints put a 1 MHz clock on ``clk``. ``bit`` is given 0 to 100 ns after the falling
-edge, because the comparator latch changes just after it. ``start`` and ``rst_n`` arrive up to
-200 ns after the rising edge. ``en``, ``boost`` and ``rst_int`` must be valid 400 ns after the
-rising edge, 100 ns ahead of the falling edge at which the macro's phases change, and the
-outputs to the system 800 ns after it.
+edge, because the comparator latch changes just after it. ``start``, ``ratio`` and ``rst_n``
+arrive up to 200 ns after the rising edge. ``en``, ``boost``, ``rst_int`` and ``mode`` must be
+valid 400 ns after the rising edge, 100 ns ahead of the falling edge at which the macro's phases
+change, and the outputs to the system 800 ns after it.
 
 The slow corner is ``sky130_fd_sc_hd__ss_n40C_1v60`` and the fast corner is
 ``sky130_fd_sc_hd__ff_100C_1v95``. The kit has no files at 1.71 V, 1.89 V, 0 °C or 105 °C, so
@@ -225,18 +271,24 @@ synchroniser toggles in power-down and the flow's default ``clkbuf_16`` tree dre
 The hold repair leaves out ``dlygate4sd3_1``, because the kit's ss model of one of its pfets
 leaks (doc/failures/ctrl_hold_buffer_ss_leakage.rst).
 
-Results of ``signoff sim signoff/atitherm.toml flow`` (routed layout, RCX parasitics):
+Results of ``signoff sim signoff/atitherm.toml flow`` on 9c0cd5d (routed layout, RCX
+parasitics):
 
 ============================== =========================
 Figure                         Value
 ============================== =========================
-cells (without taps and fill)  149
-cell area                      1673 µm²
-die area                       4733 µm²
-slack at the slow corner       0.670 ns (hold, setup 298.7 ns)
-slack at the fast corner       0.206 ns (hold, setup 299.3 ns)
+cells (without taps and fill)  203
+cell area                      1954 µm²
+die area                       5498 µm²
+slack at the slow corner       0.538 ns (hold, setup 299.8 ns)
+slack at the fast corner       0.178 ns (hold, setup 299.7 ns)
 routing violations             0
 ============================== =========================
+
+Before the ``mode`` flop the design had 149 cells, 1673 µm² of cells and slacks of 0.670 and
+0.206 ns. The flop and its enable are a few cells, but ABC mapped the whole design afresh, with
+156 cells after synthesis against 108 (fewer half adders and more NAND, NOR and OAI gates), and
+the hold repair added two more buffers.
 
 The timing script was also run by hand on the first routed design, before that change (``clkbuf_16`` tree) with the
 other kit files near the range. Its worst slacks were 0.498 ns with ``ss_100C_1v60``, 0.096 ns
@@ -248,15 +300,16 @@ Transistor-level netlist
 ``make ctrl`` runs the same flow configuration into ``build/ctrl/flow``, reads the routed
 ``6_final.v`` into Yosys against the tt Liberty and writes ``build/ctrl/atitherm_ctrl.spice``
 with ``tools/ctrl_spice.py``. The subcircuit has the ports of ``spice/atitherm_ctrl_cosim.spice``
-in the same order and holds the 149 routed cells, clock tree, hold buffers and pin buffers
-included. The kit's SPICE models of the 36 cell types follow it, with VPWR and VPB on ``vccd``
+in the same order and holds the 203 routed cells, clock tree, hold buffers and pin buffers
+included. The kit's SPICE models of the 40 cell types follow it, with VPWR and VPB on ``vccd``
 and VGND and VNB on ``vss``. The output of each of the two dummy loads that the clock tree
 inserts (``clkload0``, ``clkload1``) is a node of its own. The flow is run again only when the
 RTL, ``flow/config.mk`` or ``flow/constraint.sdc`` changes. The flow bench and ``make ctrl``
-wrote the same ``6_final.v`` and ``6_final.spef`` on 44d88b6.
+wrote the same ``6_final.v`` on 9c0cd5d, and their ``6_final.spef`` differed only in the date
+line.
 
 The converter also reads the flow's ``6_final.spef`` and adds the wire capacitance of every net,
-0.32 pF in all. The ground capacitance of a net is lumped on its node, and every coupling
+0.47 pF in all. The ground capacitance of a net is lumped on its node, and every coupling
 capacitance is placed once between the two nets, since the SPEF lists it under both. Wire
 resistance is left out. The largest segment is 50 Ω, which against the few femtofarads of a
 clock leaf is well under a picosecond. A SPEF net whose pins fall on two different nodes of the
@@ -266,16 +319,20 @@ The sleep bench (``benches/sleep.sp``) runs the macro and this netlist together 
 clock running, ``rst_n`` released after 0.2 µs and ``start`` low, and prints the vdda and vccd
 currents apart (``idd_macro_ua``, ``idd_ctrl_ua``) and their sum (``idd_ua``), each the mean
 from 6 to 16 µs. In the 40 µs runs of 23db72d both supplies had settled within 2 µs of the
-reset and stayed within 0.003 µA from there to 40 µs. Figures at 105 °C on 44d88b6, schematic
-macro and routed controller with its wires:
+reset and stayed within 0.003 µA from there to 40 µs. Figures with the schematic macro and the
+routed controller with its wires:
 
-========================== ============ =========== ========
-Run                        idd_macro_ua idd_ctrl_ua idd_ua
-========================== ============ =========== ========
-``sleep --corner tt``      0.094        0.239       0.333
-``sleep --corner ss_cold`` 0.046        0.220       0.266
-``sleep --corner ff_hot``  0.400        0.351       0.751
-========================== ============ =========== ========
+========================== ======== ============ =========== ========
+Run                        Revision idd_macro_ua idd_ctrl_ua idd_ua
+========================== ======== ============ =========== ========
+``sleep --corner ff_hot``  9c0cd5d  0.400        0.375       0.775
+``sleep --corner tt``      44d88b6  0.094        0.239       0.333
+``sleep --corner ss_cold`` 44d88b6  0.046        0.220       0.266
+``sleep --corner ff_hot``  44d88b6  0.400        0.351       0.751
+========================== ======== ============ =========== ========
+
+The runs on 44d88b6 had the netlist of 149 cells without the ``mode`` flop. The tt and ss_cold
+runs were not repeated with the netlist of 203 cells.
 
 The synthesised netlist without a clock tree, which the benches ran before, gave 0.075 µA for
 the controller at ff_hot. The routed netlist adds the free-running branch of the tree (four
@@ -301,3 +358,7 @@ ff_hot  2.12                 95.79           97.91
 ======= ==================== =============== =========
 
 The synthesised netlist without a tree had given 0.86 µW at tt in the same deck.
+
+With the ``mode`` flop (netlist of 203 cells, 9c0cd5d), ``measure.controller.active_power`` run on
+its own with the tt model header of the sign-off configuration at 1.80 V and 27 °C gave
+1.68 µW. The deck holds ``ratio`` low. The system bench was not run on that revision.
