@@ -6,6 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import sensor
+from model.loop import CLASSIC
 
 TARGET = Path(__file__).resolve().parent / "firmware_map.py"
 FIT_SWEEP = np.round(np.arange(0.0, 105.0 + 1e-9, 0.01), 2)
@@ -14,12 +15,12 @@ TRIM_TEMPERATURE = 65.0
 
 
 def fit(part):
-    """Cubic of T on the integer codes of the noiseless loop at word 16, and the trim figures."""
-    codes = sensor.convert(part, FIT_SWEEP, sensor.CENTRE_WORD, noise=False)
+    """Cubic of T on the integer codes of the noiseless classic loop at word 16, and the trim figures."""
+    codes = sensor.convert(part, FIT_SWEEP, sensor.CENTRE_WORD, CLASSIC, noise=False)
     coefficients = np.polyfit(codes, FIT_SWEEP, DEGREE)
     code_at_65 = brentq(lambda code: np.polyval(coefficients, code) - TRIM_TEMPERATURE, codes.min(), codes.max())
-    step = sensor.DECISIONS * float(sensor.mu(part, TRIM_TEMPERATURE, sensor.CENTRE_WORD)
-                                    - sensor.mu(part, TRIM_TEMPERATURE, sensor.CENTRE_WORD + 1))
+    step = sensor.DECISIONS * float(sensor.mu(part, TRIM_TEMPERATURE, sensor.CENTRE_WORD, CLASSIC)
+                                    - sensor.mu(part, TRIM_TEMPERATURE, sensor.CENTRE_WORD + 1, CLASSIC))
     residual = np.polyval(coefficients, codes) - FIT_SWEEP
     return coefficients, code_at_65, step, float(np.max(np.abs(residual)))
 

@@ -1,4 +1,5 @@
 import math
+import numbers
 from dataclasses import dataclass
 
 import numpy as np
@@ -6,6 +7,15 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 CLOCK_HZ = 1.0e6
+# level of the ratio pin, and of mode beside the code
+CLASSIC = 0
+RATIO = 1
+
+
+def check_mode(mode):
+    if isinstance(mode, bool) or not isinstance(mode, numbers.Integral) or mode not in (CLASSIC, RATIO):
+        raise ValueError(f"mode must be {CLASSIC} (classic) or {RATIO} (ratio), got {mode!r}")
+    return int(mode)
 
 
 @dataclass
@@ -19,19 +29,37 @@ class BlockValues:
     trim: int = 16
     gain: float = math.inf
     c_input: float = 0.0
+    c_ratio: float = None
+    mode: int = CLASSIC
 
     @property
     def trim_offset(self):
         return self.trim - 16
 
     @property
+    def c_moved(self):
+        """ΔVBE units that the mode moves: all five in the classic mode, three in the ratio mode."""
+        return self.c_ratio if self.mode == RATIO else self.c_delta
+
+    @property
+    def delta_packet(self):
+        return self.c_moved * self.delta_vbe / self.c_int
+
+    @property
+    def vbe_packet(self):
+        return (self.c_unit * self.vbe_high
+                + self.trim_offset * self.c_trim * self.delta_vbe) / self.c_int
+
+    @property
     def step_up(self):
-        return self.c_delta * self.delta_vbe / self.c_int
+        return self.delta_packet
 
     @property
     def step_down(self):
-        return (self.c_unit * self.vbe_high
-                + self.trim_offset * self.c_trim * self.delta_vbe) / self.c_int
+        """Magnitude of the step of a bit of 1, which in the ratio mode also moves the ΔVBE packet."""
+        if self.mode == RATIO:
+            return self.vbe_packet - self.delta_packet
+        return self.vbe_packet
 
     @property
     def mu(self):
@@ -55,6 +83,12 @@ def validate(values):
         raise ValueError(f"trim {values.trim} is outside 0..31")
     if values.delta_vbe >= values.vbe_high:
         raise ValueError("delta_vbe must be smaller than vbe_high")
+    if check_mode(values.mode) == RATIO:
+        c_ratio = values.c_ratio
+        if not (isinstance(c_ratio, (int, float)) and math.isfinite(c_ratio) and 0 < c_ratio < values.c_delta):
+            raise ValueError(f"the ratio mode needs c_ratio between 0 and c_delta, got {c_ratio!r}")
+        if values.step_down <= 0:
+            raise ValueError("the ratio mode's ΔVBE packet outweighs its VBE packet")
 
 
 def run(values, decisions, first_bit, residue=0.0, noise_rms=0.0, seed=None):
@@ -85,7 +119,8 @@ def run(values, decisions, first_bit, residue=0.0, noise_rms=0.0, seed=None):
 def refined_count(ones, decisions, residue_start, residue_end, values):
     """Ones count refined by the integrator's change over the run.
 
-    Charge balance gives (N - N1)·up - N1·down = Δu, so N1 + Δu/(up + down) = N·μ.
+    Charge balance gives (N - N1)·up - N1·down = Δu, so N1 + Δu/(up + down) = N·μ, with up and
+    down the magnitudes of the two steps in either mode.
     """
     return ones + (residue_end - residue_start) / (values.step_up + values.step_down)
 
@@ -95,8 +130,12 @@ def thermal_voltage(kelvin):
 
 
 def average_sampling_currents(values, mu):
-    """Average currents of the sampling capacitors: into the QL node and out of the QH node."""
-    into_low = (1.0 - mu) * values.c_delta * values.delta_vbe * CLOCK_HZ
+    """Average currents of the sampling capacitors: into the QL node and out of the QH node.
+
+    The classic mode moves the ΔVBE packet on a bit of 0 only, the ratio mode in every cycle.
+    """
+    delta_share = 1.0 if values.mode == RATIO else 1.0 - mu
+    into_low = delta_share * values.c_moved * values.delta_vbe * CLOCK_HZ
     out_of_high = into_low + mu * values.c_unit * values.vbe_high * CLOCK_HZ
     return into_low, out_of_high
 

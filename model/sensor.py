@@ -6,18 +6,26 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from model.loop import BOLTZMANN
+from model.loop import BOLTZMANN, CLASSIC, RATIO, check_mode
 
 DECISIONS = 1024
 CENTRE_WORD = 16
 TRIM_UNITS = 31
 COLD = 0.0
 HOT = 105.0
+# ΔVBE units against the VBE unit in each balance, by count
+UNITS_CLASSIC = 5
+UNITS_RATIO = 3
+PAIRS = ("error_up", "error_down", "gain", "noise_high", "noise_low", "first_bit")
+RATIO_PAIRS = ("error_up_ratio", "error_down_ratio", "first_bit_ratio")
 
 
 @dataclass
 class Part:
-    """Block values of one part at one corner; pairs hold the value at 0 °C and at 105 °C."""
+    """Block values of one part at one corner; pairs hold the value at 0 °C and at 105 °C.
+
+    The ratio mode's values are None on a part measured in the classic mode alone.
+    """
 
     temperatures: list
     vbe_high: list
@@ -32,6 +40,10 @@ class Part:
     noise_high: tuple
     noise_low: tuple
     first_bit: tuple = (0, 0)
+    c_ratio: float = None
+    error_up_ratio: tuple = None
+    error_down_ratio: tuple = None
+    first_bit_ratio: tuple = None
 
     def __post_init__(self):
         check(self)
@@ -51,14 +63,38 @@ def check(part):
         value = getattr(part, name)
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be a positive capacitance, got {value!r}")
-    for name in ("error_up", "error_down", "gain", "noise_high", "noise_low", "first_bit"):
-        pair = getattr(part, name)
-        if len(pair) != 2 or not all(math.isfinite(value) for value in pair):
-            raise ValueError(f"{name} needs a finite value at 0 °C and at 105 °C, got {pair!r}")
+    for name in PAIRS:
+        check_pair(name, getattr(part, name))
     if min(part.gain) <= 1 or min(part.noise_high) < 0 or min(part.noise_low) < 0:
         raise ValueError("gain or noise out of range")
-    if any(bit not in (0, 1) for bit in part.first_bit):
-        raise ValueError(f"first_bit must be 0 or 1, got {part.first_bit!r}")
+    check_bits("first_bit", part.first_bit)
+
+    # ratio mode
+    given = [name for name in ("c_ratio",) + RATIO_PAIRS if getattr(part, name) is not None]
+    if not given:
+        return
+    if len(given) < 1 + len(RATIO_PAIRS):
+        raise ValueError(f"the ratio mode's values are incomplete, only {', '.join(given)} given")
+    if not (math.isfinite(part.c_ratio) and 0 < part.c_ratio < part.c_delta):
+        raise ValueError(f"c_ratio must be a capacitance below c_delta, got {part.c_ratio!r}")
+    for name in RATIO_PAIRS:
+        check_pair(name, getattr(part, name))
+    check_bits("first_bit_ratio", part.first_bit_ratio)
+
+
+def check_pair(name, pair):
+    if not isinstance(pair, (tuple, list)) or len(pair) != 2 or not all(math.isfinite(value) for value in pair):
+        raise ValueError(f"{name} needs a finite value at 0 °C and at 105 °C, got {pair!r}")
+
+
+def check_bits(name, pair):
+    if any(bit not in (0, 1) for bit in pair):
+        raise ValueError(f"{name} must be 0 or 1, got {pair!r}")
+
+
+def check_ratio(part):
+    if part.c_ratio is None:
+        raise ValueError("the part carries no values of the ratio mode")
 
 
 def save(part, path):
@@ -71,8 +107,9 @@ def load(path):
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
     values = json.loads(path.read_text())
-    for name in ("error_up", "error_down", "gain", "noise_high", "noise_low", "first_bit"):
-        values[name] = tuple(values[name])
+    for name in PAIRS + RATIO_PAIRS:
+        if values.get(name) is not None:
+            values[name] = tuple(values[name])
     return Part(**values)
 
 
@@ -88,18 +125,30 @@ def front_end(part, temperature):
     return vbe_high, delta_vbe
 
 
-def steps(part, temperature, trim):
-    """Integrator step of a ΔVBE packet (up) and of a VBE packet (down), in volts."""
+def steps(part, temperature, trim, mode):
+    """Magnitudes of the integrator step on a bit of 0 (up) and on a bit of 1 (down), in volts.
+
+    The classic mode adds the ΔVBE packet on a bit of 0 and subtracts the VBE packet on a bit
+    of 1. The ratio mode adds its smaller ΔVBE packet in every cycle and subtracts the same
+    VBE packet on a bit of 1.
+    """
     vbe_high, delta_vbe = front_end(part, temperature)
     offset = trim - CENTRE_WORD
-    up = part.c_delta * delta_vbe / part.c_int + between_ends(part.error_up, temperature)
-    down = ((part.c_unit * vbe_high + offset * part.c_trim * delta_vbe) / part.c_int
-            + between_ends(part.error_down, temperature))
+    vbe_packet = (part.c_unit * vbe_high + offset * part.c_trim * delta_vbe) / part.c_int
+    if check_mode(mode) == CLASSIC:
+        delta_packet = part.c_delta * delta_vbe / part.c_int
+        up = delta_packet + between_ends(part.error_up, temperature)
+        down = vbe_packet + between_ends(part.error_down, temperature)
+    else:
+        check_ratio(part)
+        delta_packet = part.c_ratio * delta_vbe / part.c_int
+        up = delta_packet + between_ends(part.error_up_ratio, temperature)
+        down = vbe_packet - delta_packet + between_ends(part.error_down_ratio, temperature)
     return up, down
 
 
-def mu(part, temperature, trim):
-    up, down = steps(part, temperature, trim)
+def mu(part, temperature, trim, mode):
+    up, down = steps(part, temperature, trim, mode)
     return up / (up + down)
 
 
@@ -107,7 +156,8 @@ def pole(part, temperature):
     """Share of the integrator state that one transfer keeps, from the OTA's finite gain.
 
     Every sampling plate sits on the OTA input in phase 2, so the feedback factor is
-    Cint against Cint plus all of them.
+    Cint against Cint plus all of them. The ΔVBE units that the ratio mode parks stay on the
+    input as the unselected trim units do, so the pole is the same in both modes.
     """
     return transfer_pole(part.c_unit, part.c_delta, part.c_trim, part.c_int, between_ends(part.gain, temperature))
 
@@ -117,38 +167,50 @@ def transfer_pole(c_unit, c_delta, c_trim, c_int, gain):
     return 1.0 / (1.0 + sampled / c_int / (gain + 1.0))
 
 
-def sample_noise(part, temperature):
+def sample_noise(part, temperature, mode):
     """rms noise added to the integrator in one cycle, in volts (an estimate).
 
     The ΔVBE set takes vbeh in phase 1 and vbel or vbeh in phase 2, the VBE unit takes vbeh
     in phase 2, each sample carrying the node's noise from .noise; each set adds kT/C once
-    when it samples and once when it transfers.
+    when it samples and once when it transfers. The classic estimate counts both sets in
+    every cycle. In the ratio mode the three ΔVBE units move in every cycle and the VBE unit
+    on a bit of 1, so its share of the variance is weighted by μr at the centre word.
     """
     kelvin = np.asarray(temperature, dtype=float) + 273.15
     high = between_ends(part.noise_high, temperature)
     low = between_ends(part.noise_low, temperature)
-    charge = (part.c_delta**2 * (high**2 + low**2) + part.c_unit**2 * high**2
-              + 2 * BOLTZMANN * kelvin * (part.c_delta + part.c_unit))
+    if check_mode(mode) == CLASSIC:
+        c_moved, vbe_share = part.c_delta, 1.0
+    else:
+        check_ratio(part)
+        c_moved, vbe_share = part.c_ratio, mu(part, temperature, CENTRE_WORD, RATIO)
+    charge = (c_moved**2 * (high**2 + low**2) + 2 * BOLTZMANN * kelvin * c_moved
+              + vbe_share * (part.c_unit**2 * high**2 + 2 * BOLTZMANN * kelvin * part.c_unit))
     return np.sqrt(charge) / part.c_int
 
 
-def first_bits(part, temperature):
+def first_bits(part, temperature, mode):
     """Decision latched at the end of the integrator reset, from the nearer end of the range."""
-    return np.where(np.asarray(temperature) < (COLD + HOT) / 2, part.first_bit[0], part.first_bit[1]).astype(int)
+    if check_mode(mode) == CLASSIC:
+        pair = part.first_bit
+    else:
+        check_ratio(part)
+        pair = part.first_bit_ratio
+    return np.where(np.asarray(temperature) < (COLD + HOT) / 2, pair[0], pair[1]).astype(int)
 
 
-def convert(part, temperature, trim, seed=None, noise=True, decisions=DECISIONS):
+def convert(part, temperature, trim, mode, seed=None, noise=True, decisions=DECISIONS):
     """Ones count of one conversion at each temperature, cycle by cycle from the reset."""
     temperature = np.atleast_1d(np.asarray(temperature, dtype=float))
     if not 0 <= trim <= 31:
         raise ValueError(f"trim {trim} is outside 0..31")
-    up, down = steps(part, temperature, trim)
+    up, down = steps(part, temperature, trim, mode)
     keep = pole(part, temperature)
-    sigma = sample_noise(part, temperature) if noise else np.zeros_like(temperature)
+    sigma = sample_noise(part, temperature, mode) if noise else np.zeros_like(temperature)
     rng = np.random.default_rng(seed)
 
     state = np.zeros_like(temperature)
-    bit = first_bits(part, temperature)
+    bit = first_bits(part, temperature, mode)
     ones = np.zeros(temperature.shape, dtype=int)
     for _ in range(decisions):
         ones += bit
@@ -157,8 +219,16 @@ def convert(part, temperature, trim, seed=None, noise=True, decisions=DECISIONS)
     return ones
 
 
-def read_temperature(code, coefficients=None):
-    """The firmware's map from a ones count to degrees."""
+def read_temperature(code, mode, coefficients=None):
+    """The firmware's map from a ones count and the mode that made it to degrees.
+
+    A ratio code gives X = μr/3 = ΔVBE/VBE_H', and the classic μ of an ideal loop,
+    5·X/(1 + 5·X), goes through the classic cubic.
+    """
     if coefficients is None:
         from model.firmware_map import COEFFICIENTS as coefficients
-    return np.polyval(coefficients, np.asarray(code, dtype=float))
+    code = np.asarray(code, dtype=float)
+    if check_mode(mode) == RATIO:
+        ratio = code / DECISIONS / UNITS_RATIO
+        code = DECISIONS * UNITS_CLASSIC * ratio / (1.0 + UNITS_CLASSIC * ratio)
+    return np.polyval(coefficients, code)

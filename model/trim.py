@@ -3,6 +3,7 @@ import numbers
 import numpy as np
 
 from model import firmware_map
+from model.loop import CLASSIC, check_mode
 
 TRIM_TEMPERATURE = 65.0
 READ_WORD = 16
@@ -16,7 +17,18 @@ class TrimReadingError(ValueError):
     pass
 
 
-def check_reading(reading, nominal=firmware_map.CODE_AT_65):
+def check_reading_mode(mode):
+    try:
+        mode = check_mode(mode)
+    except ValueError as error:
+        raise TrimReadingError(f"the 65 °C reading has no valid mode: {error}") from None
+    if mode != CLASSIC:
+        raise TrimReadingError("the 65 °C reading was made in the ratio mode, and a part is trimmed in the classic mode")
+    return mode
+
+
+def check_reading(reading, mode, nominal=firmware_map.CODE_AT_65):
+    check_reading_mode(mode)
     if isinstance(reading, bool) or not isinstance(reading, numbers.Integral):
         raise TrimReadingError(f"the 65 °C reading {reading!r} is not an integer code")
     if reading < 0 or reading > FULL_SCALE:
@@ -34,9 +46,12 @@ def predicted_codes(reading, step=firmware_map.TRIM_STEP_COUNTS):
     return reading - step * (WORDS - READ_WORD)
 
 
-def pick_word(reading, nominal=firmware_map.CODE_AT_65, step=firmware_map.TRIM_STEP_COUNTS):
-    """Trim word whose predicted 65 °C code is nearest that of the ideal part."""
-    reading = check_reading(reading, nominal)
+def pick_word(reading, mode, nominal=firmware_map.CODE_AT_65, step=firmware_map.TRIM_STEP_COUNTS):
+    """Trim word whose predicted 65 °C code is nearest that of the ideal part.
+
+    The word found in the classic mode serves both modes.
+    """
+    reading = check_reading(reading, mode, nominal)
     if not step > 0:
         raise ValueError(f"the trim step must be positive, got {step!r}")
     predicted = predicted_codes(reading, step)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.loop import BlockValues, loaded_front_end, refined_count, run
+from model.loop import RATIO, BlockValues, average_sampling_currents, loaded_front_end, refined_count, run
 
 
 def quarter_loop(trim=16):
@@ -69,3 +69,42 @@ def test_garbled_values_fail(field, value):
 def test_bad_first_bit_fails():
     with pytest.raises(ValueError):
         run(quarter_loop(), 4, first_bit=2)
+
+
+def ratio_values(**changes):
+    # three units of 200 fF against Cint of 600 fF: +0.1 V each cycle, and -0.35 V + 0.1 V on a bit of 1
+    values = dict(vbe_high=0.7, delta_vbe=0.1, c_unit=200e-15, c_delta=1000e-15, c_trim=2e-15, c_int=600e-15,
+                  c_ratio=600e-15, mode=RATIO)
+    values.update(changes)
+    return BlockValues(**values)
+
+
+def test_ratio_steps_by_hand():
+    values = ratio_values()
+    assert values.step_up == pytest.approx(0.1)
+    assert values.step_down == pytest.approx(0.7 / 3 - 0.1)
+    assert values.mu == pytest.approx(3 * 0.1 / 0.7)
+    assert ratio_values(trim=20).mu < values.mu < ratio_values(trim=12).mu
+
+
+def test_ratio_refined_count_recovers_mu():
+    values = ratio_values(vbe_high=0.65, delta_vbe=0.1076)
+    bits, residue = run(values, 200, first_bit=0)
+    assert refined_count(bits.sum(), 200, 0.0, residue, values) == pytest.approx(200 * values.mu)
+    assert abs(bits.sum() - 200 * values.mu) <= 1.0
+
+
+def test_ratio_mode_moves_the_delta_vbe_packet_in_every_cycle():
+    values = ratio_values()
+    into_low, out_of_high = average_sampling_currents(values, 0.4)
+    assert into_low == pytest.approx(600e-15 * 0.1 * 1e6)
+    assert out_of_high == pytest.approx(into_low + 0.4 * 200e-15 * 0.7 * 1e6)
+    classic, _ = average_sampling_currents(ratio_values(mode=0), 0.4)
+    assert classic == pytest.approx(0.6 * 1000e-15 * 0.1 * 1e6)
+
+
+@pytest.mark.parametrize("changes", [{"c_ratio": None}, {"c_ratio": 1200e-15}, {"mode": 2}, {"mode": "ratio"},
+                                     {"mode": 1.0}, {"delta_vbe": 0.3}])
+def test_garbled_ratio_values_fail(changes):
+    with pytest.raises(ValueError):
+        run(ratio_values(**changes), 4, first_bit=0)
