@@ -10,6 +10,7 @@ from measure import model as measure
 from measure.frontend import integrated_noise
 from measure.wrdata import MeasureError, emit, read_table
 from model import sensor
+from model.loop import CLASSIC, RATIO, check_mode
 from model.trim import READ_WORD, TRIM_TEMPERATURE, TrimReadingError, pick_word
 
 ROOT = Path.cwd()
@@ -18,8 +19,11 @@ ENDS = {"cold": sensor.COLD, "hot": sensor.HOT}
 STOP = "16.1u"
 SWEEP = np.round(np.arange(0.0, 105.0 + 1e-9, 0.05), 2)
 NOISE_SEED = 6510
-READING_DRAW, UNTRIMMED_DRAW, TRIMMED_DRAW = 1, 2, 3
+READING_DRAW, UNTRIMMED_DRAW, TRIMMED_DRAW, RATIO_DRAW = 1, 2, 3, 4
 PACKET_COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)"]
+# deck of each balance, its dc sweep and the stem of its two transients
+CONVERTER = {CLASSIC: ("model_converter", "model_converter_dc", "model_packets"),
+             RATIO: ("model_converter_ratio", "model_ratio_dc", "model_ratio_packets")}
 
 
 def environment():
@@ -59,23 +63,25 @@ def ota_gain(settings, folder):
     return dict(zip(ENDS, gains))
 
 
-def converter(settings, folder, capacitor_sets, gains):
-    """Packet errors and the reset decision at both ends of the range, on the macro's own front end."""
-    simulate(settings, folder, "model_converter")
-    own = read_table(folder / "model_converter_dc.txt", ["temp-sweep", "v(xdut.vbeh)", "v(xdut.vbel)"])
+def converter(settings, folder, capacitor_sets, gains, mode=CLASSIC):
+    """Packet errors and the reset decision of one balance at both ends of the range, on the
+    macro's own front end."""
+    deck, sweep, packets = CONVERTER[check_mode(mode)]
+    simulate(settings, folder, deck)
+    own = read_table(folder / f"{sweep}.txt", ["temp-sweep", "v(xdut.vbeh)", "v(xdut.vbel)"])
     if not np.allclose(own["temp-sweep"], list(ENDS.values())):
         raise MeasureError(f"the macro's dc sweep ran at {own['temp-sweep']} °C")
     results = {}
     for index, (end, temperature) in enumerate(ENDS.items()):
-        table = read_table(folder / f"model_packets_{end}.txt", PACKET_COLUMNS)
+        table = read_table(folder / f"{packets}_{end}.txt", PACKET_COLUMNS)
         values = capacitor_sets[temperature]
         vbe_high = float(own["v(xdut.vbeh)"][index])
         delta_vbe = vbe_high - float(own["v(xdut.vbel)"][index])
         keep = sensor.transfer_pole(values["cv"], values["cd"], values["ct"], values["cint"], gains[end])
-        up, down, counts, left_out = measure.packet_errors(table, vbe_high, delta_vbe, values, keep)
+        up, down, counts, left_out = measure.packet_errors(table, vbe_high, delta_vbe, values, keep, mode)
         results[end] = {"error_up": up, "error_down": down, "mu_error_counts": counts, "packets_left_out": left_out,
                         "first_bit": measure.first_bit(table), "wrong_decisions": measure.wrong_decisions(table),
-                        "leak": measure.packet_leak(table, vbe_high, delta_vbe, values)}
+                        "leak": measure.packet_leak(table, vbe_high, delta_vbe, values, mode)}
     return results
 
 
@@ -85,7 +91,7 @@ def block_values(settings, folder):
     mims = capacitors.converter_mims(Path(settings["netlist"]).read_text())
     found = capacitors.measure(mims, f".include {settings['header']}", folder, list(ENDS.values()))
     capacitor_sets = {temperature: capacitors.sets(values) for temperature, values in found.items()}
-    packets = converter(settings, folder, capacitor_sets, gains)
+    packets = {mode: converter(settings, folder, capacitor_sets, gains, mode) for mode in (CLASSIC, RATIO)}
 
     # the kit's MIM has no temperature coefficient worth keeping, so the model takes the mean
     mean = {role: float(np.mean([found_set[role] for found_set in capacitor_sets.values()]))
@@ -93,23 +99,41 @@ def block_values(settings, folder):
     part = sensor.Part(
         temperatures=temperatures.tolist(), vbe_high=vbe_high.tolist(), delta_vbe=delta_vbe.tolist(),
         c_unit=mean["cv"], c_delta=mean["cd"], c_trim=mean["ct"], c_int=mean["cint"],
-        error_up=tuple(packets[end]["error_up"] for end in ENDS),
-        error_down=tuple(packets[end]["error_down"] for end in ENDS),
+        error_up=ends(packets[CLASSIC], "error_up"),
+        error_down=ends(packets[CLASSIC], "error_down"),
         gain=tuple(gains[end] for end in ENDS),
         noise_high=tuple(noise["high", end] for end in ENDS),
         noise_low=tuple(noise["low", end] for end in ENDS),
-        first_bit=tuple(packets[end]["first_bit"] for end in ENDS))
+        first_bit=ends(packets[CLASSIC], "first_bit"),
+        c_ratio=mean["cr"],
+        error_up_ratio=ends(packets[RATIO], "error_up"),
+        error_down_ratio=ends(packets[RATIO], "error_down"),
+        first_bit_ratio=ends(packets[RATIO], "first_bit"))
     return part, packets
 
 
-def conversions(part, word, sample, draw):
-    codes = sensor.convert(part, SWEEP, word, seed=[NOISE_SEED, sample, draw])
-    return codes, sensor.read_temperature(codes)
+def ends(packets, name):
+    return tuple(packets[end][name] for end in ENDS)
 
 
-def write_sweep(path, part, codes, read):
-    columns = np.column_stack([SWEEP, sensor.mu(part, SWEEP, READ_WORD), codes, read])
+def conversions(part, word, mode, sample, draw):
+    codes = sensor.convert(part, SWEEP, word, mode, seed=[NOISE_SEED, sample, draw])
+    return codes, sensor.read_temperature(codes, mode)
+
+
+def write_sweep(path, part, mode, codes, read):
+    columns = np.column_stack([SWEEP, sensor.mu(part, SWEEP, READ_WORD, mode), codes, read])
     np.savetxt(path, columns, fmt=["%.2f", "%.6f", "%d", "%.4f"], header="temperature mu_untrimmed code read")
+
+
+def ratio_figures(part, word, sample):
+    """The ratio balance with the word found in the classic mode, or word 16 for a rejected part."""
+    codes, read = conversions(part, word, RATIO, sample, RATIO_DRAW)
+    error, worst_at = measure.largest_error(SWEEP, read)
+    mu_ends = [float(sensor.mu(part, temperature, word, RATIO)) for temperature in ENDS.values()]
+    return {"codes": codes, "read": read, "trim_error": error, "worst_at": worst_at,
+            "resolution": measure.resolution(SWEEP, read), "mu": dict(zip(ENDS, mu_ends)),
+            "counts_per_c": sensor.DECISIONS * (mu_ends[1] - mu_ends[0]) / (sensor.HOT - sensor.COLD)}
 
 
 def main():
@@ -120,23 +144,26 @@ def main():
         part, packets = block_values(settings, folder)
         sensor.save(part, folder / "model_parameters.json")
 
-        untrimmed_codes, untrimmed_read = conversions(part, READ_WORD, settings["sample"], UNTRIMMED_DRAW)
+        untrimmed_codes, untrimmed_read = conversions(part, READ_WORD, CLASSIC, settings["sample"], UNTRIMMED_DRAW)
         untrimmed, _ = measure.largest_error(SWEEP, untrimmed_read)
-        reading = int(sensor.convert(part, TRIM_TEMPERATURE, READ_WORD,
+        reading = int(sensor.convert(part, TRIM_TEMPERATURE, READ_WORD, CLASSIC,
                                      seed=[NOISE_SEED, settings["sample"], READING_DRAW])[0])
         try:
-            word = pick_word(reading)
+            word = pick_word(reading, CLASSIC)
         except TrimReadingError as error:
             print(f"model: part rejected at trim: {error}", file=sys.stderr)
             word = None
         if word is None:
             trim_error, worst_at, resolution = untrimmed, float("nan"), float("nan")
-            write_sweep(folder / "model_sweep.txt", part, untrimmed_codes, untrimmed_read)
+            write_sweep(folder / "model_sweep.txt", part, CLASSIC, untrimmed_codes, untrimmed_read)
         else:
-            codes, read = conversions(part, word, settings["sample"], TRIMMED_DRAW)
+            codes, read = conversions(part, word, CLASSIC, settings["sample"], TRIMMED_DRAW)
             trim_error, worst_at = measure.largest_error(SWEEP, read)
             resolution = measure.resolution(SWEEP, read)
-            write_sweep(folder / "model_sweep.txt", part, codes, read)
+            write_sweep(folder / "model_sweep.txt", part, CLASSIC, codes, read)
+
+        ratio = ratio_figures(part, READ_WORD if word is None else word, settings["sample"])
+        write_sweep(folder / "model_sweep_ratio.txt", part, RATIO, ratio["codes"], ratio["read"])
     except (MeasureError, ValueError, FileNotFoundError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -155,20 +182,38 @@ def main():
     emit("reading_65", reading)
     emit("untrimmed_error_c", untrimmed)
     for end in ENDS:
-        emit(f"packet_error_up_mv_{end}", packets[end]["error_up"] * 1e3)
-        emit(f"packet_error_down_mv_{end}", packets[end]["error_down"] * 1e3)
-        emit(f"packet_mu_error_counts_{end}", packets[end]["mu_error_counts"])
-        emit(f"first_bit_{end}", packets[end]["first_bit"])
-        emit(f"wrong_decisions_{end}", packets[end]["wrong_decisions"])
-        emit(f"packets_left_out_{end}", packets[end]["packets_left_out"])
-        emit(f"packet_leak_ppm_{end}", packets[end]["leak"] * 1e6)
+        emit(f"packet_error_up_mv_{end}", packets[CLASSIC][end]["error_up"] * 1e3)
+        emit(f"packet_error_down_mv_{end}", packets[CLASSIC][end]["error_down"] * 1e3)
+        emit(f"packet_mu_error_counts_{end}", packets[CLASSIC][end]["mu_error_counts"])
+        emit(f"first_bit_{end}", packets[CLASSIC][end]["first_bit"])
+        emit(f"wrong_decisions_{end}", packets[CLASSIC][end]["wrong_decisions"])
+        emit(f"packets_left_out_{end}", packets[CLASSIC][end]["packets_left_out"])
+        emit(f"packet_leak_ppm_{end}", packets[CLASSIC][end]["leak"] * 1e6)
     for index, end in enumerate(ENDS):
         temperature = ENDS[end]
         emit(f"gain_{end}", part.gain[index])
         emit(f"leak_ppm_{end}", (1 - float(sensor.pole(part, temperature))) * 1e6)
         emit(f"vn_high_uv_{end}", part.noise_high[index] * 1e6)
         emit(f"vn_low_uv_{end}", part.noise_low[index] * 1e6)
-        emit(f"sample_noise_estimate_uv_{end}", float(sensor.sample_noise(part, temperature)) * 1e6)
+        emit(f"sample_noise_estimate_uv_{end}", float(sensor.sample_noise(part, temperature, CLASSIC)) * 1e6)
+
+    # ratio mode, with the classic trim word
+    emit("ratio_trim_error_c", ratio["trim_error"])
+    if word is not None:
+        emit("ratio_worst_at_c", ratio["worst_at"])
+        emit("ratio_resolution_c", ratio["resolution"])
+    for end in ENDS:
+        emit(f"ratio_mu_{end}", ratio["mu"][end])
+    emit("ratio_counts_per_c", ratio["counts_per_c"])
+    for end in ENDS:
+        emit(f"ratio_packet_error_up_mv_{end}", packets[RATIO][end]["error_up"] * 1e3)
+        emit(f"ratio_packet_error_down_mv_{end}", packets[RATIO][end]["error_down"] * 1e3)
+        emit(f"ratio_packet_mu_error_counts_{end}", packets[RATIO][end]["mu_error_counts"])
+        emit(f"ratio_first_bit_{end}", packets[RATIO][end]["first_bit"])
+        emit(f"ratio_wrong_decisions_{end}", packets[RATIO][end]["wrong_decisions"])
+        emit(f"ratio_packets_left_out_{end}", packets[RATIO][end]["packets_left_out"])
+        emit(f"ratio_packet_leak_ppm_{end}", packets[RATIO][end]["leak"] * 1e6)
+        emit(f"ratio_sample_noise_estimate_uv_{end}", float(sensor.sample_noise(part, ENDS[end], RATIO)) * 1e6)
     emit("cpu_s", cpu)
     return 0
 

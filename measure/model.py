@@ -29,29 +29,31 @@ def front_end_sweep(table):
     return temperature, vbe_high, delta_vbe
 
 
-def packet_errors(table, vbe_high, delta_vbe, capacitors, keep):
+def packet_errors(table, vbe_high, delta_vbe, capacitors, keep, mode=0):
     """Step error of each packet type against the ideal one, in volts, the μ error in counts,
     and the number of packets left out.
 
     The integrator keeps only a share keep of its state in each transfer, and the model
     applies that leak on its own, so it is taken out of each measured step here. Packets
-    outside the range of a loop that decides right are left out.
+    outside the range of a loop that decides right are left out. In the ratio mode (mode 1)
+    the packet of a bit of 1 carries the ΔVBE packet too, and its ideal step is the
+    difference of the two.
     """
     state, bits = packet_states(table, SKIP)
-    ideal_up, ideal_down, mu_ideal = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM)
+    ideal_up, ideal_down, mu_ideal = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM, mode)
     kept = in_range(state, ideal_up, ideal_down)
     steps = state[1:] - keep * state[:-1]
     up, down, mu = mu_from_steps(steps[kept], bits[kept])
     return up - ideal_up, down - ideal_down, COUNTS * (mu - mu_ideal), int(np.count_nonzero(~kept))
 
 
-def packet_leak(table, vbe_high, delta_vbe, capacitors):
+def packet_leak(table, vbe_high, delta_vbe, capacitors, mode=0):
     """Share of the state lost in one transfer, fitted to the packets of a transient.
 
     Each step is taken as its type's own step less the leak times the state before it.
     """
     state, bits = packet_states(table, SKIP)
-    ideal_up, ideal_down, _ = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM)
+    ideal_up, ideal_down, _ = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM, mode)
     kept = in_range(state, ideal_up, ideal_down)
     before, bits, steps = state[:-1][kept], bits[kept], np.diff(state)[kept]
     if any(np.unique(before[bits == kind]).size < 2 for kind in (0, 1)):

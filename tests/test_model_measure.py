@@ -6,10 +6,13 @@ from measure.wrdata import MeasureError
 
 PERIOD = 1e-6
 VDD = 1.8
-CAPACITORS = {"cint": 600e-15, "cv": 200e-15, "cd": 1000e-15, "ct": 2.65e-15}
+CAPACITORS = {"cint": 600e-15, "cv": 200e-15, "cd": 1000e-15, "cr": 600e-15, "ct": 2.65e-15}
 VBE_HIGH, DELTA_VBE = 0.65, 0.11
 UP = 1000e-15 * DELTA_VBE / 600e-15
 DOWN = 200e-15 * VBE_HIGH / 600e-15
+# ratio balance: three units move ΔVBE in every cycle, and a bit of 1 also moves VBE
+RATIO_UP = 600e-15 * DELTA_VBE / 600e-15
+RATIO_DOWN = (200e-15 * VBE_HIGH - 600e-15 * DELTA_VBE) / 600e-15
 
 
 def converter_table(up, down, keep=1.0, first=0, cycles=24, flip=None, floor=-1.0):
@@ -168,3 +171,37 @@ def test_a_decision_against_the_state_is_counted():
     flipped = dict(table)
     flipped["v(bit)"] = np.where(held, VDD - table["v(bit)"], table["v(bit)"])
     assert model.wrong_decisions(flipped) == 1
+
+
+def test_ideal_ratio_packets_read_no_error_in_the_ratio_mode():
+    table = converter_table(RATIO_UP, RATIO_DOWN, keep=0.99)
+    up, down, counts, left_out = model.packet_errors(table, VBE_HIGH, DELTA_VBE, CAPACITORS, 0.99, mode=1)
+    assert (up, down) == pytest.approx((0.0, 0.0), abs=1e-9)
+    assert counts == pytest.approx(0.0, abs=1e-6)
+    assert left_out == 0
+    assert model.packet_leak(table, VBE_HIGH, DELTA_VBE, CAPACITORS, mode=1) == pytest.approx(0.01, abs=1e-9)
+
+
+def test_ratio_packets_read_against_the_classic_balance_are_far_off():
+    table = converter_table(RATIO_UP, RATIO_DOWN)
+    up, down, counts, _ = model.packet_errors(table, VBE_HIGH, DELTA_VBE, CAPACITORS, 1.0, mode=0)
+    assert up == pytest.approx(RATIO_UP - UP)
+    assert abs(counts) > 50
+
+
+def test_a_larger_ratio_delta_vbe_packet_reads_positive_and_a_larger_bit_one_step_negative():
+    up, down, counts, _ = model.packet_errors(converter_table(RATIO_UP * 1.01, RATIO_DOWN), VBE_HIGH, DELTA_VBE,
+                                              CAPACITORS, 1.0, mode=1)
+    assert up == pytest.approx(0.01 * RATIO_UP, rel=1e-6)
+    assert down == pytest.approx(0.0, abs=1e-9)
+    assert counts > 0
+    up, down, counts, _ = model.packet_errors(converter_table(RATIO_UP, RATIO_DOWN * 1.02), VBE_HIGH, DELTA_VBE,
+                                              CAPACITORS, 1.0, mode=1)
+    assert down == pytest.approx(0.02 * RATIO_DOWN, rel=1e-6)
+    assert counts < 0
+
+
+@pytest.mark.parametrize("mode", [2, None])
+def test_packets_of_a_garbled_mode_fail(mode):
+    with pytest.raises(MeasureError):
+        model.packet_errors(converter_table(RATIO_UP, RATIO_DOWN), VBE_HIGH, DELTA_VBE, CAPACITORS, 1.0, mode=mode)
