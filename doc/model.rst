@@ -12,7 +12,7 @@ decisions in the system bench.
 Block values
 ------------
 
-The model bench (``benches/model.py``) runs three decks and the capacitor deck through the
+The model bench (``benches/model.py``) runs four decks and the capacitor deck through the
 corner's model header and netlist, so the extracted core and any mismatch sample are
 included. Each deck is a plain file in ``benches/`` that the script fills with the header,
 the netlist and the corner.
@@ -39,6 +39,9 @@ the netlist and the corner.
    * - packet errors, first decision
      - ``model_converter.sp``
      - the macro enabled from the operating point, rst_int in the second cycle, a transient of 16.1 µs at 0 °C and at 105 °C
+   * - ratio packet errors, first decision
+     - ``model_converter_ratio.sp``
+     - the same deck with the ratio pin high
 
 The converter deck counts twelve packets after the one that follows the reset. The macro is
 enabled from the operating point, so nothing but the integrator leaves its reset. On the
