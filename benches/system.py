@@ -10,7 +10,7 @@ from measure import capacitors, controller, ngspice
 from measure import system as measure
 from measure.wrdata import MeasureError, emit, read_table, window_mean
 from model import sensor
-from model.loop import BlockValues, loaded_front_end, refined_count, run
+from model.loop import CLASSIC, RATIO, BlockValues, loaded_front_end, refined_count, run
 
 ROOT = Path.cwd()
 DECISIONS = 200
@@ -18,10 +18,11 @@ DECISIONS = 200
 TRIM = 16
 STOP = 222e-6
 WAVES = ["v(clk)", "v(bit)", "v(en)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)", "v(xdut.vbeh)", "v(xdut.vbel)",
-         "v(xdut.p2d)", "v(xdut.p2v)", "i(vdda)", "i(vccd)", "i(vref)"]
+         "v(xdut.p2d)", "v(xdut.p2v)", "v(mode)", "i(vdda)", "i(vccd)", "i(vref)"]
 
 FRONT_END_DECK = ROOT / "benches" / "system_front_end.sp"
 SYSTEM_DECK = ROOT / "benches" / "system.sp"
+BALANCE = {CLASSIC: "classic balance", RATIO: "ratio balance"}
 
 
 def environment():
@@ -49,17 +50,18 @@ def capacitor_sets(settings, folder):
     return {temperature: capacitors.sets(values) for temperature, values in found.items()}
 
 
-def block_values(sets, vbe_high, delta_vbe):
+def block_values(sets, vbe_high, delta_vbe, mode):
     return BlockValues(vbe_high=vbe_high, delta_vbe=delta_vbe, c_unit=sets["cv"], c_delta=sets["cd"],
-                       c_trim=sets["ct"], c_int=sets["cint"], trim=TRIM)
+                       c_trim=sets["ct"], c_int=sets["cint"], trim=TRIM, c_ratio=sets["cr"], mode=mode)
 
 
 def packet_model_mu(values, folder, sets, temperature):
     """μ of the model with each packet type's error, as the model bench measures it at 0 °C and
-    105 °C on its own short transient of the macro, taken at the corner's temperature."""
+    105 °C on its own short transient of the macro in the same balance, taken at the corner's
+    temperature."""
     settings = model_bench.environment()
     gains = model_bench.ota_gain(settings, folder)
-    packets = model_bench.converter(settings, folder, sets, gains)
+    packets = model_bench.converter(settings, folder, sets, gains, values.mode)
     ends = list(model_bench.ENDS)
     error_up = sensor.between_ends([packets[end]["error_up"] for end in ends], temperature)
     error_down = sensor.between_ends([packets[end]["error_down"] for end in ends], temperature)
@@ -68,7 +70,7 @@ def packet_model_mu(values, folder, sets, temperature):
     return up / (up + down)
 
 
-def transistor_run(settings, folder):
+def transistor_run(settings, folder, mode):
     for name in ("atitherm_macro.spice", "atitherm_ctrl_cosim.spice"):
         if not (ROOT / "spice" / name).is_file():
             raise MeasureError(f"spice/{name} is missing")
@@ -78,7 +80,10 @@ def transistor_run(settings, folder):
     link = folder / model.name
     link.unlink(missing_ok=True)
     link.symlink_to(model)
-    deck = SYSTEM_DECK.read_text().format(root=ROOT, stop=STOP, waves=" ".join(WAVES), **settings)
+    # the controller samples the ratio pin when start rises, so the level is held from time zero
+    ratio_level = settings["vccd"] if mode == RATIO else "0"
+    deck = SYSTEM_DECK.read_text().format(root=ROOT, stop=STOP, waves=" ".join(WAVES), ratio_level=ratio_level,
+                                          balance=BALANCE[mode], **settings)
     _, cpu = ngspice.timed_run(folder, "system", deck)
     return read_table(folder / "system_wave.txt", ["time"] + WAVES), cpu
 
@@ -90,7 +95,11 @@ def side_runs(settings, folder, values, sets):
     return mu_packets, controller.active_power(settings, folder)
 
 
-def main():
+def main(argv):
+    mode = RATIO if argv == ["--ratio"] else CLASSIC
+    if argv not in ([], ["--ratio"]):
+        print(f"system: unknown arguments {argv}; the only one is --ratio", file=sys.stderr)
+        return 2
     try:
         settings = environment()
         folder = Path(settings["dir"])
@@ -99,10 +108,10 @@ def main():
         kelvin = float(settings["temp"]) + 273.15
         vbe_high, delta_vbe = front_end(settings, folder)
         sets = capacitor_sets(settings, folder)
-        values = block_values(sets[float(settings["temp"])], vbe_high, delta_vbe)
+        values = block_values(sets[float(settings["temp"])], vbe_high, delta_vbe, mode)
         with ThreadPoolExecutor(max_workers=1) as pool:
             side = pool.submit(side_runs, settings, folder, values, sets)
-            wave, cpu = transistor_run(settings, folder)
+            wave, cpu = transistor_run(settings, folder, mode)
             mu_packets, controller_power = side.result()
 
         time = wave["time"]
@@ -112,12 +121,16 @@ def main():
         edges = measure.counting_edges(rises, measure.reset_end(time, wave["v(rst_int)"], half), DECISIONS)
         bits = measure.logic_at(time, wave["v(bit)"], half, edges[:-1] - measure.SETTLE_BEFORE_EDGE)
         ones = int(bits.sum())
+        # the controller's mode flop drives the macro's ratio pin through the whole conversion
+        mode_seen = measure.logic_at(time, wave["v(mode)"], half, edges)
+        if np.any(mode_seen != mode):
+            raise MeasureError(f"mode left {mode} during the conversion")
         out = wave["v(xdut.nint)"] - wave["v(xdut.vcm)"]
         residue_start, residue_end = measure.residues(time, out, falls, edges)
         phase2 = np.maximum(wave["v(xdut.p2d)"], wave["v(xdut.p2v)"])
         changes = measure.changes_in_phase2(wave["v(bit)"], phase2, half)
         delta_end, vbe_high_end = measure.end_of_phase_voltages(
-            time, wave["v(xdut.vbeh)"], wave["v(xdut.vbel)"], edges, falls, bits)
+            time, wave["v(xdut.vbeh)"], wave["v(xdut.vbel)"], edges, falls, bits, ratio=mode == RATIO)
         start, stop = edges[0], edges[-1]
         delta_average = window_mean(time, wave["v(xdut.vbeh)"] - wave["v(xdut.vbel)"], start, stop)
         macro_power = -(window_mean(time, wave["i(vdda)"], start, stop) * vdd
@@ -136,6 +149,7 @@ def main():
         print(f"system: {error}", file=sys.stderr)
         return 1
 
+    emit("mode", mode)
     emit("ones", ones)
     emit("ones_model", ones_model)
     emit("ones_error", measure.ones_error(ones, ones_model))
@@ -165,4 +179,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

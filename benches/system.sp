@@ -30,8 +30,8 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 
-* classic balance
-vratio ratio_src 0 0
+* {balance}: the controller samples this level when start rises
+vratio ratio_src 0 {ratio_level}
 rratio ratio_src ratio 1k
 
 .control

@@ -74,11 +74,12 @@ def changes_in_phase2(bit, phase2, threshold):
     return int(np.count_nonzero(during))
 
 
-def end_of_phase_voltages(time, vbe_high, vbe_low, edges, falls, bits):
+def end_of_phase_voltages(time, vbe_high, vbe_low, edges, falls, bits, ratio=False):
     """Diode-node voltages at the end of the phases in which each packet samples them.
 
-    A ΔVBE packet (bit 0) takes vbeh at the end of φ1 and vbel at the end of φ2; a VBE
-    packet (bit 1) takes vbeh at the end of φ2.
+    A ΔVBE packet takes vbeh at the end of φ1 and vbel at the end of φ2, on a bit of 0 in the
+    classic balance and in every cycle in the ratio balance; a VBE packet (bit 1) takes vbeh
+    at the end of φ2.
     """
     cycles = edges[:-1]
     phase2_end = np.array([falls[(falls > start)][0] for start in cycles]) - SETTLE_BEFORE_EDGE
@@ -88,7 +89,8 @@ def end_of_phase_voltages(time, vbe_high, vbe_low, edges, falls, bits):
     high = np.interp(phase2_end, time, vbe_high)
     if not np.any(bits == 0) or not np.any(bits == 1):
         raise MeasureError("the run has packets of one kind only")
-    return float(np.mean(delta[bits == 0])), float(np.mean(high[bits == 1]))
+    moved = np.ones_like(bits, dtype=bool) if ratio else bits == 0
+    return float(np.mean(delta[moved])), float(np.mean(high[bits == 1]))
 
 
 def ones_error(ones, ones_model):

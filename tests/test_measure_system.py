@@ -109,6 +109,20 @@ def test_end_of_phase_voltages_take_the_right_phase():
     assert vbe_high == pytest.approx(0.70)
 
 
+def test_end_of_phase_voltages_take_every_cycle_in_the_ratio_balance():
+    time, clk = clock(4)
+    rises = system.crossings(time, clk, 0.9)
+    falls = system.crossings(time, clk, 0.9, rising=False)
+    # vbel reads 0.63 V in the φ2 of the second cycle, whose bit of 1 moves the ΔVBE packet too
+    second = (time > rises[1]) & (time < rises[2])
+    high = np.where(clk > 0.9, 0.70, 0.72)
+    low = np.where(clk > 0.9, np.where(second, 0.63, 0.60), 0.50)
+    delta, _ = system.end_of_phase_voltages(time, high, low, rises, falls, [0, 1, 0], ratio=True)
+    assert delta == pytest.approx(0.72 - (0.60 + 0.63 + 0.60) / 3)
+    classic, _ = system.end_of_phase_voltages(time, high, low, rises, falls, [0, 1, 0])
+    assert classic == pytest.approx(0.72 - 0.60)
+
+
 def test_end_of_phase_voltages_need_both_packets():
     time, clk = clock(3)
     rises = system.crossings(time, clk, 0.9)
