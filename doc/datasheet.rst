@@ -6,7 +6,9 @@ die. A pnp pair biased at 1:8 gives VBE and ΔVBE, and a first-order charge-bala
 switched-capacitor converter counts how often VBE must be subtracted to balance 5·ΔVBE over 1024
 cycles of a 1 MHz clock. The ones count, read on ``code``, maps to degrees through one fixed
 cubic polynomial. After a one-point trim at 65 °C the reading is specified within ±2.5 °C from
-0 to 105 °C. The macro wakes from power-down within 10 µs and draws at most 2 µA while it
+0 to 105 °C. A second balance, the ratio mode, moves three ΔVBE units in every cycle and raises
+the slope from 1.4 to 2.9 counts per °C at the same energy, so one conversion resolves about
+0.1 °C in place of 0.2 °C. The macro wakes from power-down within 10 µs and draws at most 2 µA while it
 sleeps, so firmware can poll it every few milliseconds.
 
 Block diagram
@@ -49,9 +51,13 @@ clk        in        1 MHz, 50 % duty, free-running also while the macro sleeps
 rst_n      in        asynchronous reset of the controller, active low
 start      in        conversion request, synchronised by two flops
 trim[4:0]  in        trim word, static during a conversion; 16 is the untrimmed centre
+ratio      in        balance of the next conversion, sampled when it starts: 0 classic,
+                     1 ratio; tie low where the ratio mode is not used
 code[10:0] out       ones count of the last conversion, 0 to 1024
 done       out       high for one clock cycle when ``code`` holds a new result
 busy       out       high from the start of a conversion until ``done``
+mode       out       balance that made ``code``, valid with it from ``done`` until the next
+                     conversion starts; 0 after reset
 ========== ========= ==================================================================
 
 ``en``, ``boost``, ``rst_int`` and ``bit`` run between the controller and the analog macro and
@@ -86,6 +92,32 @@ after φ2 ends, and the controller samples ``bit`` at the next rising edge of ``
 ones count N1 then gives μ = N1/1024 = 5·ΔVBE/(VBE_H + 5·ΔVBE) to within about one count.
 Between conversions the macro is powered down and the controller stops its own clock.
 
+Modes
+-----
+
+The controller samples ``ratio`` into a flop at E0. Reset clears the flop, so the classic
+balance is the default. The flop drives the converter for the whole conversion, and a change of
+``ratio`` while ``busy`` is high takes effect at the next conversion. The flop is brought out as
+``mode``, so firmware always reads a code together with the balance that made it: the codes of
+the two balances overlap and a code alone can't tell them apart. ``ratio`` has no synchroniser,
+so it must be set no later than ``start`` rises and held until ``busy`` rises
+(doc/controller.rst).
+
+In the ratio balance three of the five ΔVBE units move in every φ2, adding 3·Cu·ΔVBE, and the
+other two stay parked on vss as unused trim units do. A bit of 1 also subtracts
+Cu·VBE_H + (trim − 16)·Ct·ΔVBE in the same φ2. The loop balances N1·VBE_H′ against
+N·3·ΔVBE, with VBE_H′ = VBE_H + (trim − 16)·Ct·ΔVBE/Cu, so
+
+    μr = N1/1024 = 3·ΔVBE/VBE_H′
+
+The three units are CDR0 to CDR2 of ``atitherm_sc``, chosen so that their centroid is that of
+the five in the array that is drawn next. The trim units stay with the VBE packet, so the word
+found in the classic balance corrects the same VBE_H′ in both. The table below compares the
+balances; every locked row of the specification is judged in the classic balance, and the ratio
+balance has rows of the project's own with the specification's limits.
+
+.. include:: datasheet_modes.rst
+
 Trim and conversion to degrees
 ------------------------------
 
@@ -94,7 +126,11 @@ Firmware maps a code to degrees with the cubic of ``model/firmware_map.py``:
     T = c3·N1³ + c2·N1² + c1·N1 + c0
 
 with the coefficients given there, fitted once to the model of the typical corner and centred
-on the integer codes. One count is about 0.72 °C.
+on the integer codes. One count is about 0.72 °C. ``read_temperature(code, mode)`` in
+``model/sensor.py`` applies it in either balance. A ratio code first gives X = μr/3 = ΔVBE/VBE_H′
+and the classic μ of an ideal loop, μ = 5·X/(1 + 5·X), whose code 1024·μ goes through the same
+cubic, so only the capacitor ratio of five units to three enters and no second map is fitted. A
+mode other than 0 or 1 is an error.
 
 Every part is trimmed once at 65 °C by ``model/trim.py``:
 
@@ -105,6 +141,8 @@ Every part is trimmed once at 65 °C by ``model/trim.py``:
    code at 65 °C (``CODE_AT_65``).
 3. Store the word and drive it on ``trim[4:0]`` for every later conversion.
 
+The trim is made in the classic balance only, and the same word serves the ratio balance.
+``pick_word`` takes the code and its mode, and rejects a reading made in the ratio mode.
 A reading that can't come from a working part is rejected with ``TrimReadingError``. This
 covers a value that is not an integer, one outside 0 to 1024, a stuck code of 0 or 1024 (a part
 with no bias current reads so), a code more than 30 counts from the nominal code at 65 °C,

@@ -98,6 +98,44 @@ conversion. The OTA's and the comparator's noise, flicker noise below 1 kHz, and
 comparator's offset are left out. An offset v shifts the count by v/(u_up + u_down), about
 0.07 count for 30 mV.
 
+Ratio balance
+-------------
+
+With the ratio pin high the converter moves its three ratio units (αr = 3, c_ratio in the
+model, role ``cr`` of ``measure/capacitors.py``) in every cycle, and a bit of 1 also moves the
+VBE packet with its trim units. The steps are
+
+.. math::
+
+   u_{up}(T) = \frac{\alpha_r C_u\,\Delta V_{BE}(T)}{C_{int}} + e_{up,r}(T), \qquad
+   u_{down}(T) = \frac{C_u V_{BE,H}(T) + t\,C_t\,\Delta V_{BE}(T) - \alpha_r C_u\,\Delta V_{BE}(T)}{C_{int}} + e_{down,r}(T)
+
+so that μr = u_up / (u_up + u_down) = αr·ΔVBE/VBE_H′ for error-free packets, with
+VBE_H′ = VBE_H + t·Ct·ΔVBE/Cu. The two packet types of this balance (ΔVBE alone, and ΔVBE with
+VBE) get their errors e_up,r and e_down,r from ``model_converter_ratio.sp``, the converter deck
+with the ratio pin high, at 0 °C and 105 °C, and the first decision after the reset from the
+same run. The two parked units stay on the OTA input in φ2 as unselected trim units do, so
+the pole p is the same in both balances. In the noise estimate the three units sample in every
+cycle and the VBE unit on a bit of 1, so its share of the variance is weighted by μr.
+
+``sensor.read_temperature(code, mode)`` maps a ratio code through the classic cubic. With
+X = μr/αr = ΔVBE/VBE_H′, μ = α·X/(1 + α·X) is the classic μ of an ideal loop, and 1024·μ goes
+into the cubic, so only the ratio α/αr = 5/3 of unit counts enters. The cubic also holds the
+classic balance's centring and typical packet errors, which the ratio balance does not share.
+On the block values of a model bench run at tt on 52b46ad (``signoff sim``, schematic netlists
+and the extracted core), μr of an error-free ratio loop at word 16, unquantised, reads
+−0.24 °C at 0 °C, −0.10 °C at 65 °C and −0.05 °C at 105 °C, and with the ratio deck's packet
+errors −0.16, −0.03 and +0.01 °C. A mode other than
+0 or 1 raises ``ValueError``; tests/test_firmware_map.py holds a known answer, a swapped mode
+and garbled modes.
+
+A part is trimmed once, in the classic balance, and the model bench converts the ratio sweep
+with that word (word 16 for a rejected part, as in the classic figures). ``pick_word`` takes
+the reading and its mode and raises ``TrimReadingError`` for a reading made in the ratio mode.
+The bench prints ratio_trim_error_c, ratio_resolution_c, ratio_mu_cold and ratio_mu_hot at the
+word found, ratio_counts_per_c (1024·Δμr over 105 °C) and the ratio deck's packet figures with
+the prefix ratio\_, and writes the sweep to ``model_sweep_ratio.txt``.
+
 Firmware map
 ------------
 

@@ -1,6 +1,6 @@
 # atitherm
 
-atitherm is a duty-cycled BJT thermal sensor hard macro for the hotspots of a many-core processor, on SKY130. A pnp_05v5 pair biased 1:8 by a cascoded high-overdrive PMOS mirror gives VBE and ΔVBE, and a first-order charge-balancing switched-capacitor converter counts how often VBE must be subtracted to balance α·ΔVBE over 1024 cycles of a 1 MHz clock. The ones count N1 gives μ = N1/1024 = αΔVBE/(VBE + αΔVBE), which firmware maps to degrees. A SystemVerilog controller wakes the macro, waits 10 cycles, resets the integrator, counts 1024 decisions and powers the macro down, so a conversion takes 1036 cycles. The target is ±2.5 °C after a one-point trim at 65 °C from 0 to 105 °C, a 10 µs wake and at most 2 µA in power-down.
+atitherm is a duty-cycled BJT thermal sensor hard macro for the hotspots of a many-core processor, on SKY130. A pnp_05v5 pair biased 1:8 by a cascoded high-overdrive PMOS mirror gives VBE and ΔVBE, and a first-order charge-balancing switched-capacitor converter counts how often VBE must be subtracted to balance α·ΔVBE over 1024 cycles of a 1 MHz clock. The ones count N1 gives μ = N1/1024 = αΔVBE/(VBE + αΔVBE), which firmware maps to degrees. A second balance, selected by the ratio pin at the start of a conversion and reported on mode beside the code, moves three of the five ΔVBE units in every cycle, so μr = 3ΔVBE/VBE and the slope doubles at the same energy. A SystemVerilog controller wakes the macro, waits 10 cycles, resets the integrator, counts 1024 decisions and powers the macro down, so a conversion takes 1036 cycles. The target is ±2.5 °C after a one-point trim at 65 °C from 0 to 105 °C, a 10 µs wake and at most 2 µA in power-down.
 
 The reference manual of the macro, with its pins, conversion sequence, trim procedure, electrical characteristics and curves, is doc/datasheet.rst.
 
@@ -18,11 +18,11 @@ The reference manual of the macro, with its pins, conversion sequence, trim proc
 | atitherm_core | cells/atitherm_core.sch, layout/atitherm_core.tcl | 3×3 pnp_05v5_W3p40L3p40 array (QH centre at 16 µA, QL ring of eight at 2 µA), pfet_01v8 mirror units with a reference unit, pfet_01v8_lvt cascodes, a 2 pF MIM on each diode node, clamps that hold the diode nodes at vss in power-down; drawn in Magic (doc/core_layout.rst) |
 | atitherm_bias | cells/atitherm_bias.sch, slice atitherm_bias_vcmbuf | ibias reference diode, vpm and vcasp sinks with a fivefold boost, OTA bias current, vcm divider with a unity-gain buffer, power-down switches |
 | atitherm_ota | cells/atitherm_ota.sch | single-ended folded-cascode OTA with an NMOS input pair |
-| atitherm_sc | cells/atitherm_sc.sch, slice atitherm_sc_trimbit | Cu = 200 fF, α·Cu = 1 pF, 5-bit trim array of 1 × 1 µm MIM units, Cint = 600 fF, transmission-gate switches, correlated double sampling, integrator reset; nint brought out to the comparator |
+| atitherm_sc | cells/atitherm_sc.sch, slice atitherm_sc_trimbit | Cu = 200 fF, α·Cu = 1 pF, 5-bit trim array of 1 × 1 µm MIM units, Cint = 600 fF, transmission-gate switches, correlated double sampling, integrator reset; nint brought out to the comparator; in the ratio balance three of the five ΔVBE units (CDR0 to CDR2) move in every cycle and the other two park on vss |
 | atitherm_comp | cells/atitherm_comp.sch | StrongARM comparator with an SR latch |
 | atitherm_clkgen | cells/atitherm_clkgen.sch, slices atitherm_clkgen_* | non-overlapping φ1 and φ2 with early phases, decision gating in φ2, comparator strobe, enable gating, interlocks on the switch gates |
 | atitherm_macro | spice/atitherm_macro.spice | the six leaves and the buffers of the digital pins |
-| atitherm_ctrl | rtl/atitherm_ctrl.sv | sequencer, ones counter, idle clock gate (sky130_fd_sc_hd__dlclkp_1); see doc/controller.rst |
+| atitherm_ctrl | rtl/atitherm_ctrl.sv | sequencer, ones counter, mode flop that holds the balance sampled at the start of a conversion, idle clock gate (sky130_fd_sc_hd__dlclkp_1); see doc/controller.rst |
 
 The leaves are xschem schematics drawn by hand, netlisted by `make netlists` into build/cells, and the core's layout is drawn by `make layout` into build/layout. `make ctrl` takes the controller through the stock OpenROAD flow into build/ctrl/flow and writes the routed netlist of kit cells at transistor level, with the wire capacitance of its SPEF, into build/ctrl for the sleep and power benches (doc/controller.rst). The error-and-noise model, the trim procedure (model/trim.py) and the firmware map (model/firmware_map.py, written by model/fit_map.py) are in model/, and the measurements that the benches print are in measure/.
 
@@ -51,12 +51,13 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
 | vcmbuf | benches/vcmbuf.sp | loop gain of the vcm buffer, broken at its inverting input, with Cvcm, the comparator and the OTA and converter behind it, in φ1, φ2 with either decision and the gap |
 | clock | benches/clock.sp | the clock generator in the running macro, the least margin of each ordering of the switch gates |
 | system | benches/system.py | the whole macro on transistors with the controller as RTL through d_cosim on Icarus, 200 decisions after the integrator reset, against the loop model on the same corner's front-end operating point and capacitor values, and against the model with the packet errors of its own short converter transient; active power adds the controller's vccd power from its kit-cell netlist (benches/controller_power.sp) |
+| system_ratio | benches/system.py --ratio | the same run in the ratio balance, with the controller's mode flop driving the macro's ratio pin, against the model of that balance; judged at tt alone |
 | model | benches/model.py | the front end over 0 to 105 °C, the OTA's gain, the capacitors, .noise of the diode nodes and a short converter transient at 0 °C and 105 °C for the packet errors, then the error-and-noise model (model/), the one-point trim at 65 °C and the firmware map over a 0.05 °C sweep (doc/model.rst) |
 | logic | benches/logic.py | the controller's self-checking testbench and reset test in Icarus (tb/) |
 | flow | flow/run.py | the controller through the stock OpenROAD flow on sky130hd, routed, and timed at the slow and fast corners with a 5 % derate |
 | core | benches/core.sp | the extracted core alone with bench bias, noise on the QH diode node (signoff/atitherm_core.toml) |
 
-The packet_drift, trim_monotonic, trim_step_spread, clock_gap, ota_gap_margin and vcmbuf_phase_margin rows are the project's own and are not locked. They use the specification's limits where it gives one.
+The packet_drift, trim_monotonic, trim_step_spread, clock_gap, ota_gap_margin, vcmbuf_phase_margin and model_agreement rows are the project's own and are not locked. They use the specification's limits where it gives one. So are the five rows of the ratio balance (ratio_trimmed_error, ratio_trimmed_error_mismatch, ratio_resolution, ratio_ones_typical and ratio_packet_drift), which take the specification's limits of the trimmed error, its stretch limit of 1.0 °C for nominal devices, resolution, the ones count at tt and the packet drift, with the trim word found in the classic balance.
 
 ## Results
 
