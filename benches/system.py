@@ -90,8 +90,12 @@ def transistor_run(settings, folder, mode):
 
 def side_runs(settings, folder, values, sets):
     """The model's packet transient and the controller's power deck, which the whole-circuit
-    run doesn't need, so they run beside it."""
+    run doesn't need, so they run beside it. The power deck holds ratio low and counts a fixed
+    pattern of bits, so the classic run gives the controller's power for both balances and the
+    ratio run leaves it out."""
     mu_packets = packet_model_mu(values, folder, sets, float(settings["temp"]))
+    if values.mode == RATIO:
+        return mu_packets, None
     return mu_packets, controller.active_power(settings, folder)
 
 
@@ -138,7 +142,7 @@ def main(argv):
                         + window_mean(time, wave["i(vref)"], start, stop) * vdd)
 
         # the controller runs as RTL above, so its own vccd power comes from its kit-cell netlist
-        power = macro_power + controller_power
+        power = None if controller_power is None else macro_power + controller_power
 
         model_bits, model_residue = run(values, DECISIONS, first_bit=int(bits[0]), residue=residue_start)
         ones_model = int(model_bits.sum())
@@ -171,9 +175,10 @@ def main(argv):
     emit("dvbe_end_error_uv", abs(delta_end - values.delta_vbe) * 1e6)
     emit("vbe_high_model_mv", values.vbe_high * 1e3)
     emit("vbe_high_end_mv", vbe_high_end * 1e3)
-    emit("active_uw", power * 1e6)
     emit("active_macro_uw", macro_power * 1e6)
-    emit("active_controller_uw", controller_power * 1e6)
+    if power is not None:
+        emit("active_uw", power * 1e6)
+        emit("active_controller_uw", controller_power * 1e6)
     emit("cpu_s", cpu)
     return 0
 
