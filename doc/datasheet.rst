@@ -30,11 +30,13 @@ core           3×3 array of pnp_05v5 (QH at the centre at 16 µA, eight QL unit
 bias           reference diode for ``ibias``, mirror and cascode sinks with a fivefold boost, OTA
                bias, buffered common-mode voltage, power-down switches
 sc             sampling capacitors (Cu = 200 fF, 5·Cu for ΔVBE, 31 trim units of 1 × 1 µm MIM),
-               Cint = 600 fF, switches, correlated double sampling, integrator reset
+               Cint = 600 fF, switches, correlated double sampling, integrator reset; in the
+               ratio balance three ΔVBE units move in every cycle and two park on vss
 ota            single-ended folded-cascode OTA with an NMOS input pair
 comp           StrongARM comparator with an SR latch
 clkgen         non-overlapping φ1 and φ2, decision gating, comparator strobe
-ctrl           SystemVerilog sequencer and ones counter, idle clock gate (kit cell dlclkp)
+ctrl           SystemVerilog sequencer, ones counter and mode flop, idle clock gate (kit cell
+               dlclkp)
 ============== ===================================================================================
 
 Pins
@@ -166,10 +168,12 @@ ff_hot    ff      1.89 V 105 °C low
 ========= ======= ====== ====== ===================
 
 The table below is spec/table.md of the sign-off run of .ci/run on a clean clone of commit
-1804f24 on 2026-12-23, which ended SIGNOFF PASS. Worst is the figure furthest towards the
+88c9ca0 on 2026-12-23, which ended SIGNOFF PASS. Worst is the figure furthest towards the
 limit over the corners, or over the mismatch samples where Where says so. The resolution row
-is a stretch goal and is missed, by the quantisation of a first-order loop of 1024 cycles.
-The last seven rows are design checks of the project's own.
+is a stretch goal and is missed in the classic balance, by the quantisation of a first-order
+loop of 1024 cycles; the ratio balance meets the same limit in a row of its own. The rows after
+the stretch rows are of the project's own: the five rows of the ratio balance, which take the
+specification's limits, and design checks.
 
 .. include:: datasheet_characteristics.rst
 

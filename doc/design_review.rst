@@ -206,6 +206,7 @@ Findings during the repairs
      - A deck with A devices runs at trtol=1 in ngspice, whatever the deck sets, so the whole-circuit transient with the controller in d_cosim took twice the time points per microsecond of the model's converter transient. At its 2 ns largest step μ also came out 0.33 count in 1024 from a 0.2 ns run at 0 °C.
      - The system deck keeps trtol=1 and takes a 10 ns largest step, which was within 0.09 count in 1024 of the 0.2 ns run at tt and halved the time points (doc/failures/system_xspice_timestep.rst).
      - System bench in .ci/run on cb9ddf8: ones_error 0 at every corner, 405 to 418 s of transient CPU per corner. The refined count moved by +0.05 count in 200 at tt, and model_agreement stays in signoff/pending at 0.164 count.
+
 Review of the second landing
 ----------------------------
 
@@ -293,3 +294,53 @@ Findings during the second repairs
      - The OTA's φ2 loop bandwidth is under the 4 MHz of the plan at ff_hot_low_supply, sf_hot and fs_hot (3.22, 3.77 and 3.76 MHz with the zero resistor alone, 3.43, 3.91 and 3.95 MHz on c6b82b7).
      - None. A 480 ns phase still holds more than 9 time constants (signoff/pending, ota_phase2_bandwidth).
      - ota bench at the crossings (ugf_phase2v_mhz).
+
+Review of the ratio mode plan
+-----------------------------
+
+A reviewer read the plan of the ratio mode and worked its cases by hand calculation, and the plan was fixed before the work (shared/architecture.md, section Ratio mode). The results below are from the sign-off run of .ci/run on a clean clone of 88c9ca0 (the same figures as the run of 58c099f), schematic netlists with the extracted core for the benches and the model on their block values, unless a scratch run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 24
+     - No row judged the ratio mode. A slip that leaves one of its three ΔVBE units parked reads 27 °C as −42.8 °C, and two spare units left in read 65 °C as 155.8 °C, while every locked row, judged in the classic mode, passes.
+     - serious
+     - Rows of the project's own in the ratio mode with the specification's limits and the classic trim word: ratio_trimmed_error (nominal, at most 1.0 °C), ratio_trimmed_error_mismatch (20 samples at each corner, at most 2.5 °C), ratio_resolution (0.2 °C), ratio_ones_typical (system bench in the ratio mode at tt, ±2) and ratio_packet_drift (0.5 count). A planted fault, tests/faults/sc_ratio_unit_parked.patch, wires CDR2's bottom plate to the parked node.
+     - Sign-off run: ratio_trimmed_error 0.28, 0.53 and 0.40 °C at tt, ss_cold and ff_hot; mismatch 0.26 to 0.87 °C (ss_cold sample 14); resolution 0.104 °C at every corner; ones 88 against 87 of the model at tt (refined 87.474 against 87.444 with the ratio packet errors); packet drift 0.13, 0.27 and 0.13 count. The planted fault fails ratio_trimmed_error in the run's fault stage, at 73.2 to 73.8 °C over the three corners; on a patched scratch clone at tt (``signoff sim ... model --corner tt --samples 0``) it read 73.7 °C while the classic trimmed error stayed 0.47 °C.
+   * - 25
+     - Nothing held, reported or defaulted the mode. A ratio pin straight into the macro could change during a conversion, a code read with the other mode's map is 44 °C off, the codes of the two modes overlap, and an unconnected pin floats.
+     - serious
+     - The controller samples ratio at E0 into a flop that reset clears, drives the macro's ratio pin from it and brings it out as mode beside code (doc/controller.rst). ``read_temperature`` and ``pick_word`` take code and mode; a trim reading made in the ratio mode fails.
+     - Logic bench (tb/atitherm_ctrl_tb.sv: ratio changed while busy at E5, E600 and E1034, ratio high through a power-up reset, mode beside code in both modes, back-to-back conversions, reset in the ratio mode) with no failure, and the reset test with ratio among its inputs with no unknown output. tests/test_firmware_map.py (known answer, swapped mode, garbled modes) and tests/test_trim.py (ratio reading, garbled mode, the classic word in the ratio mode). The ratio system run checks that mode stays high at every counted edge. Flow: 203 cells, slack 0.538 and 0.178 ns, no violation.
+   * - 26
+     - Numbers of the plan: the bit-1 step, the slope, the figure of merit and the offset of the classic cubic read on an error-free ratio loop.
+     - minor
+     - Corrected in the plan.
+     - Model bench at tt: μr 0.375 to 0.673 and 2.90 counts per °C (ss_cold 2.91, ff_hot 2.90). Packet bench at ss_cold: the ratio bit-1 step 168.3 mV at 0 °C and 69.5 mV at 105 °C. Figure of merit at tt from the datasheet's modes table: 4.36 nJ·K² classic and 1.10 nJ·K² ratio at 102.2 nJ a conversion. The error-free ratio loop read through the classic cubic at word 16: −0.24 °C at 0 °C and −0.05 °C at 105 °C on the block values of a model run at tt of 52b46ad (doc/model.rst).
+
+Findings while building the ratio mode
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by, result
+   * - D17
+     - The models configuration took 40 minutes on 8 cores in the run of 58c099f, against an aim of 30. The ratio balance doubles the model bench's converter transient in each of its 63 runs and adds transients to the packet and clock benches and a whole-circuit run at tt.
+     - Two larger time steps in the converter deck moved its μ error by 0.15 to 0.25 count and were rejected; the own rows of the longest runs come first, and the ratio system run leaves out the controller's power deck (doc/failures/ci_models_time.rst).
+     - Sign-off run of 88c9ca0 with both changes: 2260 s for the rows and 261 s for the faults, 42 minutes, on a machine whose nominal model runs took 27 to 38 % more CPU than in the run of 58c099f, with the same figures. The aim stays open (signoff/pending, ci_models_minutes).
+   * - D18
+     - trim_step_spread rose from 6.3 % in the sign-off run of 1804f24 to 9.9 % with the ratio gating, and the worst classic mismatch sample after trim from 1.004 to 1.041 °C (ss_cold sample 20). The nominal classic packet errors moved by up to 0.03 count of 1024.
+     - None. Both rows stay met; the cause of the rise was not traced.
+     - Trim bench at tt and model bench in the sign-off run (signoff/pending, mismatch_stretch_aim).

@@ -214,6 +214,32 @@ reading's quantisation and not from its packets. In the sign-off run of 1804f24,
 holds the OTA's zero resistor, the 60 samples read 0.45 to 1.004 °C after trim (the worst is
 ss_cold sample 20) and the nominal corners 0.46, 0.68 and 0.54 °C.
 
+In the sign-off run of 88c9ca0 the ratio balance, with each part's classic trim word, gave
+the figures below (model, on block values from the schematic netlists and the extracted core).
+
+====================================== ============== ============== ==============
+Figure                                 tt             ss_cold        ff_hot
+====================================== ============== ============== ==============
+ratio_mu_cold / ratio_mu_hot           0.375 / 0.673  0.376 / 0.674  0.375 / 0.672
+ratio_counts_per_c                     2.90           2.91           2.90
+ratio_trim_error_c (°C), nominal       0.28           0.53           0.40
+ratio_trim_error_c, 20 samples (°C)    0.26 to 0.77   0.36 to 0.87   0.30 to 0.73
+ratio_resolution_c (°C rms)            0.104          0.104          0.104
+ratio packet μ error, 0 / 105 °C       +0.18 / +0.23  +0.14 / +0.37  +0.12 / +0.28
+cpu_s, nominal run (s)                 148            161            170
+====================================== ============== ============== ==============
+
+The classic figures of the same run: trim_error_c 0.47, 0.68 and 0.54 °C, 0.39 to 1.04 °C
+over the 60 samples, resolution_c 0.207 °C. The ratio balance halves the resolution figure, as
+its doubled slope predicts, and its trimmed error is smaller than the classic one at every
+corner on nominal devices. Each run of the bench now takes about twice the CPU of a classic
+run alone, because the ratio deck is a second converter transient of the same length.
+
+The planted fault ``tests/faults/sc_ratio_unit_parked.patch`` wires CDR2's bottom plate to the
+node of the parked units. On a patched copy, ``signoff sim signoff/atitherm.toml model
+--corner tt --samples 0`` printed ratio_trim_error_c = 73.7 °C and trim_error_c = 0.47 °C,
+since the classic balance still moves all five units.
+
 The planted fault ``tests/faults/sc_delta_unit_missing.patch`` leaves one of the five αCu
 units out. On a patched copy, ``signoff sim signoff/atitherm.toml model --corner tt`` read
 429 at 65 °C, rejected the part and printed trim_error_c = 40.85 °C.

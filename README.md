@@ -61,38 +61,43 @@ The packet_drift, trim_monotonic, trim_step_spread, clock_gap, ota_gap_margin, v
 
 ## Results
 
-The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit 1804f24 on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF PASS with all 24 rows met and the three planted faults of that configuration caught, and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The stretch row on resolution is missed, as the architecture's budget predicts, and gates nothing. Every bench simulates the drawn core from its extracted layout (capacitance only) and the other leaves from their schematics, which is why signoff labels the rows "met on the schematic". The model rows are model figures on block values from those netlists. The logic rows are RTL simulations in Icarus, and the flow rows come from the routed controller. doc/datasheet.rst carries the same figures with their curves.
+The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit 88c9ca0 on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF PASS with all 29 rows met and the four planted faults of that configuration caught, and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The stretch row on resolution is missed in the classic balance, as the architecture's budget predicts, and gates nothing; the ratio balance meets the same limit of 0.2 °C in a row of its own. Every bench simulates the drawn core from its extracted layout (capacitance only) and the other leaves from their schematics, which is why signoff labels the rows "met on the schematic". The model rows are model figures on block values from those netlists. The logic rows are RTL simulations in Icarus, and the flow rows come from the routed controller. The rows from "ratio balance:" on and the design checks after them are the project's own. doc/datasheet.rst carries the same figures with their curves and a table of the two balances.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.063461 | uV | ff_hot | 0.023514 | 0.063461 | met on the schematic |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 | 0.67955 | degC | ss_cold | 0.4604 | 0.67955 | met on the schematic |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 | 1.0038 | degC | ss_cold sample 20 | 0.44617 | 1.0038 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 | 0.67955 | degC | ss_cold | 0.47045 | 0.67955 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 | 1.0409 | degC | ss_cold sample 20 | 0.39189 | 1.0409 | met on the schematic |
 | integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.308 | uV | ff_hot | 34.031 | 46.308 | met on the schematic |
 | integrated noise on the QL diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 44.31 | uV | ff_hot | 33.034 | 44.31 | met on the schematic |
 | mirror-ratio error before trim, mean ± 3σ (transistors, mismatch run) | at least -1, at most 1 | 0.66967 | % | tt, 3sigma of 30 samples | -0.61108 | 0.66967 | met on the schematic |
-| average supply power while converting (transistors) | at most 180 | 98.538 | uW | tt | 98.538 | 98.538 | met on the schematic |
-| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.75082 | uA | ff_hot temp=105 | 0.26616 | 0.75082 | met on the schematic |
+| average supply power while converting (transistors) | at most 180 | 98.632 | uW | tt | 98.632 | 98.632 | met on the schematic |
+| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.77481 | uA | ff_hot temp=105 | 0.27391 | 0.77481 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 2 | 0 | count | tt | 0 | 0 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 3 | 0 | count | tt | 0 | 0 | met on the schematic |
-| OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 79.108 | deg | ss_cold | 79.108 | 84.019 | met on the schematic |
+| OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 79.383 | deg | ss_cold | 79.383 | 84.131 | met on the schematic |
 | rise of the mirror-gate to diode-node response above its low-frequency value, from the Cgd zero (transistors) | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.6701 | ns | tt | 0.6701 | 0.6701 | met |
-| worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.2059 | ns | tt | 0.2059 | 0.2059 | met |
+| worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.5379 | ns | tt | 0.5379 | 0.5379 | met |
+| worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.1778 | ns | tt | 0.1778 | 0.1778 | met |
 | routing DRC violations of the controller after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met |
-| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.20681 | degC | ff_hot | 0.20661 | 0.20681 | missed on the schematic (stretch) |
-| largest error from 0 to 105 °C after trim (model) | at most 1 | 0.67955 | degC | ss_cold | 0.4604 | 0.67955 | met on the schematic (stretch) |
-| OTA loop-gain phase margin in the non-overlap gap before phase 2, with pout closed and the bottom plates floating (transistors) | at least 55 | 89.934 | deg | ff_hot | 89.934 | 98.561 | met on the schematic |
-| vcm buffer loop-gain phase margin with Cvcm, the comparator, the OTA and the converter as loads, worst of phase 1, phase 2 and the gap (transistors) | at least 55 | 87.327 | deg | ss_cold | 87.327 | 87.538 | met on the schematic |
-| change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.17084 | count | tt | 0.14965 | 0.17084 | met on the schematic |
+| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.20676 | degC | ff_hot | 0.20663 | 0.20676 | missed on the schematic (stretch) |
+| largest error from 0 to 105 °C after trim (model) | at most 1 | 0.67955 | degC | ss_cold | 0.47045 | 0.67955 | met on the schematic (stretch) |
+| ratio balance: ones in 200 decisions of the whole circuit against the model, with the refined count printed beside it (transistors and model) | at most 2 | 1 | count | tt | 1 | 1 | met on the schematic |
+| ratio balance: change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.2744 | count | ss_cold | 0.12898 | 0.2744 | met on the schematic |
+| ratio balance: largest error from 0 to 105 °C with the word of the one-point trim at 65 °C in the classic balance (model, nominal devices) | at most 1 | 0.53092 | degC | ss_cold | 0.27774 | 0.53092 | met on the schematic |
+| ratio balance: largest error from 0 to 105 °C with the word of the one-point trim at 65 °C in the classic balance (model, mismatch samples) | at most 2.5 | 0.86713 | degC | ss_cold sample 14 | 0.26278 | 0.86713 | met on the schematic |
+| ratio balance: rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.10401 | degC | ff_hot | 0.10361 | 0.10401 | met on the schematic |
+| least time between the clock phases in the running macro, each switch taken as open or closed at half supply on both of its gates (transistors) | at least 0.5 | 1.6807 | ns | ff_hot | 1.6807 | 2.942 | met on the schematic |
 | trim steps against the sense of the sweep over words 0, 15, 16, 17 and 31 (transistors) | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| largest departure of a trim step per word from the mean step of the sweep (transistors) | at most 30 | 6.3109 | % | tt | 6.3109 | 6.3109 | met on the schematic |
-| whole circuit's ones count over 200 decisions, refined by the integrator state before the falling clock edges that open and close the count, against the model with the packet errors of the corner's converter transient (transistors against model) | at most 0.1 | 0.035687 | count | tt | 0.0084749 | 0.035687 | met on the schematic |
-| least time between the clock phases in the running macro, each switch taken as open or closed at half supply on both of its gates (transistors) | at least 0.5 | 1.6803 | ns | ff_hot | 1.6803 | 2.9418 | met on the schematic |
+| largest departure of a trim step per word from the mean step of the sweep (transistors) | at most 30 | 9.8748 | % | tt | 9.8748 | 9.8748 | met on the schematic |
+| change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.18185 | count | ss_cold | 0.13478 | 0.18185 | met on the schematic |
+| whole circuit's ones count over 200 decisions, refined by the integrator state before the falling clock edges that open and close the count, against the model with the packet errors of the corner's converter transient (transistors against model) | at most 0.1 | 0.039421 | count | tt | 0.00049305 | 0.039421 | met on the schematic |
+| OTA loop-gain phase margin in the non-overlap gap before phase 2, with pout closed and the bottom plates floating (transistors) | at least 55 | 89.848 | deg | ff_hot | 89.848 | 98.263 | met on the schematic |
+| vcm buffer loop-gain phase margin with Cvcm, the comparator, the OTA and the converter as loads, worst of phase 1, phase 2 and the gap (transistors) | at least 55 | 87.328 | deg | ss_cold | 87.328 | 87.538 | met on the schematic |
 
-The drawn core on its own, with bench bias (DRC zero in KLayout's and Magic's rules, LVS matched, 19 476 µm²), met its noise row at 46.5 µV at ff_hot.
+The drawn core on its own, with bench bias (DRC zero in KLayout's and Magic's rules, LVS matched, 19 476 µm²), met its noise row at 46.4 µV at ff_hot.
 
 Figures per corner from the same run:
 
@@ -100,41 +105,50 @@ Figures per corner from the same run:
 |---|---|---|---|
 | wake.dvbe_error_uv (µV) | 0.024 | 0.036 | 0.063 |
 | frontend.vn_high_uv / vn_low_uv (µV rms, .noise estimate) | 37.9 / 36.7 | 34.0 / 33.0 | 46.3 / 44.3 |
-| ota.phase_margin_deg / pm_gap_deg | 84.0 / 96.6 | 79.1 / 98.6 | 84.0 / 89.9 |
+| ota.phase_margin_deg / pm_gap_deg | 84.1 / 96.4 | 79.4 / 98.3 | 84.0 / 89.8 |
 | ota.ota_current_ua (µA) | 20.7 | 20.7 | 20.7 |
 | vcmbuf.phase_margin_deg | 87.4 | 87.3 | 87.5 |
-| sleep.idd_ua at 105 °C, macro + routed controller (µA) | 0.094 + 0.239 | 0.046 + 0.220 | 0.400 + 0.351 |
-| packet.mu_error_counts at 0 °C / 105 °C | +0.13 / −0.04 | +0.10 / −0.05 | +0.24 / +0.08 |
-| packet.mu_drift_counts | 0.17 | 0.15 | 0.16 |
-| packet.wrong_decisions at 105 °C (packets left out) | 0 (0) | 1 (2) | 0 (0) |
-| clock.gap_min_ns | 2.19 | 2.94 | 1.68 |
+| sleep.idd_ua at 105 °C, macro + routed controller (µA) | 0.094 + 0.252 | 0.046 + 0.228 | 0.400 + 0.375 |
+| packet.mu_error_counts at 0 °C / 105 °C | +0.15 / +0.00 | +0.12 / −0.06 | +0.20 / +0.06 |
+| packet.mu_drift_counts | 0.14 | 0.18 | 0.13 |
+| packet.wrong_decisions at 105 °C | 0 | 2 | 0 |
+| packet.ratio_mu_error_counts at 0 °C / 105 °C | +0.28 / +0.15 | +0.22 / +0.49 | +0.35 / +0.21 |
+| packet.ratio_mu_drift_counts | 0.13 | 0.27 | 0.13 |
+| clock.gap_min_ns, classic / ratio | 2.18 / 2.18 | 2.94 / 2.94 | 1.68 / 1.68 |
 | system.ones (transistors) / ones_model | 84 / 84 | 77 / 77 | 106 / 106 |
-| system.ones_fine_error, against the ideal model (count in 200) | 0.038 | 0.032 | 0.031 |
-| system.ones_fine_error_packet_model, with the packet errors (count in 200) | 0.036 | 0.022 | 0.008 |
-| system.active_uw, macro + routed controller (µW) | 96.95 + 1.59 | 91.16 + 1.36 | 104.27 + 2.12 |
+| system.ones_fine_error, against the ideal model (count in 200) | 0.038 | 0.031 | 0.026 |
+| system.ones_fine_error_packet_model, with the packet errors (count in 200) | 0.039 | 0.023 | 0.000 |
+| system.active_uw, macro + routed controller (µW) | 96.95 + 1.68 | 91.16 + 1.45 | 104.27 + 2.23 |
+| system_ratio.ones / ones_model, refined count against the model with the ratio packet errors | 88 / 87, 87.474 / 87.444 | | |
+| system_ratio.active_macro_uw (µW) | 96.96 | | |
 | model.reading_65 / trim_word | 485 / 16 | 483 / 13 | 487 / 20 |
-| model.untrimmed_error_c / trim_error_c (°C), nominal | 0.47 / 0.46 | 1.85 / 0.68 | 1.95 / 0.54 |
-| model.trim_error_c over 20 mismatch samples (°C) | 0.45 to 0.90 | 0.45 to 1.00 | 0.45 to 0.88 |
+| model.untrimmed_error_c / trim_error_c (°C), nominal | 0.47 / 0.47 | 1.85 / 0.68 | 2.00 / 0.54 |
+| model.trim_error_c over 20 mismatch samples (°C) | 0.41 to 0.93 | 0.51 to 1.04 | 0.39 to 0.93 |
 | model.resolution_c (°C rms, stretch) | 0.207 | 0.207 | 0.207 |
-| model.packet_mu_error_counts at 0 °C / 105 °C, nominal | +0.04 / −0.01 | +0.05 / −0.04 | +0.15 / +0.11 |
+| model.packet_mu_error_counts at 0 °C / 105 °C, nominal | +0.03 / −0.03 | +0.04 / −0.05 | +0.14 / +0.14 |
+| model.ratio_trim_error_c (°C), nominal / 20 mismatch samples | 0.28 / 0.26 to 0.77 | 0.53 / 0.36 to 0.87 | 0.40 / 0.30 to 0.73 |
+| model.ratio_resolution_c (°C rms) | 0.104 | 0.104 | 0.104 |
+| model.ratio_mu_cold / ratio_mu_hot, at the trim word | 0.375 / 0.673 | 0.376 / 0.674 | 0.375 / 0.672 |
+| model.ratio_counts_per_c | 2.90 | 2.91 | 2.90 |
 
-The flow bench gave a worst slack of 0.670 ns at the slow corner and 0.206 ns at the fast corner (both hold, 5 % derate), no routing violation and 149 cells. The logic bench gave no failure and no unknown output. The trim bench at tt gave steps of one word within 6.3 % of their mean and all in one sense. The active power holds the macro, the 1 µA bench reference and the controller's vccd power from its routed netlist of kit cells at transistor level with its wire capacitance, which benches/controller_power.sp runs beside the whole circuit, where the controller is RTL. The OTA draws 20.7 µA since its mirrors were drawn in fingers of their references' width (doc/failures/ota_mirror_model_bin.rst), which raised the active power from 89.1 to 98.5 µW at tt. The worst mismatch sample after trim is ss_cold sample 20 at 1.004 °C, just over the stretch limit of 1.0 °C (listed in signoff/pending). The crossings of the ranges are in doc/crossings.rst. Only the ota and vcmbuf rows there were run again for this change.
+The flow bench gave a worst slack of 0.538 ns at the slow corner and 0.178 ns at the fast corner (5 % derate), no routing violation and 203 cells, with the mode flop. The logic bench gave no failure and no unknown output. The trim bench at tt gave steps of one word within 9.9 % of their mean and all in one sense, against 6.3 % before the ratio gating (not traced; doc/design_review.rst, D18). The active power holds the macro, the 1 µA bench reference and the controller's vccd power from its routed netlist of kit cells at transistor level with its wire capacitance, which benches/controller_power.sp runs beside the whole circuit, where the controller is RTL. The ratio run leaves that deck out, since it holds ratio low and counts a fixed pattern, and its macro power differs from the classic run's by 0.01 µW, so a conversion takes 102.2 nJ in both balances (1036 cycles at 98.6 µW). The worst classic mismatch sample after trim is ss_cold sample 20 at 1.041 °C, just over the stretch limit of 1.0 °C (listed in signoff/pending). The crossings of the ranges are in doc/crossings.rst and were not run again for the ratio balance.
 
 ### CPU time
 
-Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 26 minutes 33 seconds, against 18 minutes 45 seconds on cb9ddf8. `make` now takes the controller through the OpenROAD flow (about 70 s), and the vcmbuf bench is new. Runs of the same commit on this machine have differed in speed by about 30 %.
+Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 43 minutes 43 seconds, and `signoff run signoff/atitherm.toml` 42 minutes (2260 s for the rows and 261 s for the faults), over the aim of 30 minutes for that configuration (signoff/pending, ci_models_minutes; doc/failures/ci_models_time.rst). The run of 58c099f, with the same figures, took 40 minutes for that configuration, and its nominal model runs took 21 to 28 % less CPU. The sign-off run of 1804f24, before the ratio balance, took 26 minutes 33 seconds in all.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | wake, frontend, ota, vcmbuf, match (30 samples at tt), logic | under 5 s each | | |
-| model, nominal | 64 s | 65 s | 66 s |
-| model, each of 20 mismatch samples | 57 to 98 s | | |
-| sleep at 105 °C | 134 s | 165 s | 125 s |
-| packet | 333 s | 307 s | 291 s |
-| clock | 289 s | 251 s | 272 s |
-| trim, five words at tt | 459 s | | |
-| system, whole circuit (CPU of its transient alone) | 660 s (487 s) | 668 s (504 s) | 642 s (480 s) |
-| flow | 122 s | | |
+| model, nominal, both balances | 149 s | 161 s | 171 s |
+| model, each of 20 mismatch samples | 131 to 167 s | 127 to 152 s | 123 to 163 s |
+| sleep at 105 °C | 173 s | 161 s | 166 s |
+| packet, both balances | 550 s | 548 s | 525 s |
+| clock, both balances | 560 s | 398 s | 444 s |
+| trim, five words at tt | 341 s | | |
+| system, whole circuit (CPU of its transient alone) | 743 s (512 s) | 742 s (524 s) | 703 s (492 s) |
+| system_ratio, whole circuit at tt (CPU of its transient alone) | 721 s (507 s) | | |
+| flow | 157 s | | |
 
 ## Versions
 
@@ -156,8 +170,8 @@ ahead of every sign-off run. The results below were made with these:
 
 ## Documents
 
-- doc/datasheet.rst: the reference manual of the macro, with its electrical characteristics and curves from a sign-off run
-- doc/model.rst: the error-and-noise model, the trim procedure and the firmware map
+- doc/datasheet.rst: the reference manual of the macro, with its pins, both balances, electrical characteristics and curves from a sign-off run
+- doc/model.rst: the error-and-noise model in both balances, the trim procedure and the firmware map
 - doc/design_review.rst: faults found in the plan and in the review of the first landing, their fixes and the runs that cover them
 - doc/core_layout.rst: the drawn core, its floorplan, centroid orders and port labels
 - doc/crossings.rst: figures of every block's shortest bench at the crossings of the ranges
