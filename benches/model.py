@@ -136,6 +136,18 @@ def ratio_figures(part, word, sample):
             "counts_per_c": sensor.DECISIONS * (mu_ends[1] - mu_ends[0]) / (sensor.HOT - sensor.COLD)}
 
 
+def emit_packets(packets, prefix):
+    """The converter deck's figures of one balance at both ends, under the balance's prefix."""
+    for end in ENDS:
+        emit(f"{prefix}packet_error_up_mv_{end}", packets[end]["error_up"] * 1e3)
+        emit(f"{prefix}packet_error_down_mv_{end}", packets[end]["error_down"] * 1e3)
+        emit(f"{prefix}packet_mu_error_counts_{end}", packets[end]["mu_error_counts"])
+        emit(f"{prefix}first_bit_{end}", packets[end]["first_bit"])
+        emit(f"{prefix}wrong_decisions_{end}", packets[end]["wrong_decisions"])
+        emit(f"{prefix}packets_left_out_{end}", packets[end]["packets_left_out"])
+        emit(f"{prefix}packet_leak_ppm_{end}", packets[end]["leak"] * 1e6)
+
+
 def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
@@ -181,14 +193,7 @@ def main():
         emit("resolution_c", resolution)
     emit("reading_65", reading)
     emit("untrimmed_error_c", untrimmed)
-    for end in ENDS:
-        emit(f"packet_error_up_mv_{end}", packets[CLASSIC][end]["error_up"] * 1e3)
-        emit(f"packet_error_down_mv_{end}", packets[CLASSIC][end]["error_down"] * 1e3)
-        emit(f"packet_mu_error_counts_{end}", packets[CLASSIC][end]["mu_error_counts"])
-        emit(f"first_bit_{end}", packets[CLASSIC][end]["first_bit"])
-        emit(f"wrong_decisions_{end}", packets[CLASSIC][end]["wrong_decisions"])
-        emit(f"packets_left_out_{end}", packets[CLASSIC][end]["packets_left_out"])
-        emit(f"packet_leak_ppm_{end}", packets[CLASSIC][end]["leak"] * 1e6)
+    emit_packets(packets[CLASSIC], "")
     for index, end in enumerate(ENDS):
         temperature = ENDS[end]
         emit(f"gain_{end}", part.gain[index])
@@ -205,14 +210,8 @@ def main():
     for end in ENDS:
         emit(f"ratio_mu_{end}", ratio["mu"][end])
     emit("ratio_counts_per_c", ratio["counts_per_c"])
+    emit_packets(packets[RATIO], "ratio_")
     for end in ENDS:
-        emit(f"ratio_packet_error_up_mv_{end}", packets[RATIO][end]["error_up"] * 1e3)
-        emit(f"ratio_packet_error_down_mv_{end}", packets[RATIO][end]["error_down"] * 1e3)
-        emit(f"ratio_packet_mu_error_counts_{end}", packets[RATIO][end]["mu_error_counts"])
-        emit(f"ratio_first_bit_{end}", packets[RATIO][end]["first_bit"])
-        emit(f"ratio_wrong_decisions_{end}", packets[RATIO][end]["wrong_decisions"])
-        emit(f"ratio_packets_left_out_{end}", packets[RATIO][end]["packets_left_out"])
-        emit(f"ratio_packet_leak_ppm_{end}", packets[RATIO][end]["leak"] * 1e6)
         emit(f"ratio_sample_noise_estimate_uv_{end}", float(sensor.sample_noise(part, ENDS[end], RATIO)) * 1e6)
     emit("cpu_s", cpu)
     return 0
