@@ -339,7 +339,7 @@ Findings while building the ratio mode
    * - D17
      - The models configuration took 40 minutes on 8 cores in the run of 58c099f, against an aim of 30. The ratio balance doubles the model bench's converter transient in each of its 63 runs and adds transients to the packet and clock benches and a whole-circuit run at tt.
      - Two larger time steps in the converter deck moved its μ error by 0.15 to 0.25 count and were rejected; the own rows of the longest runs come first, and the ratio system run leaves out the controller's power deck (doc/failures/ci_models_time.rst).
-     - Sign-off run of 88c9ca0 with both changes: 2260 s for the rows and 261 s for the faults, 42 minutes, on a machine whose nominal model runs took 27 to 38 % more CPU than in the run of 58c099f, with the same figures. The aim stays open (signoff/pending, ci_models_minutes).
+     - Sign-off run of 88c9ca0 with both changes: 2260 s for the rows and 261 s for the faults, 42 minutes, on a machine whose nominal model runs took 27 to 38 % more CPU than in the run of 58c099f, with the same figures. The run of fd5b073, with the same figures, took 37.5 minutes. The aim stays open (signoff/pending, ci_models_minutes).
    * - D18
      - trim_step_spread rose from 6.3 % in the sign-off run of 1804f24 to 9.9 % with the ratio gating, and the worst classic mismatch sample after trim from 1.004 to 1.041 °C (ss_cold sample 20). The nominal classic packet errors moved by up to 0.03 count of 1024.
      - None. Both rows stay met; the cause of the rise was not traced.

@@ -38,6 +38,9 @@ header and netlists, in scratch folders:
    against 117, 117 and 123 s in the run of 58c099f, with the same figures, and the clock bench's last two runs still formed the tail
    (ss_cold and ff_hot from 1763 and 1814 s to 2258 s).
 
+A later run on a clean clone of fd5b073, with the same benches and figures, took 2006 s for
+the rows and 243 s for the faults, 37.5 minutes, the best so far.
+
 What would bring the run under 30 minutes takes accuracy from the model: fewer packets per
 converter transient, or one transient shared by both balances with half the packets of each.
 Neither was made. The item stays open in signoff/pending (ci_models_minutes) with the figure

@@ -135,7 +135,7 @@ The flow bench gave a worst slack of 0.538 ns at the slow corner and 0.178 ns at
 
 ### CPU time
 
-Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 43 minutes 43 seconds, and `signoff run signoff/atitherm.toml` 42 minutes (2260 s for the rows and 261 s for the faults), over the aim of 30 minutes for that configuration (signoff/pending, ci_models_minutes; doc/failures/ci_models_time.rst). The run of 58c099f, with the same figures, took 40 minutes for that configuration, and its nominal model runs took 21 to 28 % less CPU. The sign-off run of 1804f24, before the ratio balance, took 26 minutes 33 seconds in all.
+Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 43 minutes 43 seconds, and `signoff run signoff/atitherm.toml` 42 minutes (2260 s for the rows and 261 s for the faults), over the aim of 30 minutes for that configuration (signoff/pending, ci_models_minutes; doc/failures/ci_models_time.rst). The run of 58c099f, with the same figures, took 40 minutes for that configuration, and its nominal model runs took 21 to 28 % less CPU. A last run on a clean clone of fd5b073, which only gathers the model bench's printing of both balances into one function, gave the same spec/table.md and took 39 minutes in all, 37.5 minutes (2006 s for the rows and 243 s for the faults) for that configuration. The sign-off run of 1804f24, before the ratio balance, took 26 minutes 33 seconds in all.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
