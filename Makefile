@@ -55,11 +55,14 @@ $(BUILD)/ctrl/atitherm_ctrl.json: $(CTRL_ROUTED)/6_final.v
 $(BUILD)/ctrl/atitherm_ctrl.spice: $(BUILD)/ctrl/atitherm_ctrl.json tools/ctrl_spice.py spice/atitherm_ctrl_cosim.spice
 	python3 tools/ctrl_spice.py $< $(SC_SPICE) spice/atitherm_ctrl_cosim.spice $@ --spef $(CTRL_ROUTED)/6_final.spef
 
-layout: $(BUILD)/layout/atitherm_core.gds
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
 
 # magic keeps going after a script error, so a missing gds is the only sign of one
-$(BUILD)/layout/atitherm_core.gds: layout/atitherm_core.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	@rm -f $@
+	@mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 

@@ -136,5 +136,5 @@ The planted fault ``tests/faults/core_ring_pnp_open.patch`` leaves out the botto
 strap of the array, so one ring pnp floats. LVS must fail on it, and the ``[[fault]]``
 entry of ``signoff/atitherm_core.toml`` checks that it does.
 
-``tools/plot_core_layout.py`` renders the layout above from the GDS with KLayout's
-Python module (``$PYTHON_EXE tools/plot_core_layout.py`` after ``make layout``).
+``tools/plot_layout.py`` renders the layout above from the GDS with KLayout's
+Python module (``$PYTHON_EXE tools/plot_layout.py atitherm_core`` after ``make layout``).
