@@ -10,20 +10,19 @@ from measure import model as measure
 from measure.frontend import integrated_noise
 from measure.wrdata import MeasureError, emit, read_table
 from model import sensor
-from model.loop import CLASSIC, RATIO, check_mode
+from model.loop import CLASSIC, RATIO
 from model.trim import READ_WORD, TRIM_TEMPERATURE, TrimReadingError, pick_word
 
 ROOT = Path.cwd()
 ENDS = {"cold": sensor.COLD, "hot": sensor.HOT}
-# the transient ends after the reset cycle, one skipped cycle and twelve counted packets
-STOP = "16.1u"
+# one transient of both balances: the classic reset, one skipped cycle and six counted packets
+# up to the split, then the ratio reset, one skipped cycle and six more
+STOP = "19.1u"
+WINDOWS = {CLASSIC: (0.0, 10.3e-6), RATIO: (10.3e-6, 19.1e-6)}
 SWEEP = np.round(np.arange(0.0, 105.0 + 1e-9, 0.05), 2)
 NOISE_SEED = 6510
 READING_DRAW, UNTRIMMED_DRAW, TRIMMED_DRAW, RATIO_DRAW = 1, 2, 3, 4
 PACKET_COLUMNS = ["time", "v(clk)", "v(bit)", "v(rst_int)", "v(xdut.nint)", "v(xdut.vcm)"]
-# deck of each balance, its dc sweep and the stem of its two transients
-CONVERTER = {CLASSIC: ("model_converter", "model_converter_dc", "model_packets"),
-             RATIO: ("model_converter_ratio", "model_ratio_dc", "model_ratio_packets")}
 
 
 def environment():
@@ -63,25 +62,29 @@ def ota_gain(settings, folder):
     return dict(zip(ENDS, gains))
 
 
-def converter(settings, folder, capacitor_sets, gains, mode=CLASSIC):
-    """Packet errors and the reset decision of one balance at both ends of the range, on the
+def converter(settings, folder, capacitor_sets, gains):
+    """Packet errors and the reset decision of both balances at both ends of the range, on the
     macro's own front end."""
-    deck, sweep, packets = CONVERTER[check_mode(mode)]
-    simulate(settings, folder, deck)
-    own = read_table(folder / f"{sweep}.txt", ["temp-sweep", "v(xdut.vbeh)", "v(xdut.vbel)"])
+    simulate(settings, folder, "model_converter")
+    own = read_table(folder / "model_converter_dc.txt", ["temp-sweep", "v(xdut.vbeh)", "v(xdut.vbel)"])
     if not np.allclose(own["temp-sweep"], list(ENDS.values())):
         raise MeasureError(f"the macro's dc sweep ran at {own['temp-sweep']} °C")
-    results = {}
+    results = {CLASSIC: {}, RATIO: {}}
     for index, (end, temperature) in enumerate(ENDS.items()):
-        table = read_table(folder / f"{packets}_{end}.txt", PACKET_COLUMNS)
+        run = read_table(folder / f"model_packets_{end}.txt", PACKET_COLUMNS)
         values = capacitor_sets[temperature]
         vbe_high = float(own["v(xdut.vbeh)"][index])
         delta_vbe = vbe_high - float(own["v(xdut.vbel)"][index])
         keep = sensor.transfer_pole(values["cv"], values["cd"], values["ct"], values["cint"], gains[end])
-        up, down, counts, left_out = measure.packet_errors(table, vbe_high, delta_vbe, values, keep, mode)
-        results[end] = {"error_up": up, "error_down": down, "mu_error_counts": counts, "packets_left_out": left_out,
-                        "first_bit": measure.first_bit(table), "wrong_decisions": measure.wrong_decisions(table),
-                        "leak": measure.packet_leak(table, vbe_high, delta_vbe, values, mode)}
+        for mode, window in WINDOWS.items():
+            table = measure.balance_window(run, *window)
+            up, down, counts, left_out = measure.packet_errors(table, vbe_high, delta_vbe, values, keep, mode)
+            spread_up, spread_down = measure.packet_spread(table, vbe_high, delta_vbe, values, keep, mode)
+            results[mode][end] = {
+                "error_up": up, "error_down": down, "mu_error_counts": counts, "packets_left_out": left_out,
+                "spread_up": spread_up, "spread_down": spread_down,
+                "first_bit": measure.first_bit(table), "wrong_decisions": measure.wrong_decisions(table),
+                "leak": measure.packet_leak(table, vbe_high, delta_vbe, values, mode)}
     return results
 
 
@@ -91,7 +94,7 @@ def block_values(settings, folder):
     mims = capacitors.converter_mims(Path(settings["netlist"]).read_text())
     found = capacitors.measure(mims, f".include {settings['header']}", folder, list(ENDS.values()))
     capacitor_sets = {temperature: capacitors.sets(values) for temperature, values in found.items()}
-    packets = {mode: converter(settings, folder, capacitor_sets, gains, mode) for mode in (CLASSIC, RATIO)}
+    packets = converter(settings, folder, capacitor_sets, gains)
 
     # the kit's MIM has no temperature coefficient worth keeping, so the model takes the mean
     mean = {role: float(np.mean([found_set[role] for found_set in capacitor_sets.values()]))
@@ -141,6 +144,8 @@ def emit_packets(packets, prefix):
     for end in ENDS:
         emit(f"{prefix}packet_error_up_mv_{end}", packets[end]["error_up"] * 1e3)
         emit(f"{prefix}packet_error_down_mv_{end}", packets[end]["error_down"] * 1e3)
+        emit(f"{prefix}packet_spread_up_mv_{end}", packets[end]["spread_up"] * 1e3)
+        emit(f"{prefix}packet_spread_down_mv_{end}", packets[end]["spread_down"] * 1e3)
         emit(f"{prefix}packet_mu_error_counts_{end}", packets[end]["mu_error_counts"])
         emit(f"{prefix}first_bit_{end}", packets[end]["first_bit"])
         emit(f"{prefix}wrong_decisions_{end}", packets[end]["wrong_decisions"])

@@ -1,4 +1,4 @@
-* atitherm converter packets for the error model, macro enabled from the start, at {corner}
+* atitherm converter packets of both balances for the error model, macro enabled from the start, at {corner}
 .include {header}
 .include {netlist}
 .include {root}/spice/atitherm_macro.spice
@@ -11,16 +11,18 @@ vref vref 0 {vdd}
 iref vref ibias 1u
 
 * clock through 1k with 2 ns edges; en high and boost low throughout, so the run starts
-* from the operating point; rst_int for one cycle after the first rising edge but one
+* from the operating point; rst_int for one cycle after the first rising edge but one, and
+* again with ratio after the seven cycles of the classic packets
 .param tclk=1u tedge=2n tdly=2n
-.param treset={{1.5*tclk+tdly}}
+.param treset={{1.5*tclk+tdly}} tratio={{10.5*tclk+tdly}}
 vclk clk_src 0 pulse(0 {vdd} {{0.5*tclk}} {{tedge}} {{tedge}} {{0.5*tclk-tedge}} {{tclk}})
 rclk clk_src clk 1k
 ven en_src 0 {vdd}
 ren en_src en 1k
 vboost boost_src 0 0
 rboost boost_src boost 1k
-vrst rst_src 0 pwl(0 0 {{treset}} 0 {{treset+tedge}} {vdd} {{treset+tclk}} {vdd} {{treset+tclk+tedge}} 0)
+vrst rst_src 0 pwl(0 0 {{treset}} 0 {{treset+tedge}} {vdd} {{treset+tclk}} {vdd} {{treset+tclk+tedge}} 0
++ {{tratio}} 0 {{tratio+tedge}} {vdd} {{tratio+tclk}} {vdd} {{tratio+tclk+tedge}} 0)
 rrst rst_src rst_int 1k
 cbit bit 0 20f
 
@@ -33,8 +35,8 @@ rtrim2 trim_low trim2 1k
 rtrim3 trim_low trim3 1k
 rtrim4 trim_high trim4 1k
 
-* classic balance
-vratio ratio_src 0 0
+* classic balance, then ratio from the second reset
+vratio ratio_src 0 pwl(0 0 {{tratio}} 0 {{tratio+tedge}} {vdd})
 rratio ratio_src ratio 1k
 
 .control

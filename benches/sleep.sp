@@ -2,7 +2,7 @@
 .include ../spice/atitherm_macro.spice
 .include ../build/ctrl/atitherm_ctrl.spice
 
-xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit mode atitherm_macro
+xdut vdda 0 ibias clk en boost rst_int trim0 trim1 trim2 trim3 trim4 bit ratio_macro atitherm_macro
 xctrl vccd 0 clk rst_n start ratio bit en boost rst_int mode done busy
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 atitherm_ctrl
 
@@ -26,9 +26,14 @@ rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
 
-* classic balance
+* classic balance at the controller's pin
 vratio ratio_src 0 0
 rratio ratio_src ratio 1k
+
+* the macro's balance pin, low and then high from 11.2 us: the mode flop holds high after a
+* ratio conversion, which a short run can't reach, so a bench source stands in for it
+vmode mode_src 0 pwl(0 0 11.2u 0 11.201u {vdd})
+rmode mode_src ratio_macro 1k
 
 * wire loads on the controller's outputs to the system
 cmode mode 0 5f
@@ -51,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save time i(vdda) i(vccd) i(vref) en
-tran 20n 16u
+tran 20n 20u
 wrdata sleep_supply.txt i(vdda) i(vccd) i(vref) v(en)
 rusage all
 .endc

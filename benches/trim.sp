@@ -8,7 +8,7 @@ set wr_vecnames
 option numdgt=10
 save v(clk) v(bit) v(rst_int) v(xdut.nint) v(xdut.vcm) v(vbeh_ref) v(vbel_ref)
 
-foreach word 0 15 16 17 31
+foreach word 0 14 16 18 31
   alterparam trim=$word
   reset
   tran 2n 38u

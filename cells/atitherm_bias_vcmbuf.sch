@@ -16,6 +16,9 @@ the dominant pole of the buffer} 2600 60 0 0 0.2 0.2 {}
 T {unity-gain buffer, 8 uA from nb,
 so the switched load sees a low
 impedance in both phases} 2140 200 0 0 0.2 0.2 {}
+T {tail in eight 2 um fingers, the
+width of the ibias reference, so
+both take one model bin} 2260 130 0 0 0.2 0.2 {}
 T {mirror gate to vdda
 when off} 1960 -290 0 0 0.2 0.2 {}
 T {inverting input on its own pin,
@@ -103,6 +106,9 @@ C {devices/lab_wire.sym} 2040 -60 0 0 {name=l44 lab=xvcm}
 T {unity-gain buffer, 8 uA from nb,
 so the switched load sees a low
 impedance in both phases} 2140 200 0 0 0.2 0.2 {}
+T {tail in eight 2 um fingers, the
+width of the ibias reference, so
+both take one model bin} 2260 130 0 0 0.2 0.2 {}
 T {mirror gate to vdda
 when off} 1960 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2080 -140 0 0 {name=MPbufup body=vdda L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -111,7 +117,7 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2200 -140 0 1 {name=MPbufd body=vdda L=1 W=8
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2300 -140 0 0 {name=MPbufo body=vdda L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2160 0 0 0 {name=MNbufp body=vss L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2340 0 0 1 {name=MNbufn body=vss L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2230 140 0 0 {name=MNbuft body=vss L=8 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=33.16 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2230 140 0 0 {name=MNbuft body=vss L=8 W=16 nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2210 140 0 0 {name=l46 lab=nb}
 C {devices/capa.sym} 2040 140 0 0 {name=Cw_vdiv m=1 value=3f}
 C {devices/lab_pin.sym} 2040 170 0 0 {name=l47 lab=vss}

@@ -13,6 +13,9 @@ SMOOTH_KNOT_SPACING = 15.0
 # the macro is enabled from the operating point, so only the cycle after the reset is left out;
 # on the packet bench's runs the four packets it skips after its wake matched the later ones
 SKIP = 1
+# counted packets of each balance in the converter transient, and the states that bound them
+PACKETS = 6
+STATES = PACKETS + 1
 
 
 def front_end_sweep(table):
@@ -39,7 +42,7 @@ def packet_errors(table, vbe_high, delta_vbe, capacitors, keep, mode=0):
     the packet of a bit of 1 carries the ΔVBE packet too, and its ideal step is the
     difference of the two.
     """
-    state, bits = packet_states(table, SKIP)
+    state, bits = packet_states(table, SKIP, STATES)
     ideal_up, ideal_down, mu_ideal = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM, mode)
     kept = in_range(state, ideal_up, ideal_down)
     steps = state[1:] - keep * state[:-1]
@@ -47,12 +50,38 @@ def packet_errors(table, vbe_high, delta_vbe, capacitors, keep, mode=0):
     return up - ideal_up, down - ideal_down, COUNTS * (mu - mu_ideal), int(np.count_nonzero(~kept))
 
 
+def packet_spread(table, vbe_high, delta_vbe, capacitors, keep, mode=0):
+    """Standard error of the mean step error of each packet type, in volts.
+
+    A type seen only once has no spread of its own, so the other type's stands for it.
+    """
+    state, bits = packet_states(table, SKIP, STATES)
+    kept = in_range(state, *ideal_mu(capacitors, vbe_high, delta_vbe, TRIM, mode)[:2])
+    steps = (state[1:] - keep * state[:-1])[kept]
+    bits = bits[kept]
+    errors = {kind: steps[bits == kind] for kind in (0, 1)}
+    spread = {kind: float(np.std(found, ddof=1) / np.sqrt(found.size)) for kind, found in errors.items()
+              if found.size > 1}
+    if not spread:
+        raise MeasureError("no packet type was seen twice")
+    return spread.get(0, max(spread.values())), spread.get(1, max(spread.values()))
+
+
+def balance_window(table, start, stop):
+    """The rows of a transient between start and stop, for a run that holds both balances."""
+    time = table["time"]
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the run {time[0]:g}..{time[-1]:g} s does not hold {start:g}..{stop:g} s")
+    inside = (time >= start) & (time <= stop)
+    return {name: values[inside] for name, values in table.items()}
+
+
 def packet_leak(table, vbe_high, delta_vbe, capacitors, mode=0):
     """Share of the state lost in one transfer, fitted to the packets of a transient.
 
     Each step is taken as its type's own step less the leak times the state before it.
     """
-    state, bits = packet_states(table, SKIP)
+    state, bits = packet_states(table, SKIP, STATES)
     ideal_up, ideal_down, _ = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM, mode)
     kept = in_range(state, ideal_up, ideal_down)
     before, bits, steps = state[:-1][kept], bits[kept], np.diff(state)[kept]
@@ -65,7 +94,7 @@ def packet_leak(table, vbe_high, delta_vbe, capacitors, mode=0):
 
 def wrong_decisions(table):
     """Decisions against the sign of the state that they were taken on, beyond the margin."""
-    return packet.wrong_decisions(*packet_states(table, SKIP))
+    return packet.wrong_decisions(*packet_states(table, SKIP, STATES))
 
 
 def first_bit(table):

@@ -20,7 +20,7 @@ RUNS = {"cold": 0.0, "hot": 105.0}
 MODES = {0: "", 1: "ratio_"}
 
 
-def packet_states(table, skip=SKIP):
+def packet_states(table, skip=SKIP, least=10):
     """Integrator state before each packet, and the decision that selected each packet.
 
     The state is read just before each falling clock edge, at the end of phase 2 while the
@@ -32,7 +32,7 @@ def packet_states(table, skip=SKIP):
     reset = reset_end(time, table["v(rst_int)"], half)
     falls = crossings(time, table["v(clk)"], half, rising=False)
     falls = falls[falls > reset][skip:]
-    if falls.size < 10:
+    if falls.size < least:
         raise MeasureError(f"only {falls.size} clock cycles after the reset")
     state = np.interp(falls - BEFORE_FALL, time, table["v(xdut.nint)"] - table["v(xdut.vcm)"])
     rises = crossings(time, table["v(clk)"], half)

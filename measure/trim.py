@@ -6,7 +6,9 @@ import numpy as np
 from measure.packet import COLUMNS, COUNTS, converter_values, figures
 from measure.wrdata import MeasureError, emit, read_table, run_folder
 
-WORDS = (0, 15, 16, 17, 31)
+# every step spans two words or more: at the bench's 2 ns step a one-word step of about
+# 0.5 count is resolved only to 15 to 20 %, and 14 to 16 still holds the carry into bit 4
+WORDS = (0, 14, 16, 18, 31)
 
 
 def trim_steps(words, mus):

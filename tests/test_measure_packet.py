@@ -218,8 +218,10 @@ def test_capacitor_of_no_known_role_fails():
 
 
 def test_trim_steps_per_word():
-    steps = trim.trim_steps([0, 15, 16, 17, 31], [0.50, 0.485, 0.484, 0.483, 0.469])
+    steps = trim.trim_steps([0, 14, 16, 18, 31], [0.50, 0.486, 0.484, 0.482, 0.469])
     assert steps == pytest.approx(1024 * np.array([-0.001, -0.001, -0.001, -0.001]))
+    uneven = trim.trim_steps([0, 14, 16, 18, 31], [0.50, 0.486, 0.483, 0.482, 0.469])
+    assert uneven == pytest.approx(1024 * np.array([-0.001, -0.0015, -0.0005, -0.001]))
 
 
 def test_trim_step_spread_and_reversal():

@@ -205,3 +205,38 @@ def test_a_larger_ratio_delta_vbe_packet_reads_positive_and_a_larger_bit_one_ste
 def test_packets_of_a_garbled_mode_fail(mode):
     with pytest.raises(MeasureError):
         model.packet_errors(converter_table(RATIO_UP, RATIO_DOWN), VBE_HIGH, DELTA_VBE, CAPACITORS, 1.0, mode=mode)
+
+
+def test_window_keeps_the_rows_between_its_ends():
+    table = converter_table(UP, DOWN)
+    window = model.balance_window(table, 3e-6, 10e-6)
+    assert window["time"][0] == pytest.approx(3e-6)
+    assert window["time"][-1] == pytest.approx(10e-6)
+    assert set(window) == set(table)
+
+
+def test_window_beyond_the_run_fails():
+    with pytest.raises(MeasureError):
+        model.balance_window(converter_table(UP, DOWN, cycles=8), 3e-6, 20e-6)
+
+
+def test_spread_of_ideal_packets_is_zero_and_of_scattered_ones_their_standard_error():
+    table = converter_table(UP, DOWN)
+    assert model.packet_spread(table, VBE_HIGH, DELTA_VBE, CAPACITORS, 1.0) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+    state, bits = packet.packet_states(table, model.SKIP, model.STATES)
+    steps = np.diff(state)
+    scatter = np.where(np.arange(steps.size) % 2 == 0, 1e-4, -1e-4)
+    noisy = dict(table)
+    time = noisy["time"]
+    falls = PERIOD * np.arange(4, 29)
+    after = np.cumsum(np.concatenate([[0.0], scatter]))
+    shift = np.zeros_like(time)
+    for k in range(1, after.size):
+        shift[time >= falls[model.SKIP + k - 1] + PERIOD / 2 + 100e-9] = after[k]
+    noisy["v(xdut.nint)"] = table["v(xdut.nint)"] + shift
+    up, down = model.packet_spread(noisy, VBE_HIGH, DELTA_VBE, CAPACITORS, 1.0)
+    for kind, found in ((0, up), (1, down)):
+        errors = scatter[bits == kind]
+        assert found == pytest.approx(np.std(errors, ddof=1) / np.sqrt(errors.size), rel=1e-3)
+        assert found > 1e-5
