@@ -12,8 +12,9 @@ all: netlists rtl ctrl layout
 
 netlists: $(NETLISTS)
 
-# xschem wants a writable ~/.xschem, even with an empty HOME
-$(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+# xschem wants a writable ~/.xschem, even with an empty HOME; a parent's netlist holds its
+# slices' subcircuits, so every netlist follows every schematic
+$(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*.sch)
 	@mkdir -p $(BUILD)/cells $${HOME:-/tmp}/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'set top_is_subckt 1; set undo_type memory' \
