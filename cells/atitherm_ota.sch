@@ -12,7 +12,10 @@ T {source gates to vdda
 when off} 160 -250 0 0 0.2 0.2 {}
 T {2 uA into the tail
 reference, two 2 um fingers} 330 -250 0 0 0.2 0.2 {}
-T {tail reference diode} 220 360 0 0 0.2 0.2 {}
+T {tail reference diode, two units of
+MN5's 1 um width: the kit's models
+bin by finger width and shift their
+corners with the whole device} -80 330 0 0 0.2 0.2 {}
 T {tail gates to
 vss when off} 440 350 0 0 0.2 0.2 {}
 T {1 uA into the vcn diode} 640 -250 0 0 0.2 0.2 {}
@@ -37,7 +40,7 @@ T {lvt cascodes, gate from 0.66 V
 (ss_cold) to 1.05 V (ff_hot)} 1950 -50 0 0 0.2 0.2 {}
 T {lvt and wide for tail
 headroom at ss_cold} 1680 -150 0 0 0.2 0.2 {}
-T {10 uA tail, five 2 um
+T {10 uA tail, ten 1 um
 fingers like the reference} 1740 120 0 0 0.2 0.2 {}
 T {mirror cascodes} 2000 195 0 0 0.2 0.2 {}
 T {wide-swing mirror, long
@@ -59,7 +62,6 @@ N 20 -220 20 -160 {lab=iota}
 N 20 -220 140 -220 {lab=iota}
 N 140 -270 140 -220 {lab=iota}
 N 140 -330 140 -400 {lab=vdda}
-N -100 -160 -100 -130 {lab=iota}
 N 300 -330 300 -400 {lab=vdda}
 N 300 -270 300 200 {lab=vbn}
 N 300 200 300 270 {lab=vbn}
@@ -70,8 +72,13 @@ N 300 200 420 200 {lab=vbn}
 N 420 200 480 200 {lab=vbn}
 N 480 200 540 200 {lab=vbn}
 N 420 200 420 270 {lab=vbn}
-N 480 200 480 230 {lab=vbn}
 N 300 330 300 500 {lab=vss}
+N 180 270 180 200 {lab=vbn}
+N 180 200 240 200 {lab=vbn}
+N 180 330 180 500 {lab=vss}
+N 140 300 120 300 {lab=vbn}
+N 120 300 120 200 {lab=vbn}
+N 120 200 180 200 {lab=vbn}
 N 420 330 420 500 {lab=vss}
 N 620 -330 620 -400 {lab=vdda}
 N 620 -270 620 200 {lab=vcn}
@@ -85,7 +92,6 @@ N 850 200 910 200 {lab=vcn}
 N 910 200 950 200 {lab=vcn}
 N 740 200 740 270 {lab=vcn}
 N 850 200 850 270 {lab=vcn}
-N 910 200 910 230 {lab=vcn}
 N 620 330 620 500 {lab=vss}
 N 740 330 740 500 {lab=vss}
 N 850 330 850 500 {lab=vss}
@@ -105,41 +111,30 @@ N 1220 -120 1300 -120 {lab=vcp}
 N 1300 -120 1360 -120 {lab=vcp}
 N 1220 -170 1220 -120 {lab=vcp}
 N 1220 -230 1220 -400 {lab=vdda}
-N 1300 -120 1300 -90 {lab=vcp}
 N 1520 -330 1520 -400 {lab=vdda}
 N 1520 -270 1520 -200 {lab=f1}
 N 1520 -200 1520 -130 {lab=f1}
-N 1440 -200 1520 -200 {lab=f1}
 N 1520 -200 1640 -200 {lab=f1}
 N 1640 -200 1640 -70 {lab=f1}
-N 1440 -200 1440 -170 {lab=f1}
 N 1920 -330 1920 -400 {lab=vdda}
 N 1920 -270 1920 -200 {lab=f2}
 N 1920 -200 1920 -130 {lab=f2}
 N 1800 -200 1920 -200 {lab=f2}
-N 1920 -200 2000 -200 {lab=f2}
 N 1800 -200 1800 -70 {lab=f2}
-N 2000 -200 2000 -170 {lab=f2}
 N 1640 -10 1640 20 {lab=tail}
 N 1800 -10 1800 20 {lab=tail}
 N 1640 20 1720 20 {lab=tail}
 N 1720 20 1800 20 {lab=tail}
-N 1800 20 1860 20 {lab=tail}
 N 1720 20 1720 60 {lab=tail}
-N 1860 20 1860 40 {lab=tail}
 N 1720 120 1720 500 {lab=vss}
 N 1520 -70 1520 100 {lab=m1}
 N 1520 100 1520 170 {lab=m1}
 N 1520 100 1580 100 {lab=m1}
-N 1580 100 1640 100 {lab=m1}
 N 1580 100 1580 380 {lab=m1}
-N 1640 100 1640 130 {lab=m1}
 N 1560 380 1580 380 {lab=m1}
 N 1580 380 1880 380 {lab=m1}
 N 1520 230 1520 290 {lab=s1}
 N 1520 290 1520 350 {lab=s1}
-N 1440 290 1520 290 {lab=s1}
-N 1440 290 1440 310 {lab=s1}
 N 1520 410 1520 500 {lab=vss}
 N 1920 -70 1920 50 {lab=out}
 N 1920 50 1920 170 {lab=out}
@@ -149,12 +144,8 @@ N 2500 50 2600 50 {lab=out}
 N 2100 50 2100 80 {lab=out}
 N 2100 140 2100 170 {lab=outz}
 N 2100 230 2100 500 {lab=vss}
-N 2500 50 2500 80 {lab=out}
-N 2500 140 2500 500 {lab=vss}
 N 1920 230 1920 290 {lab=s2}
 N 1920 290 1920 350 {lab=s2}
-N 1920 290 2000 290 {lab=s2}
-N 2000 290 2000 310 {lab=s2}
 N 1920 410 1920 500 {lab=vss}
 C {devices/iopin.sym} -300 -400 0 1 {name=p1 lab=vdda}
 C {devices/iopin.sym} -300 500 0 1 {name=p2 lab=vss}
@@ -167,15 +158,12 @@ C {devices/opin.sym} 2600 50 0 0 {name=p8 lab=out}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -300 0 0 {name=MP0 L=4 W=2 body=vdda nf=1 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 120 -300 0 0 {name=MP8 L=0.15 W=0.5 body=vdda nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -300 0 0 {name=l1 lab=en}
-C {devices/capa.sym} -100 -100 0 0 {name=Cw_iota m=1 value=5f}
-C {devices/lab_pin.sym} -100 -70 0 0 {name=l2 lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 280 -300 0 0 {name=MP3 L=4 W=4 body=vdda nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -300 0 0 {name=l3 lab=iota}
-C {sky130_fd_pr/nfet3_01v8.sym} 280 300 0 0 {name=MN3 L=2 W=2 body=vss nf=1 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 280 300 0 0 {name=MN3A L=2 W=1 body=vss nf=1 mult=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 160 300 0 0 {name=MN3B L=2 W=1 body=vss nf=1 mult=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 400 300 0 0 {name=MN10 L=0.15 W=0.5 body=vss nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l4 lab=enb}
-C {devices/capa.sym} 480 260 0 0 {name=Cw_vbn m=1 value=5f}
-C {devices/lab_pin.sym} 480 290 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l6 lab=vbn}
 C {sky130_fd_pr/pfet3_01v8.sym} 600 -300 0 0 {name=MP4 L=4 W=2 body=vdda nf=1 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l7 lab=iota}
@@ -183,8 +171,6 @@ C {sky130_fd_pr/nfet3_01v8.sym} 600 300 0 0 {name=MN4 L=4 W=0.5 body=vss nf=1 mu
 C {sky130_fd_pr/nfet3_01v8.sym} 720 300 0 0 {name=MN11 L=0.15 W=0.5 body=vss nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l8 lab=enb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 300 0 0 {name=CBN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/capa.sym} 910 260 0 0 {name=Cw_vcn m=1 value=3f}
-C {devices/lab_pin.sym} 910 290 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 950 200 0 1 {name=l10 lab=vcn}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1000 -300 0 0 {name=MP5 L=4 W=0.5 body=vdda nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1000 300 0 0 {name=MN5 L=2 W=1 body=vss nf=1 mult=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -192,25 +178,17 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l11 lab=vbn}
 C {sky130_fd_pr/pfet3_01v8.sym} 1120 -300 0 0 {name=MP9 L=0.15 W=0.5 body=vdda nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -300 0 0 {name=l12 lab=en}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 -200 2 0 {name=CBP model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/capa.sym} 1300 -60 0 0 {name=Cw_vcp m=1 value=3f}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 1360 -120 0 1 {name=l14 lab=vcp}
 C {sky130_fd_pr/pfet3_01v8.sym} 1500 -300 0 0 {name=MP1 L=4 W=16 body=vdda nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l15 lab=iota}
 C {sky130_fd_pr/pfet3_01v8.sym} 1900 -300 0 0 {name=MP2 L=4 W=16 body=vdda nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 -300 0 0 {name=l16 lab=iota}
-C {devices/capa.sym} 1440 -140 0 0 {name=Cw_f1 m=1 value=4f}
-C {devices/lab_pin.sym} 1440 -110 0 0 {name=l17 lab=vss}
-C {devices/capa.sym} 2000 -140 0 0 {name=Cw_f2 m=1 value=4f}
-C {devices/lab_pin.sym} 2000 -110 0 0 {name=l18 lab=vss}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1620 -40 0 0 {name=MN1 L=1 W=10 body=vss nf=1 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -40 0 0 {name=l19 lab=inp}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1820 -40 0 1 {name=MN2 L=1 W=10 body=vss nf=1 mult=1 ad=2.9 as=2.9 pd=21.16 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -40 0 1 {name=l20 lab=inn}
-C {sky130_fd_pr/nfet3_01v8.sym} 1700 90 0 0 {name=MN0 L=2 W=10 body=vss nf=5 mult=1 ad=1.74 as=1.74 pd=13.74 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 1700 90 0 0 {name=MN0 L=2 W=10 body=vss nf=10 mult=1 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 90 0 0 {name=l21 lab=vbn}
-C {devices/capa.sym} 1860 70 0 0 {name=Cw_tail m=1 value=3f}
-C {devices/lab_pin.sym} 1860 100 0 0 {name=l22 lab=vss}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1500 -100 0 0 {name=MP6 L=1 W=8 body=vdda nf=1 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l23 lab=vcp}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1900 -100 0 0 {name=MP7 L=1 W=8 body=vdda nf=1 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -219,18 +197,11 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1500 200 0 0 {name=MN6 L=1 W=4 body=vss nf=1 mul
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l25 lab=vcn}
 C {sky130_fd_pr/nfet3_01v8.sym} 1900 200 0 0 {name=MN7 L=1 W=4 body=vss nf=1 mult=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l26 lab=vcn}
-C {devices/capa.sym} 1640 160 0 0 {name=Cw_m1 m=1 value=4f}
-C {devices/lab_pin.sym} 1640 190 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet3_01v8.sym} 1540 380 0 1 {name=MN8 L=2 W=2 body=vss nf=1 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1900 380 0 0 {name=MN9 L=2 W=2 body=vss nf=1 mult=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 1440 340 0 0 {name=Cw_s1 m=1 value=2f}
-C {devices/lab_pin.sym} 1440 370 0 0 {name=l28 lab=vss}
-C {devices/capa.sym} 2000 340 0 0 {name=Cw_s2 m=1 value=2f}
-C {devices/lab_pin.sym} 2000 370 0 0 {name=l29 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 110 0 0 {name=RZ L=6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2080 110 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=CL model=cap_mim_m3_1 W=20 L=15 MF=1 spiceprefix=X}
-C {devices/capa.sym} 2500 110 0 0 {name=Cw_out m=1 value=8f}
 C {devices/lab_wire.sym} 1600 -200 0 0 {name=l30 lab=f1}
 C {devices/lab_wire.sym} 1860 -200 0 0 {name=l31 lab=f2}
 C {devices/lab_wire.sym} 1750 20 0 0 {name=l32 lab=tail}
