@@ -81,3 +81,31 @@ would leave 0.68 °C. Samples 15 and 18 get word 13 where word 14 would leave 0.
 A circuit change cannot remove this part of the error, which the one reading at 65 °C
 quantises to a count. The repair above is the one change made for this failure, and 1.30 °C
 is the best worst sample reached.
+
+Tail reference and MN5
+----------------------
+
+The same pattern stood in the vbn mirror. MN5 (W = 1 µm) mirrors the tail reference, which
+was one 2 µm finger, and so sits in another width bin of nfet_01v8. A W = 2 µm, nf = 2
+reference still leaves MN5 at −3.8 % at ss_cold and +4.6 % at ff_hot. In a scratch deck at ss
+and 0 °C a two-finger 2 µm diode at 2 µA gave 0.969 µA in a 1 µm mirror device, and two
+separate 1 µm diodes gave 0.998 µA. The kit's corner models shift a device by its whole
+width, not by its finger width.
+
+The reference is now two separate 1 µm devices, MN3A and MN3B, and the tail MN0 is ten
+fingers of 1 µm, so that all three share the reference's bin. The figures below are MN5's
+drain current from an operating point of the ota bench on the schematic
+(`signoff sim` with `--schematic`, @m probes), against the intended 1 µA.
+
+========== ============= ============= ============= =============
+Corner     MN5, before   MN5, after    MN0, before   MN0, after
+========== ============= ============= ============= =============
+tt         0.931 µA      1.007 µA      9.69 µA       9.66 µA
+ss_cold    0.843 µA      0.990 µA      9.88 µA       10.12 µA
+ff_hot     1.058 µA      1.019 µA      9.53 µA       9.27 µA
+========== ============= ============= ============= =============
+
+What is left in MN5 follows its drain voltage, which at ff_hot is 1.01 V against 0.63 V on
+the reference. The ota bench of signoff/atitherm.toml on the schematic gives phase margins
+of 84.7°, 79.8° and 84.6° at tt, ss_cold and ff_hot after the change (84.1° at tt before),
+and 98.1°, 100.2° and 91.1° in the gap.
