@@ -43,35 +43,24 @@ N 540 -170 540 -130 {lab=outp}
 N 540 -130 540 -60 {lab=outp}
 N 540 -60 540 -10 {lab=outp}
 N 120 -170 120 -130 {lab=outn}
-N 120 -130 200 -130 {lab=outn}
-N 200 -130 280 -130 {lab=outn}
-N 200 -130 200 -100 {lab=outn}
+N 120 -130 280 -130 {lab=outn}
 N 700 -170 700 -130 {lab=outp}
-N 700 -130 620 -130 {lab=outp}
-N 620 -130 540 -130 {lab=outp}
-N 620 -130 620 -100 {lab=outp}
+N 540 -130 700 -130 {lab=outp}
 N 280 50 280 85 {lab=xp}
 N 280 85 280 120 {lab=xp}
-N 20 85 120 85 {lab=xp}
-N 120 85 280 85 {lab=xp}
-N 120 85 120 120 {lab=xp}
+N 20 85 280 85 {lab=xp}
 N 540 50 540 85 {lab=xn}
 N 540 85 540 120 {lab=xn}
-N 820 85 720 85 {lab=xn}
-N 720 85 540 85 {lab=xn}
-N 720 85 720 120 {lab=xn}
+N 540 85 820 85 {lab=xn}
 N 580 150 620 150 {lab=inn}
 N 620 150 660 150 {lab=inn}
 N 620 150 620 270 {lab=inn}
 N 620 330 620 400 {lab=vss}
 N 280 180 280 210 {lab=ct}
 N 540 180 540 210 {lab=ct}
-N 180 210 280 210 {lab=ct}
 N 280 210 410 210 {lab=ct}
 N 410 210 540 210 {lab=ct}
 N 410 210 410 250 {lab=ct}
-N 180 210 180 250 {lab=ct}
-N 180 310 180 400 {lab=vss}
 N 410 310 410 400 {lab=vss}
 N 1120 -180 1120 -300 {lab=vdda}
 N 1080 -150 1060 -150 {lab=outn}
@@ -81,9 +70,7 @@ N 1060 -50 1080 -50 {lab=outn}
 N 1020 -100 1060 -100 {lab=outn}
 N 1120 -120 1120 -100 {lab=setp}
 N 1120 -100 1120 -80 {lab=setp}
-N 1120 -100 1180 -100 {lab=setp}
-N 1180 -100 1200 -100 {lab=setp}
-N 1180 -100 1180 -70 {lab=setp}
+N 1120 -100 1200 -100 {lab=setp}
 N 1120 -20 1120 400 {lab=vss}
 N 1420 -180 1420 -300 {lab=vdda}
 N 1380 -150 1360 -150 {lab=outp}
@@ -93,9 +80,7 @@ N 1360 -50 1380 -50 {lab=outp}
 N 1320 -100 1360 -100 {lab=outp}
 N 1420 -120 1420 -100 {lab=resetp}
 N 1420 -100 1420 -80 {lab=resetp}
-N 1420 -100 1520 -100 {lab=resetp}
-N 1520 -100 1560 -100 {lab=resetp}
-N 1520 -100 1520 -70 {lab=resetp}
+N 1420 -100 1560 -100 {lab=resetp}
 N 1420 -20 1420 400 {lab=vss}
 N 1620 -250 1620 -300 {lab=vdda}
 N 1620 -190 1620 -150 {lab=nq}
@@ -104,9 +89,7 @@ N 1620 -60 1620 -30 {lab=bit}
 N 1620 -30 1620 -10 {lab=bit}
 N 1620 -30 1760 -30 {lab=bit}
 N 1760 -30 1760 -10 {lab=bit}
-N 1620 -60 1860 -60 {lab=bit}
-N 1860 -60 1940 -60 {lab=bit}
-N 1860 -60 1860 -30 {lab=bit}
+N 1620 -60 1940 -60 {lab=bit}
 N 1620 50 1620 400 {lab=vss}
 N 1760 50 1760 400 {lab=vss}
 N 1580 -220 1560 -220 {lab=resetp}
@@ -120,9 +103,7 @@ N 2080 -60 2080 -30 {lab=bitb}
 N 2080 -30 2080 -10 {lab=bitb}
 N 2080 -30 2220 -30 {lab=bitb}
 N 2220 -30 2220 -10 {lab=bitb}
-N 2080 -60 2320 -60 {lab=bitb}
-N 2320 -60 2400 -60 {lab=bitb}
-N 2320 -60 2320 -30 {lab=bitb}
+N 2080 -60 2400 -60 {lab=bitb}
 N 2080 50 2080 400 {lab=vss}
 N 2220 50 2220 400 {lab=vss}
 N 2040 -220 2020 -220 {lab=setp}
@@ -143,10 +124,6 @@ C {sky130_fd_pr/pfet3_01v8.sym} 300 -200 0 1 {name=MP3 L=0.15 W=1 body=vdda nf=1
 C {sky130_fd_pr/pfet3_01v8.sym} 520 -200 0 0 {name=MP4 L=0.15 W=1 body=vdda nf=1 mult=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 720 -200 0 1 {name=MP6 L=0.15 W=0.5 body=vdda nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -200 0 1 {name=l2 lab=strobe}
-C {devices/capa.sym} 200 -70 0 0 {name=Cw_outn m=1 value=3f}
-C {devices/lab_pin.sym} 200 -40 0 0 {name=l3 lab=vss}
-C {devices/capa.sym} 620 -70 0 0 {name=Cw_outp m=1 value=3f}
-C {devices/lab_pin.sym} 620 -40 0 0 {name=l4 lab=vss}
 C {devices/lab_wire.sym} 280 -40 0 0 {name=l5 lab=outn}
 C {devices/lab_wire.sym} 540 -30 0 0 {name=l6 lab=outp}
 C {sky130_fd_pr/nfet3_01v8.sym} 300 20 0 1 {name=MN3 L=0.15 W=1 body=vss nf=1 mult=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -155,10 +132,6 @@ C {sky130_fd_pr/pfet3_01v8.sym} 0 55 0 0 {name=MP7 L=0.15 W=0.5 body=vdda nf=1 m
 C {devices/lab_pin.sym} -20 55 0 0 {name=l7 lab=strobe}
 C {sky130_fd_pr/pfet3_01v8.sym} 840 55 0 1 {name=MP8 L=0.15 W=0.5 body=vdda nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 55 0 1 {name=l8 lab=strobe}
-C {devices/capa.sym} 120 150 0 0 {name=Cw_xp m=1 value=2f}
-C {devices/lab_pin.sym} 120 180 0 0 {name=l9 lab=vss}
-C {devices/capa.sym} 720 150 0 0 {name=Cw_xn m=1 value=2f}
-C {devices/lab_pin.sym} 720 180 0 0 {name=l10 lab=vss}
 C {devices/lab_wire.sym} 200 85 0 0 {name=l11 lab=xp}
 C {devices/lab_wire.sym} 640 85 0 0 {name=l12 lab=xn}
 C {sky130_fd_pr/nfet3_01v8.sym} 260 150 0 0 {name=MN1 L=0.2 W=0.5 body=vss nf=1 mult=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -168,19 +141,14 @@ C {devices/lab_pin.sym} 660 150 0 1 {name=l14 lab=inn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 300 0 0 {name=CK model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 390 280 0 0 {name=MN0 L=0.5 W=0.42 body=vss nf=1 mult=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 370 280 0 0 {name=l15 lab=strobe}
-C {devices/capa.sym} 180 280 0 0 {name=Cw_ct m=1 value=2f}
-C {devices/lab_wire.sym} 230 210 0 0 {name=l16 lab=ct}
+C {devices/lab_wire.sym} 345 210 0 0 {name=l16 lab=ct}
 C {sky130_fd_pr/pfet3_01v8.sym} 1100 -150 0 0 {name=MPI1 L=0.15 W=0.84 body=vdda nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1100 -50 0 0 {name=MNI1 L=0.15 W=0.84 body=vss nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -100 0 0 {name=l17 lab=outn}
 C {devices/lab_pin.sym} 1200 -100 0 1 {name=l18 lab=setp}
-C {devices/capa.sym} 1180 -40 0 0 {name=Cw_setp m=1 value=2f}
-C {devices/lab_pin.sym} 1180 -10 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 1400 -150 0 0 {name=MPI2 L=0.15 W=0.84 body=vdda nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1400 -50 0 0 {name=MNI2 L=0.15 W=0.84 body=vss nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -100 0 0 {name=l20 lab=outp}
-C {devices/capa.sym} 1520 -40 0 0 {name=Cw_resetp m=1 value=2f}
-C {devices/lab_pin.sym} 1520 -10 0 0 {name=l21 lab=vss}
 C {devices/lab_wire.sym} 1480 -100 0 0 {name=l22 lab=resetp}
 C {sky130_fd_pr/pfet3_01v8.sym} 1600 -220 0 0 {name=MPA_q L=0.15 W=1.68 body=vdda nf=1 mult=1 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 1640 -120 0 1 {name=MPB_q L=0.15 W=1.68 body=vdda nf=1 mult=1 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -189,8 +157,6 @@ C {devices/lab_wire.sym} 1620 -170 0 0 {name=l24 lab=nq}
 C {sky130_fd_pr/nfet3_01v8.sym} 1600 20 0 0 {name=MNA_q L=0.15 W=0.84 body=vss nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1780 20 0 1 {name=MNB_q L=0.15 W=0.84 body=vss nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 20 0 1 {name=l25 lab=bitb}
-C {devices/capa.sym} 1860 0 0 0 {name=Cw_bit m=1 value=5f}
-C {devices/lab_pin.sym} 1860 30 0 0 {name=l26 lab=vss}
 C {sky130_fd_pr/pfet3_01v8.sym} 2060 -220 0 0 {name=MPA_qb L=0.15 W=1.68 body=vdda nf=1 mult=1 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 2100 -120 0 1 {name=MPB_qb L=0.15 W=1.68 body=vdda nf=1 mult=1 ad=0.4872 as=0.4872 pd=4.52 ps=4.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -120 0 1 {name=l27 lab=bit}
@@ -199,5 +165,3 @@ C {sky130_fd_pr/nfet3_01v8.sym} 2060 20 0 0 {name=MNA_qb L=0.15 W=0.84 body=vss 
 C {sky130_fd_pr/nfet3_01v8.sym} 2240 20 0 1 {name=MNB_qb L=0.15 W=0.84 body=vss nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2260 20 0 1 {name=l29 lab=bit}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=l30 lab=setp}
-C {devices/capa.sym} 2320 0 0 0 {name=Cw_bitb m=1 value=3f}
-C {devices/lab_pin.sym} 2320 30 0 0 {name=l31 lab=vss}

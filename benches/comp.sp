@@ -1,0 +1,46 @@
+atitherm comparator decisions with the input floating on a kit capacitor
+
+* supplies and the common-mode reference
+vdda vdda 0 {vdd}
+vvcm vcm_src 0 {vdd/2}
+
+* inn is vcm through the buffer's output impedance
+rvcm vcm_src inn 10k
+
+* inp is set to vcm -0.5 mV and +0.5 mV in turn, then left floating on a kit capacitor sized as cint
+vstep set vcm_src pwl(0 -0.5m 280n -0.5m 281n 0.5m 580n 0.5m 581n -0.5m 880n -0.5m 881n 0.5m 1180n 0.5m 1181n -0.5m 1480n -0.5m 1481n 0.5m 1780n 0.5m 1781n -0.5m 2080n -0.5m 2081n 0.5m 2380n 0.5m 2381n -0.5m 2680n -0.5m 2681n 0.5m)
+rset set set_r 1k
+xswn set_r swn inp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xswp set_r swp inp vdda sky130_fd_pr__pfet_01v8 l=0.15 w=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xhold inp 0 sky130_fd_pr__cap_mim_m3_1 w=19.85 l=14.85
+
+* the switch closes at the start of each 300 ns cycle and opens slowly from 100 to 200 ns,
+* so that most of its channel charge drains back into the source
+vswn swn 0 pulse(0 {vdd} 0 2n 100n 98n 300n)
+vswp swp 0 pulse({vdd} 0 0 2n 100n 98n 300n)
+
+* strobe from 230 to 260 ns through two inverters of the clock generator's driver size
+vstrobe strobe_src 0 pulse(0 {vdd} 228n 1n 1n 30n 300n)
+xdp1 strobe_n strobe_src vdda vdda sky130_fd_pr__pfet_01v8 l=0.25 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xdn1 strobe_n strobe_src 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xdp2 strobe strobe_n vdda vdda sky130_fd_pr__pfet_01v8 l=0.25 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xdn2 strobe strobe_n 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0
+
+* device under test, its outputs loaded like the controller's input
+xdut vdda 0 inp inn strobe bit bitb atitherm_comp
+cbit bit 0 5f
+cbitb bitb 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+save v(inp) v(inn) v(set) v(vcm_src) v(strobe) v(bit) v(bitb)
+tran 20p 3000n 0 50p
+let step = v(set) - v(vcm_src)
+wrdata comp.txt v(inp) v(inn) step v(strobe) v(bit) v(bitb)
+.endc
+
+.end
