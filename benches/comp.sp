@@ -10,8 +10,8 @@ rvcm vcm_src inn 10k
 * inp is set to vcm -0.5 mV and +0.5 mV in turn, then left floating on a kit capacitor sized as cint
 vstep set vcm_src pwl(0 -0.5m 280n -0.5m 281n 0.5m 580n 0.5m 581n -0.5m 880n -0.5m 881n 0.5m 1180n 0.5m 1181n -0.5m 1480n -0.5m 1481n 0.5m 1780n 0.5m 1781n -0.5m 2080n -0.5m 2081n 0.5m 2380n 0.5m 2381n -0.5m 2680n -0.5m 2681n 0.5m)
 rset set set_r 1k
-xswn set_r swn inp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=2 ps=2 nrd=0 nrs=0 sa=0 sb=0 sd=0
-xswp set_r swp inp vdda sky130_fd_pr__pfet_01v8 l=0.15 w=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xswn set_r swn inp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xswp set_r swp inp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 xhold inp 0 sky130_fd_pr__cap_mim_m3_1 w=19.85 l=14.85
 
 * the switch closes at the start of each 300 ns cycle and opens slowly from 100 to 200 ns,
