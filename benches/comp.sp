@@ -7,8 +7,11 @@ vvcm vcm_src 0 {vdd/2}
 * inn is vcm through the buffer's output impedance
 rvcm vcm_src inn 10k
 
-* inp is set to vcm -0.5 mV and +0.5 mV in turn, then left floating on a kit capacitor sized as cint
-vstep set vcm_src pwl(0 -0.5m 280n -0.5m 281n 0.5m 580n 0.5m 581n -0.5m 880n -0.5m 881n 0.5m 1180n 0.5m 1181n -0.5m 1480n -0.5m 1481n 0.5m 1780n 0.5m 1781n -0.5m 2080n -0.5m 2081n 0.5m 2380n 0.5m 2381n -0.5m 2680n -0.5m 2681n 0.5m)
+* inp is set to vcm -0.5 mV and +0.5 mV in turn, then left floating on a kit capacitor sized as
+* cint; inject, found by a first run at level 0, takes out the switch's own charge so that the
+* held input is the level
+.param level=0.5m inject=0
+vstep set vcm_src pwl(0 {-level-inject} 280n {-level-inject} 281n {level-inject} 580n {level-inject} 581n {-level-inject} 880n {-level-inject} 881n {level-inject} 1180n {level-inject} 1181n {-level-inject} 1480n {-level-inject} 1481n {level-inject} 1780n {level-inject} 1781n {-level-inject} 2080n {-level-inject} 2081n {level-inject} 2380n {level-inject} 2381n {-level-inject} 2680n {-level-inject} 2681n {level-inject})
 rset set set_r 1k
 xswn set_r swn inp 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
 xswp set_r swp inp vdda sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -38,8 +41,17 @@ set wr_vecnames
 option numdgt=10
 
 save v(inp) v(inn) v(set) v(vcm_src) v(strobe) v(bit) v(bitb)
+alterparam level=0
+reset
+tran 20p 226n 0 50p
+let offset = v(inp)[length(v(inp))-1] - v(inn)[length(v(inn))-1]
+print offset
+set inject = $&offset
+alterparam inject=$inject
+alterparam level=0.5m
+reset
 tran 20p 3000n 0 50p
-let step = v(set) - v(vcm_src)
+let step = v(set) - v(vcm_src) + $inject
 wrdata comp.txt v(inp) v(inn) step v(strobe) v(bit) v(bitb)
 .endc
 

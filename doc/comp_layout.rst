@@ -85,17 +85,20 @@ kit transmission gate from a 1 kΩ source, and opens the gate over 100 ns, so in
 on a cap_mim_m3_1 of the size of Cint. inn is vcm through 10 kΩ. A strobe of 30 ns from two
 inverters of the clock generator's driver size then fires, and ``measure.comp`` reads the
 bit once the strobe has fallen. Ten decisions alternate in sign, so each follows a decision
-of the other sign. The transmission gate's charge leaves the held input a little off
-±0.5 mV, which the bench prints. The figures below come from that run on the extracted
-layout:
+of the other sign. The transmission gate's own charge would leave the held input off
+±0.5 mV by up to 0.29 mV at the outer corners, so a first run of one cycle at a level of
+zero finds that offset (``offset``, in volts), and the source is moved by it for the ten
+decisions. The held input that the bench prints is then within 0.5 mV ± 0.008 mV. The
+figures below come from ``signoff sim signoff/atitherm_comp.toml comp`` at each corner on
+the extracted layout:
 
 ============================================ ======== ======== ======== ======
 Figure (extracted comparator)              tt       ss_cold  ff_hot   Limit
 ============================================ ======== ======== ======== ======
 comp.wrong_decisions                       0        0        0        0
 comp.kickback_mv, step of inp in the window −0.92    −0.68    −1.27
-comp.held_input_min_mv                     0.46     0.25     0.22
-comp.held_input_max_mv                     0.55     0.76     0.79
+comp.held_input_min_mv                     0.497    0.497    0.495
+comp.held_input_max_mv                     0.507    0.506    0.508
 ============================================ ======== ======== ======== ======
 
 The kick on the floating input stays on it through the decision, and is larger than the
