@@ -109,3 +109,23 @@ What is left in MN5 follows its drain voltage, which at ff_hot is 1.01 V against
 the reference. The ota bench of signoff/atitherm.toml on the schematic gives phase margins
 of 84.7°, 79.8° and 84.6° at tt, ss_cold and ff_hot after the change (84.1° at tt before),
 and 98.1°, 100.2° and 91.1° in the gap.
+
+vcm buffer tail
+---------------
+
+The vcm buffer's tail MNbuft (W = 16 µm in one finger) mirrors the 2 µm ibias reference and
+carried 16 to 20 % more than its 8 µA. It is now eight fingers of 2 µm (nf = 8), the
+reference's width. The figures are its drain current from an operating point of the bias
+block alone with en high, on the schematic, with the corner headers of the sign-off run
+(scratch decks, @m probes).
+
+========== ============= =============
+Corner     before        after
+========== ============= =============
+tt         9.28 µA       7.91 µA
+ss_cold    9.64 µA       7.99 µA
+ff_hot     8.86 µA       7.83 µA
+========== ============= =============
+
+The fingers of one device are close enough here; the tail was not split into separate devices
+as the OTA's reference was.
