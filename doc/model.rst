@@ -36,15 +36,19 @@ the netlist and the corner.
    * - Cu, αCu, Ct, Cint
      - ``capacitors.sp``
      - every MIM of atitherm_sc at 1 MHz, summed by role, mean of 0 °C and 105 °C
-   * - packet errors, first decision
+   * - packet errors, first decision, both balances
      - ``model_converter.sp``
-     - the macro enabled from the operating point, rst_int in the second cycle, a transient of 16.1 µs at 0 °C and at 105 °C
-   * - ratio packet errors, first decision
-     - ``model_converter_ratio.sp``
-     - the same deck with the ratio pin high
+     - the macro enabled from the operating point, a transient of 19.1 µs at 0 °C and at 105 °C: rst_int in the second cycle, the classic balance up to 10.3 µs, then the ratio pin high with a second rst_int and the ratio balance
 
-The converter deck counts twelve packets after the one that follows the reset. The macro is
-enabled from the operating point, so nothing but the integrator leaves its reset. On the
+The converter deck counts six packets of each balance after the one that follows each reset,
+and the model bench splits the run at 10.3 µs. The macro is enabled from the operating point,
+so nothing but the integrator leaves its reset, and the ratio gating settles while Cint is
+shorted. The bench prints the standard error of each packet error beside it
+(``packet_spread_up_mv`` and ``packet_spread_down_mv``, and the same with ``ratio_``). At the
+deck's 2 ns step it is 0.01 to 0.12 mV, most of it the step's own scatter, which the 0.5 ns
+step takes down to 0.0002 to 0.06 mV. The step itself moves the packet errors by more than
+that (see Time step below), so twelve packets a balance, as before, would not make the model
+more accurate. On the
 packet bench's runs of 23db72d, the four packets that bench leaves out after its wake had the
 steps of the later ones within their scatter (0.1 mV) at every corner. The state is
 read on nint before each falling clock edge and the decision at the rising edge before, as
@@ -112,8 +116,8 @@ VBE packet with its trim units. The steps are
 
 so that μr = u_up / (u_up + u_down) = αr·ΔVBE/VBE_H′ for error-free packets, with
 VBE_H′ = VBE_H + t·Ct·ΔVBE/Cu. The two packet types of this balance (ΔVBE alone, and ΔVBE with
-VBE) get their errors e_up,r and e_down,r from ``model_converter_ratio.sp``, the converter deck
-with the ratio pin high, at 0 °C and 105 °C, and the first decision after the reset from the
+VBE) get their errors e_up,r and e_down,r from the second half of ``model_converter.sp``,
+with the ratio pin high, at 0 °C and 105 °C, and the first decision after its reset from the
 same run. The two parked units stay on the OTA input in φ2 as unselected trim units do, so
 the pole p is the same in both balances. In the noise estimate the three units sample in every
 cycle and the VBE unit on a bit of 1, so its share of the variance is weighted by μr.

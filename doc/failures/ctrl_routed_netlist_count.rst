@@ -22,3 +22,16 @@ falling edge, ``dlygate4sd3_1`` left out, doc/failures/ctrl_hold_buffer_ss_leaka
 its SPEF wire capacitance and Gear's method. Run by hand at tt for 30 counting cycles
 (``bit`` toggling, 44.5 µs), it counted 15 of 15 and its cycle counter passed 31 to 32 and on
 to 41. The system bench's power deck counted exactly at tt, ss_cold and ff_hot.
+
+Through the carry into bit 5
+----------------------------
+
+The power deck with ``bit`` held high and 56.5 µs of transient, a start and 43 counting
+cycles, was run by hand on the routed netlist of the current RTL with its SPEF capacitance
+(``benches/controller_power.sp`` with those two changes, Gear's method at 5 ns, the kit's
+combined models at tt 1.80 V 27 °C, ss 1.71 V 0 °C and ff 1.89 V 105 °C). Read before each
+rising clock edge, code went 1, 2, … 31, 32, … 43 at all three corners, so the ones counter
+passed its 31 to 32 carry, where every bit from 0 to 5 changes on one edge. The old miscount
+belonged to the netlist of 07e333d, with both synchroniser flops on the rising edge and the
+hold buffers in the count path, which no build makes any more. Its mechanism was not traced
+further.
