@@ -102,6 +102,30 @@ conversion. The OTA's and the comparator's noise, flicker noise below 1 kHz, and
 comparator's offset are left out. An offset v shifts the count by v/(u_up + u_down), about
 0.07 count for 30 mV.
 
+Time step
+---------
+
+The converter deck steps at 2 ns at most. A scratch copy of the model bench with the same
+deck at 0.5 ns was run once at each corner on the same netlists (schematic leaves and the
+extracted core of e6e369d's model run, nominal devices), and once on ss_cold sample 20. The
+table gives the 0.5 ns packet errors less the 2 ns ones, the largest of each balance over
+both temperatures and both packet types, and what they move. They are the uncertainty of the
+packet errors that the model takes from the 2 ns deck.
+
+============== ============== ============== ================= ===============
+Run            classic, mV    ratio, mV      trim_error_c      ratio_trim_error_c
+============== ============== ============== ================= ===============
+tt             0.20           0.14           0.492 / 0.490     0.305 / 0.434
+ss_cold        0.08           0.02           0.680 / 0.645     0.558 / 0.541
+ff_hot         0.08           0.11           0.520 / 0.581     0.383 / 0.392
+ss_cold, 20    0.02           0.02           1.075 / 1.048     0.869 / 0.866
+============== ============== ============== ================= ===============
+
+The trimmed errors are given as 2 ns / 0.5 ns. In counts of 1024 the μ error of a packet
+pair moved by up to 0.39 (classic) and 0.47 (ratio) at tt and 105 °C, and by up to 0.12
+elsewhere. The 0.5 ns deck takes 2.4 times the CPU of the 2 ns one (about 190 s against
+80 s), which the models configuration can't carry in its 63 runs, so the deck stays at 2 ns.
+
 Ratio balance
 -------------
 
