@@ -22,6 +22,7 @@ SIZE = (6.0, 3.4)
 # a conversion is 1036 cycles of the 1 MHz clock, from E0 to the end of done
 CONVERSION_S = 1036e-6
 SWEEPS = {CLASSIC: "model_sweep.txt", RATIO: "model_sweep_ratio.txt"}
+LAYOUTS = [("core", "core"), ("sc", "converter"), ("ota", "OTA"), ("comp", "comparator")]
 
 
 def rows():
@@ -33,20 +34,34 @@ def rows():
     return found
 
 
+SHORT_NAMES = {"atitherm_core": "core", "atitherm_sc": "converter", "atitherm_ota": "OTA",
+               "atitherm_comp": "comparator", "atitherm_bias": "bias", "atitherm_bias_vcmbuf": "vcm buffer",
+               "atitherm_clkgen": "clock generator"}
+
+
+def netlists():
+    """The leaves that every macro bench simulates from their layout, and the others."""
+    configuration = tomllib.loads(OWN_ROWS.read_text())
+    drawn = [cell["name"] for cell in configuration.get("cell", []) if cell.get("layout")]
+    schematic = [name for name in configuration["library"]["cells"] if name not in drawn]
+    return (f"extracted {', '.join(SHORT_NAMES.get(name, name) for name in drawn)}; "
+            f"schematic {', '.join(SHORT_NAMES.get(name, name) for name in schematic)}")
+
+
 def source(row):
-    """What a row's figure was simulated on; the drawn core is extracted in every bench."""
+    """What a row's figure was simulated on."""
     bench, figure = row["figure"].split(".")
     if bench == "model":
-        return "model, on block values of the extracted core and schematic rest"
+        return f"model, on block values of the {netlists()}"
     if bench == "logic":
         return "RTL, Icarus"
     if bench == "flow":
         return "routed netlist, OpenSTA"
     if bench == "sleep" or figure == "active_uw":
-        return "extracted core, schematic rest, controller as kit cells"
+        return f"{netlists()}; controller as kit cells"
     if bench in ("system", "system_ratio"):
-        return "extracted core, schematic rest, controller as RTL"
-    return "extracted core, schematic rest"
+        return f"{netlists()}; controller as RTL"
+    return netlists()
 
 
 def table_lines(table):
@@ -260,8 +275,9 @@ def main():
         for file, plot, caption in CURVES:
             plot(arguments.run, DOC / file)
             text += [f".. figure:: {file}", "   :width: 90%", "", f"   {caption[0].upper()}{caption[1:]}, from {arguments.name}.", ""]
-        text += [".. figure:: core_layout.png", "   :width: 100%", "",
-                 "   The drawn core (tools/plot_core_layout.py); doc/core_layout.rst describes it.", ""]
+        for block, document in LAYOUTS:
+            text += [f".. figure:: {block}_layout.png", "   :width: 100%", "",
+                     f"   The drawn {document} (tools/plot_layout.py); doc/{block}_layout.rst describes it.", ""]
         (DOC / "datasheet_curves.rst").write_text("\n".join(text))
     except (MeasureError, FileNotFoundError, KeyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
