@@ -344,3 +344,42 @@ Findings while building the ratio mode
      - trim_step_spread rose from 6.3 % in the sign-off run of 1804f24 to 9.9 % with the ratio gating, and the worst classic mismatch sample after trim from 1.004 to 1.041 °C (ss_cold sample 20). The nominal classic packet errors moved by up to 0.03 count of 1024.
      - None. Both rows stay met; the cause of the rise was not traced.
      - Trim bench at tt and model bench in the sign-off run (signoff/pending, mismatch_stretch_aim).
+
+Review of the third landing
+---------------------------
+
+A reviewer ran the landed circuit of 1892080 on a clean clone and read the netlists of the
+ratio gating, the vcm buffer, the OTA's series resistor, the core's clamps and the mode flop,
+with short macro transients at tt and at ff 1.71 V 105 °C (at 2 ns and 0.5 ns) and the
+crossings' packet and ota benches. Findings 38 to 41 are repairs. The results below name
+their runs; scratch runs were made outside CI on the netlists named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 38
+     - At the trim bench's 2 ns step a one-word step of about 0.5 count is known only to ±15 to 20 % over 20 packets, so trim_step_spread could not tell the ratio gating's effect from the bench's resolution, and the rise of the worst classic mismatch sample from 1.004 to 1.041 °C was not traced (D18).
+     - moderate
+     - The trim sweep runs words 0, 14, 16, 18 and 31, so every step spans two words or more and 14 to 16 still holds the carry into bit 4. The 2 ns step's error against 0.5 ns was measured on the model's packet errors once per corner and is carried as their uncertainty (doc/model.rst, Time step).
+     - Packet errors at 0.5 ns less 2 ns: up to 0.20 mV (classic) and 0.14 mV (ratio) at tt, 0.08 and 0.02 mV at ss_cold, 0.08 and 0.11 mV at ff_hot (scratch copies of the model bench). ss_cold sample 20, the worst classic sample, at 0.5 ns: 1.026 °C on the converter of 1804f24 and 1.041 °C on that of fd5b073, with the same front end, OTA gain and capacitors. Its hot ΔVBE packet differs by 0.15 mV between the two, which the ratio gating's added switches carry with their own mismatch draws; at nominal devices the two converters agree within 0.004 count. So the rise of the sample is the circuit's switch mismatch and not the step, and the trim spread's rise is the bench's resolution. Both rows stay met.
+   * - 39
+     - The classic packet drift at ff 1.71 V 105 °C was 0.406 count of 0.5, and the ratio balance had never run at a crossing.
+     - moderate
+     - crossings/atitherm.toml has a ratio_packet_drift row; the crossings were run again on the drawn converter (doc/crossings.rst).
+     - See doc/crossings.rst for the run and the tightest margin.
+   * - 40
+     - The OTA's MN5 carried −7.5 / −15 / +4 % of its 1 µA and the vcm buffer's tail +17 / +23 / +12 % of its 8 µA at tt / ss_cold / ff_hot, because each sits in another width bin of the kit's models than its reference.
+     - minor
+     - The OTA's tail reference is two separate 1 µm devices and its tail MN0 ten 1 µm fingers (a 2 µm reference with nf = 2 still left MN5 at −3.8 % at ss_cold, because the corner models shift a device by its whole width). The vcm buffer's tail is eight fingers of 2 µm.
+     - doc/failures/ota_mirror_model_bin.rst, operating points on the schematic: MN5 1.007 / 0.990 / 1.019 µA and the vcm buffer's tail 7.91 / 7.99 / 7.83 µA at tt / ss_cold / ff_hot.
+   * - 41
+     - The mode flop holds high after a ratio conversion, so the macro sleeps in the ratio state, which no run covered.
+     - minor
+     - The sleep bench drives the macro's balance pin low for five cycles and then high for five, and judges the worse of the two.
+     - sleep bench, idd_macro_classic_ua and idd_macro_ratio_ua at every corner (README, results).
