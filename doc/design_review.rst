@@ -367,7 +367,7 @@ their runs; scratch runs were made outside CI on the netlists named.
      - At the trim bench's 2 ns step a one-word step of about 0.5 count is known only to ±15 to 20 % over 20 packets, so trim_step_spread could not tell the ratio gating's effect from the bench's resolution, and the rise of the worst classic mismatch sample from 1.004 to 1.041 °C was not traced (D18).
      - moderate
      - The trim sweep runs words 0, 14, 16, 18 and 31, so every step spans two words or more and 14 to 16 still holds the carry into bit 4. The 2 ns step's error against 0.5 ns was measured on the model's packet errors once per corner and is carried as their uncertainty (doc/model.rst, Time step).
-     - Packet errors at 0.5 ns less 2 ns: up to 0.20 mV (classic) and 0.14 mV (ratio) at tt, 0.08 and 0.02 mV at ss_cold, 0.08 and 0.11 mV at ff_hot (scratch copies of the model bench). ss_cold sample 20, the worst classic sample, at 0.5 ns: 1.026 °C on the converter of 1804f24 and 1.041 °C on that of fd5b073, with the same front end, OTA gain and capacitors. Its hot ΔVBE packet differs by 0.15 mV between the two, which the ratio gating's added switches carry with their own mismatch draws; at nominal devices the two converters agree within 0.004 count. So the rise of the sample is the circuit's switch mismatch and not the step, and the trim spread's rise is the bench's resolution. Both rows stay met.
+     - Packet errors at 0.5 ns less 2 ns: up to 0.20 mV (classic) and 0.14 mV (ratio) at tt, 0.08 and 0.02 mV at ss_cold, 0.08 and 0.11 mV at ff_hot (scratch copies of the model bench). ss_cold sample 20, the worst classic sample, at 0.5 ns: 1.026 °C on the converter of 1804f24 and 1.041 °C on that of fd5b073, with the same front end, OTA gain and capacitors. Its hot ΔVBE packet differs by 0.15 mV between the two. The devices that differ between the two netlists are the converter's switches, and the ratio gating's added switches change which mismatch draw each switch gets; the review found the nominal converters within 0.004 count at 0.5 ns. So the rise of the sample comes from the converter's switch mismatch in that sample and not from the step, and the trim spread's rise is the bench's resolution. Both rows stay met.
    * - 39
      - The classic packet drift at ff 1.71 V 105 °C was 0.406 count of 0.5, and the ratio balance had never run at a crossing.
      - moderate
