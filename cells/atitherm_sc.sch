@@ -539,43 +539,3 @@ C {devices/lab_pin.sym} 1100 640 2 0 {name=l217 lab=vss}
 C {devices/lab_pin.sym} 1100 670 2 0 {name=l218 lab=vss}
 C {devices/lab_pin.sym} 1100 610 2 0 {name=l219 lab=rbc}
 T {rac and rbc: vbeh and vbel in classic; in ratio they park on vss, as an unused trim bit does} 540 700 0 0 0.2 0.2 {}
-T {wire loads} 1200 240 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1220 340 0 0 {name=Cw_inn m=1 value=6f}
-C {devices/lab_pin.sym} 1220 310 0 0 {name=l141 lab=inn}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l142 lab=vss}
-C {devices/capa.sym} 1300 340 0 0 {name=Cw_nint m=1 value=4f}
-C {devices/lab_pin.sym} 1300 310 0 0 {name=l143 lab=nint}
-C {devices/lab_pin.sym} 1300 370 0 0 {name=l144 lab=vss}
-C {devices/capa.sym} 1380 340 0 0 {name=Cw_bv m=1 value=3f}
-C {devices/lab_pin.sym} 1380 310 0 0 {name=l145 lab=bv}
-C {devices/lab_pin.sym} 1380 370 0 0 {name=l146 lab=vss}
-C {devices/capa.sym} 1460 340 0 0 {name=Cw_bdr m=1 value=4f}
-C {devices/lab_pin.sym} 1460 310 0 0 {name=l147 lab=bdr}
-C {devices/lab_pin.sym} 1460 370 0 0 {name=l148 lab=vss}
-C {devices/capa.sym} 1540 340 0 0 {name=Cw_bt0 m=1 value=2f}
-C {devices/lab_pin.sym} 1540 310 0 0 {name=l149 lab=bt0}
-C {devices/lab_pin.sym} 1540 370 0 0 {name=l150 lab=vss}
-C {devices/capa.sym} 1620 340 0 0 {name=Cw_bt1 m=1 value=2f}
-C {devices/lab_pin.sym} 1620 310 0 0 {name=l151 lab=bt1}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l152 lab=vss}
-C {devices/capa.sym} 1700 340 0 0 {name=Cw_bt2 m=1 value=2f}
-C {devices/lab_pin.sym} 1700 310 0 0 {name=l153 lab=bt2}
-C {devices/lab_pin.sym} 1700 370 0 0 {name=l154 lab=vss}
-C {devices/capa.sym} 1780 340 0 0 {name=Cw_bt3 m=1 value=2f}
-C {devices/lab_pin.sym} 1780 310 0 0 {name=l155 lab=bt3}
-C {devices/lab_pin.sym} 1780 370 0 0 {name=l156 lab=vss}
-C {devices/capa.sym} 1860 340 0 0 {name=Cw_bt4 m=1 value=2f}
-C {devices/lab_pin.sym} 1860 310 0 0 {name=l157 lab=bt4}
-C {devices/lab_pin.sym} 1860 370 0 0 {name=l158 lab=vss}
-C {devices/capa.sym} 1940 340 0 0 {name=Cw_bdc m=1 value=5f}
-C {devices/lab_pin.sym} 1940 310 0 0 {name=l220 lab=bdc}
-C {devices/lab_pin.sym} 1940 370 0 0 {name=l221 lab=vss}
-C {devices/capa.sym} 2020 340 0 0 {name=Cw_hr m=1 value=3f}
-C {devices/lab_pin.sym} 2020 310 0 0 {name=l222 lab=hr}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l223 lab=vss}
-C {devices/capa.sym} 2100 340 0 0 {name=Cw_rac m=1 value=3f}
-C {devices/lab_pin.sym} 2100 310 0 0 {name=l224 lab=rac}
-C {devices/lab_pin.sym} 2100 370 0 0 {name=l225 lab=vss}
-C {devices/capa.sym} 2180 340 0 0 {name=Cw_rbc m=1 value=3f}
-C {devices/lab_pin.sym} 2180 310 0 0 {name=l226 lab=rbc}
-C {devices/lab_pin.sym} 2180 370 0 0 {name=l227 lab=vss}

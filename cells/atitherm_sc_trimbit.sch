@@ -85,12 +85,5 @@ C {devices/lab_pin.sym} 580 270 0 0 {name=l29 lab=p2v}
 C {devices/lab_pin.sym} 680 270 0 0 {name=l30 lab=p2vb}
 C {devices/lab_pin.sym} 620 270 2 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 720 270 2 0 {name=l32 lab=vdda}
-T {wire loads} 1060 -130 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1080 -30 0 0 {name=Cw_ra m=1 value=2f comment="wire load estimate"}
-C {devices/lab_pin.sym} 1080 -60 0 0 {name=l33 lab=ra}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l34 lab=vss}
-C {devices/capa.sym} 1160 -30 0 0 {name=Cw_rb m=1 value=2f comment="wire load estimate"}
-C {devices/lab_pin.sym} 1160 -60 0 0 {name=l35 lab=rb}
-C {devices/lab_pin.sym} 1160 0 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l37 lab=ra}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l38 lab=rb}
