@@ -72,7 +72,15 @@ proc mim_cell {name width length} {
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
 }
 
+mim_cell atitherm_sc_unit_dummy 9.85 9.85
+
+# an active unit loses the kit's bottom-plate tap on its right, since that metal would
+# face the next unit's top plate across the gap and add to this unit's charge
 mim_cell atitherm_sc_unit 9.85 9.85
+box values 4.395um -5.2um 5.9um 5.2um
+erase via3
+erase metal4
+erase metal3
 mim_cell atitherm_sc_trim 1 1
 mim_cell atitherm_sc_cint 19.85 14.85
 
@@ -156,10 +164,12 @@ foreach {bit ref_a ref_b on off} $trim_bits {
         xtrim${bit}_MP3 p 0.42 0.15 $rb p2vb $bottom
 }
 
-# channel tracks, drains and sources above the switch row and gates below it
-set drain_nets {vss vdda vbeh vbel out nint bv bdr bdc hr rac rbc trimb0 trimb1 trimb2 trimb3 trimb4
+# channel tracks, drains and sources above the switch row and gates below it; nint floats
+# in phase 1, so its track lies on top between out and vss, where no bottom-plate stub crosses it
+set drain_nets {vdda vbeh vbel bv bdr bdc hr rac rbc trimb0 trimb1 trimb2 trimb3 trimb4
     bt0 bt1 bt2 bt3 bt4}
 foreach bit {0 1 2 3 4} { lappend drain_nets xtrim${bit}_ra xtrim${bit}_rb }
+lappend drain_nets out nint vss
 set gate_nets {rst rstb p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb trim0 trim1 trim2 trim3 trim4
     trimb0 trimb1 trimb2 trimb3 trimb4 ratio ratiob}
 set track {}
@@ -240,16 +250,18 @@ load atitherm_sc -silent
 
 set row_x 227
 set segment_gap 3
-set end [device_row $integrator_n $row_x vss]
+
+# the integrator switches close the row, so that no inn stub crosses a bottom-plate track
+set end [device_row $switches_n $row_x vss]
+set start [expr {$end + $segment_gap}]
+set end [device_row $switches_p $start vdda]
+rect nwell [expr {$start - 0.3}] -0.3 [expr {$end + 0.3}] 4.45
+set start [expr {$end + $segment_gap}]
+set end [device_row $integrator_n $start vss]
 set start [expr {$end + $segment_gap}]
 set end [device_row $integrator_p $start vdda]
 rect nwell [expr {$start - 0.3}] -0.3 [expr {$end + 0.3}] 3.3
 set inn_end [expr {$end + 0.5}]
-set start [expr {$end + $segment_gap}]
-set end [device_row $switches_n $start vss]
-set start [expr {$end + $segment_gap}]
-set end [device_row $switches_p $start vdda]
-rect nwell [expr {$start - 0.3}] -0.3 [expr {$end + 0.3}] 4.45
 set row_end $end
 
 # trim complements reach the gate channel through jumpers left of the row
@@ -280,7 +292,7 @@ set order {
     {dummy dummy dummy dummy dummy}
 }
 set plate {CV bv CD3 bdc CD4 bdc CDR0 bdr CDR1 bdr CDR2 bdr}
-set slot {CV 4.55 CDR2 5.05 CDR0 4.55 CD4 5.05 CD3 4.55 CDR1 5.05}
+set slot {CV 3.0 CDR2 3.6 CDR0 3.0 CD4 3.6 CD3 3.0 CDR1 3.6}
 
 for {set row 0} {$row < 5} {incr row} {
     set units [lindex $order [expr {4 - $row}]]
@@ -288,15 +300,17 @@ for {set row 0} {$row < 5} {incr row} {
         set x [unit_x $column]
         set y [unit_y $row]
         set unit [lindex $units $column]
-        place atitherm_sc_unit $x $y
         if {$unit eq "dummy"} {
+            place atitherm_sc_unit_dummy $x $y
             # top plate strapped to the bottom plate on metal4
             rect metal4 [expr {$x + 3.9}] [expr {$y - 0.5}] [expr {$x + 5.45}] [expr {$y + 0.5}]
             continue
         }
+        place atitherm_sc_unit $x $y
         set line_x [expr {$x + [dict get $slot $unit]}]
-        via2 $line_x $y
-        drain_stub [dict get $plate $unit] $line_x $y
+        set tab_y [expr {$y - 5.2}]
+        via2 $line_x $tab_y
+        drain_stub [dict get $plate $unit] $line_x $tab_y
         vline metal4 [expr {$x + $top_offset}] [expr {$y + 4}] [expr {$y + 0.5 * $pitch_y + 0.3}] 0.6
     }
 }
