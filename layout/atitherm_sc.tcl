@@ -165,11 +165,11 @@ foreach {bit ref_a ref_b on off} $trim_bits {
 }
 
 # channel tracks, drains and sources above the switch row and gates below it; nint floats
-# in phase 1, so its track lies on top between out and vss, where no bottom-plate stub crosses it
-set drain_nets {vdda vbeh vbel bv bdr bdc hr rac rbc trimb0 trimb1 trimb2 trimb3 trimb4
+# in phase 1, so its track lies next to the row, under vss and away from out, and its stubs
+# stay short
+set drain_nets {nint vss out vdda vbeh vbel bv bdr bdc hr rac rbc trimb0 trimb1 trimb2 trimb3 trimb4
     bt0 bt1 bt2 bt3 bt4}
 foreach bit {0 1 2 3 4} { lappend drain_nets xtrim${bit}_ra xtrim${bit}_rb }
-lappend drain_nets out nint vss
 set gate_nets {rst rstb p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb trim0 trim1 trim2 trim3 trim4
     trimb0 trimb1 trimb2 trimb3 trimb4 ratio ratiob}
 set track {}
@@ -361,8 +361,8 @@ foreach bit $trim_order {
     incr k
 }
 
-# cint right of the trim row, nint taken down from its bottom plate
-set cint_x 210
+# cint over the end of the row, its nint line right of the last switch
+set cint_x [expr {$row_end + 2 - 9.85}]
 set cint_y 49
 place atitherm_sc_cint $cint_x $cint_y
 via2 [expr {$cint_x + 9.85}] $cint_y

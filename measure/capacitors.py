@@ -9,22 +9,34 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "capacitors.sp"
 ROLES = ("cint", "cv", "cd", "cr", "ct")
 
 
+# a MIM's role follows its bottom plate, so that an extracted netlist, whose devices are
+# renumbered, reads the same as the schematic's
+BOTTOM_PLATES = {"nint": "cint", "bv": "cv", "bdc": "cd", "bdr": "cdr"}
+
+
 def converter_mims(netlist):
-    """(name, W, L) of each MIM of atitherm_sc in a netlist's text."""
+    """(role key, W, L) of each MIM of atitherm_sc in a netlist's text, shorted dummies left out."""
     body = re.search(r"^\.subckt atitherm_sc\b.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not body:
         raise MeasureError("no atitherm_sc in the netlist")
     text = body.group(0).replace("\n+", " ")
-    found = re.findall(r"^(x\S+)\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise MeasureError("atitherm_sc holds no MIM capacitor")
+    found = re.findall(r"^(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", text,
+                       re.MULTILINE | re.IGNORECASE)
     mims = []
-    for name, parameters in found:
+    for name, top, bottom, parameters in found:
+        top, bottom = top.lower(), bottom.lower()
+        if top == bottom:
+            continue
+        role = BOTTOM_PLATES.get(bottom, "ct" if re.fullmatch(r"bt\d", bottom) else None)
+        if top != "inn" or role is None:
+            raise MeasureError(f"{name} of atitherm_sc lies between {top} and {bottom}, which is no known role")
         width = re.search(r"\bw\s*=\s*([0-9.eE+-]+)", parameters, re.IGNORECASE)
         length = re.search(r"\bl\s*=\s*([0-9.eE+-]+)", parameters, re.IGNORECASE)
         if not width or not length:
             raise MeasureError(f"{name} has no W or L")
-        mims.append((name.lower(), float(width.group(1)), float(length.group(1))))
+        mims.append((f"x{role}_{len(mims)}", float(width.group(1)), float(length.group(1))))
+    if not mims:
+        raise MeasureError("atitherm_sc holds no MIM capacitor")
     return mims
 
 

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import capacitors, packet, trim
 from measure.wrdata import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 PERIOD = 1e-6
 VDD = 1.8
@@ -187,7 +191,25 @@ def test_converter_mims_read_each_size():
     netlist = (".subckt atitherm_sc vdda vss inn\nXCINT inn nint sky130_fd_pr__cap_mim_m3_1 W=19.85 L=14.85 MF=1 m=1\n"
                "XCT0_0 inn bt0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1\n.ends\n"
                ".subckt other a\nXCX a b sky130_fd_pr__cap_mim_m3_1 W=5 L=5\n.ends\n")
-    assert capacitors.converter_mims(netlist) == [("xcint", 19.85, 14.85), ("xct0_0", 1.0, 1.0)]
+    assert capacitors.converter_mims(netlist) == [("xcint_0", 19.85, 14.85), ("xct_1", 1.0, 1.0)]
+
+
+def test_converter_mims_of_an_extraction_take_the_role_of_the_bottom_plate():
+    netlist = (CASES / "sc_extracted_mims.spice").read_text()
+    mims = capacitors.converter_mims(netlist)
+    assert [name for name, _, _ in mims] == ["xcdr_0", "xct_1", "xcv_2", "xcd_3", "xcint_4"]
+    assert mims[4][1:] == (19.85, 14.85)
+    found = capacitors.sets({name: 1e-15 * width * length for name, width, length in mims})
+    assert found["cr"] == pytest.approx(found["cv"])
+    assert found["cd"] == pytest.approx(2 * found["cv"])
+
+
+def test_converter_mims_on_an_unknown_net_fail():
+    netlist = ".subckt atitherm_sc inn vss\nX3 inn out sky130_fd_pr__cap_mim_m3_1 l=9.85 w=9.85\n.ends\n"
+    with pytest.raises(MeasureError):
+        capacitors.converter_mims(netlist)
+    with pytest.raises(MeasureError):
+        capacitors.converter_mims(netlist.replace("X3 inn out", "X3 bdr inn"))
 
 
 def test_converter_mims_without_the_cell_fail():
