@@ -7,7 +7,7 @@ script that ``make layout`` runs into ``build/layout/atitherm_sc.gds``. Every de
 from the PDK's own Magic procedures: the MIM units, the trim units and Cint as
 cap_mim_m3_1, and the switches as single-finger nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
 pfet_01v8_lvt cells with the kit's guard ring. The script paints the wiring itself. The
-block measures 464.1 × 110.9 µm (51 440 µm² by the sign-off area figure).
+block measures 466.6 × 110.9 µm (51 718 µm² by the sign-off area figure).
 
 .. image:: sc_layout.png
    :width: 100%
@@ -16,9 +16,10 @@ Floorplan
 ---------
 
 The sampling array of 5 × 5 units of 9.85 µm lies at the top left, at a pitch of 13 ×
-11.75 µm. The trim row of 33 units of 1 × 1 µm lies to its right at a pitch of 4 µm, and
-Cint (19.85 × 14.85 µm) closes the row. Both pitches come from the rule that a MIM must lie
-1.34 µm from any metal3 that is not its own plate (capm.11).
+11.75 µm. The trim row of 33 units of 1 × 1 µm lies to its right at a pitch of 4 µm. Both
+pitches come from the rule that a MIM must lie 1.34 µm from any metal3 that is not its own
+plate (capm.11). Cint (19.85 × 14.85 µm) lies over the right end of the switch row, above
+the integrator switches.
 
 The switches stand in one row below, in four segments from left to right: the nfets of the
 bottom-plate switches, trim complements, mode select and trim bits, their pfets, the nfets
@@ -32,9 +33,9 @@ drop on metal2 to their tracks left of the row, where no switch stands. The comp
 trimb0 to trimb4 reach the gate channel through metal2 jumpers left of the row.
 
 inn is a metal4 net over the capacitors and never enters either channel. It runs in every
-row gap of the three inner rows of the array, joins a spine right of the array, runs over
-the trim row to Cint and ends above the integrator segments, where the stubs of its
-switches rise to it. The phase lines stay in the gate channel, below the row.
+row gap of the three inner rows of the array, joins a spine right of the array, and runs
+over the trim row to the integrator segments, where the stubs of its switches rise to it,
+and to Cint above them. The phase lines stay in the gate channel, below the row.
 
 Centroid orders
 ---------------
@@ -69,9 +70,10 @@ layout choices keep that coupling equal per unit:
   units lose it, and the part of their plate that held it, because it faced the next
   unit's top plate across the gap. The dummies keep it, and a metal4 bridge joins their
   top plate to it.
-- The integrator segments close the row, so no inn stub crosses a bottom-plate track, and
-  nint takes the top track between out and vss. nint floats in phase 1, so a bottom plate
-  that coupled to it would add to the integrator's state.
+- The integrator segments close the row, so no inn stub crosses a bottom-plate track.
+- nint floats in phase 1, so any net that moves and couples to it adds to the integrator's
+  state. Its track is the one next to the row, under vss and away from out, it reaches
+  only the integrator segments and Cint, and its stubs are short.
 
 The dummy bottom plates are joined on metal3 across the gaps and reach vss through one
 metal2 line. With top and bottom plate on one net, LVS drops them as shorted devices. The
@@ -87,13 +89,13 @@ y = 0.
 ======== ====== ==================
 Port     Layer  Label at
 ======== ====== ==================
-vdda     metal3 (346.55, 6.0)
-vss      metal3 (10.45, 30.8)
-vbeh     metal3 (231.86, 6.8)
-vbel     metal3 (238.31, 7.6)
+vdda     metal3 (346.55, 8.4)
+vss      metal3 (10.45, 6.8)
+vbeh     metal3 (231.86, 9.2)
+vbel     metal3 (238.31, 10.0)
 inn      metal4 (64.6, 60.5)
-out      metal3 (441.31, 29.2)
-nint     metal3 (219.75, 30.0)
+out      metal3 (441.31, 7.6)
+nint     metal3 (439.16, 6.0)
 rst      metal3 (439.38, −1.5)
 rstb     metal3 (453.23, −2.3)
 p1       metal3 (227.78, −3.1)
@@ -135,13 +137,16 @@ cancels. The row judges the larger of the two errors against the unit count.
 Figure (extracted)                    tt        ss_cold   ff_hot    Limit
 ===================================== ========= ========= ========= =========
 sc.cv_ff (fF)                         209.20    236.46    183.83
-sc.five_error_pct (%)                 −0.0092   −0.0075   −0.0064
-sc.three_error_pct (%)                −0.0079   −0.0059   −0.0075
-sc.ratio_error_pct (%)                0.0092    0.0075    0.0075    ≤ 0.1
+sc.five_error_pct (%)                 −0.0092   −0.0073   −0.0070
+sc.three_error_pct (%)                −0.0079   −0.0057   −0.0081
+sc.ratio_error_pct (%)                0.0092    0.0073    0.0081    ≤ 0.1
 ===================================== ========= ========= ========= =========
 
-On the schematic the same bench gives 0.0058 % at tt. The extraction adds about 9.2 fF
-from inn to each unit's bottom plate.
+On the schematic the same bench gives 0.0058 % at tt.
+
+The figures come from ``signoff run signoff/atitherm_sc.toml`` on c0f037d's layout, which
+ended SIGNOFF PASS. The extraction adds about 9.2 fF from inn to each unit's bottom plate
+and 29 fF from inn to nint beside Cint.
 
 The planted fault ``tests/faults/sc_trim_unit_on_neighbour.patch`` takes the bottom plate
 of the bit-0 trim unit to bt1. LVS must fail on it, and the ``[[fault]]`` entry of
@@ -149,3 +154,35 @@ of the bit-0 trim unit to bt1. LVS must fail on it, and the ``[[fault]]`` entry 
 
 ``tools/plot_layout.py`` renders the layout above from the GDS
 (``$PYTHON_EXE tools/plot_layout.py atitherm_sc`` after ``make layout``).
+
+In the macro
+------------
+
+``signoff/atitherm.toml`` simulates the drawn converter from its extraction. The packet
+bench at tt (``signoff sim signoff/atitherm.toml packet --corner tt``) gave the figures
+below on the schematic without its estimated wire loads, before the converter's layout key
+was added, and on the extraction of c0f037d. The extracted converter misses the packet
+drift row (at most 0.5 count) in both balances. At 0 °C the step of the VBE packet is
+0.58 % below the value from the netlist's capacitors and that of the ΔVBE packet 0.11 %,
+while the sc bench, which holds inn at a fixed voltage, finds the capacitor ratio within
+0.01 %. The loss therefore lies in the running loop and not in the array.
+
+The likely remainder is the coupling from out to nint. nint floats in phase 1 while out
+returns to vcm, so that coupling moves the integrator state by a fixed fraction of itself
+in every cycle. On the layout of 3192ceb, with 9.2 fF from out and 4.6 fF from xtrim4_rb to
+nint, the drift was 4.61 counts (ratio balance 5.39). Moving Cint over the integrator
+switches and nint to the track next to the row cut the coupling from out to 2.8 fF and the
+drift to 1.59 counts. Most of what is left lies in the stubs and strips of the pout switch
+itself, whose two terminals are nint and out. It was not traced further, and the packet
+drift rows of the macro stay open on the extraction.
+
+======================================== ================ ================
+Figure (packet bench, tt)                schematic        extracted
+======================================== ================ ================
+mu_error_counts, 0 °C / 105 °C           +0.157 / +0.002  +1.135 / −0.452
+mu_drift_counts                          0.155            1.587
+wrong_decisions, 0 °C / 105 °C           0 / 0            0 / 1
+ratio_mu_error_counts, 0 °C / 105 °C     +0.272 / +0.150  +1.809 / −0.708
+ratio_mu_drift_counts                    0.121            2.516
+ratio_wrong_decisions, 0 °C / 105 °C     0 / 0            0 / 0
+======================================== ================ ================
