@@ -7,7 +7,7 @@ script that ``make layout`` runs into ``build/layout/atitherm_sc.gds``. Every de
 from the PDK's own Magic procedures: the MIM units, the trim units and Cint as
 cap_mim_m3_1, and the switches as single-finger nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
 pfet_01v8_lvt cells with the kit's guard ring. The script paints the wiring itself. The
-block measures 466.6 × 110.9 µm (51 718 µm² by the sign-off area figure).
+block measures 466.6 × 120.9 µm (56 384 µm² by the sign-off area figure).
 
 .. image:: sc_layout.png
    :width: 100%
@@ -72,8 +72,10 @@ layout choices keep that coupling equal per unit:
   top plate to it.
 - The integrator segments close the row, so no inn stub crosses a bottom-plate track.
 - nint floats in phase 1, so any net that moves and couples to it adds to the integrator's
-  state. Its track is the one next to the row, under vss and away from out, it reaches
-  only the integrator segments and Cint, and its stubs are short.
+  state. Its track is the one next to the row, under vss, it reaches only the integrator
+  segments and Cint, and its stubs are short. out leaves the integrator switches downwards
+  to its own track under the gate channel, and the out terminals of the p1e and pout
+  switches face each other and share one stub.
 
 The dummy bottom plates are joined on metal3 across the gaps and reach vss through one
 metal2 line. With top and bottom plate on one net, LVS drops them as shorted devices. The
@@ -89,32 +91,32 @@ y = 0.
 ======== ====== ==================
 Port     Layer  Label at
 ======== ====== ==================
-vdda     metal3 (346.55, 8.4)
+vdda     metal3 (346.55, 34.8)
 vss      metal3 (10.45, 6.8)
-vbeh     metal3 (231.86, 9.2)
-vbel     metal3 (238.31, 10.0)
-inn      metal4 (64.6, 60.5)
-out      metal3 (441.31, 7.6)
-nint     metal3 (439.16, 6.0)
-rst      metal3 (439.38, −1.5)
-rstb     metal3 (453.23, −2.3)
+vbeh     metal3 (231.86, 38.0)
+vbel     metal3 (238.31, 36.4)
+inn      metal4 (64.6, 68.9)
+out      metal3 (443.0, −21.5)
+nint     metal3 (444.3, 6.0)
+rst      metal3 (448.38, −1.5)
+rstb     metal3 (462.62, −2.3)
 p1       metal3 (227.78, −3.1)
 p1b      metal3 (350.78, −3.9)
-p1e      metal3 (445.93, −4.7)
-p1eb     metal3 (448.28, −5.5)
+p1e      metal3 (441.82, −4.7)
+p1eb     metal3 (439.48, −5.5)
 p2d      metal3 (229.93, −6.3)
-p2db     metal3 (355.08, −7.1)
+p2db     metal3 (355.07, −7.1)
 p2v      metal3 (232.08, −7.9)
-p2vb     metal3 (348.63, −8.7)
-pout     metal3 (441.53, −9.5)
-poutb    metal3 (443.68, −10.3)
-trim0    metal3 (260.03, −11.1)
+p2vb     metal3 (348.62, −8.7)
+pout     metal3 (444.07, −9.5)
+poutb    metal3 (446.23, −10.3)
+trim0    metal3 (260.02, −11.1)
 trim1    metal3 (262.18, −11.9)
-trim2    metal3 (264.33, −12.7)
+trim2    metal3 (264.32, −12.7)
 trim3    metal3 (266.48, −13.5)
-trim4    metal3 (268.63, −14.3)
+trim4    metal3 (268.62, −14.3)
 ratio    metal3 (249.28, −19.1)
-ratiob   metal3 (247.13, −19.9)
+ratiob   metal3 (247.12, −19.9)
 ======== ====== ==================
 
 Verification
@@ -159,30 +161,21 @@ In the macro
 ------------
 
 ``signoff/atitherm.toml`` simulates the drawn converter from its extraction. The packet
-bench at tt (``signoff sim signoff/atitherm.toml packet --corner tt``) gave the figures
-below on the schematic without its estimated wire loads, before the converter's layout key
-was added, and on the extraction of c0f037d. The extracted converter misses the packet
-drift row (at most 0.5 count) in both balances. At 0 °C the step of the VBE packet is
-0.58 % below the value from the netlist's capacitors and that of the ΔVBE packet 0.11 %,
-while the sc bench, which holds inn at a fixed voltage, finds the capacitor ratio within
-0.01 %. The loss therefore lies in the running loop and not in the array.
-
-The likely remainder is the coupling from out to nint. nint floats in phase 1 while out
-returns to vcm, so that coupling moves the integrator state by a fixed fraction of itself
-in every cycle. On the layout of 3192ceb, with 9.2 fF from out and 4.6 fF from xtrim4_rb to
-nint, the drift was 4.61 counts (ratio balance 5.39). Moving Cint over the integrator
-switches and nint to the track next to the row cut the coupling from out to 2.8 fF and the
-drift to 1.59 counts. Most of what is left lies in the stubs and strips of the pout switch
-itself, whose two terminals are nint and out. It was not traced further, and the packet
-drift rows of the macro stay open on the extraction.
+bench at tt (``signoff sim signoff/atitherm.toml packet --corner tt``, with the other leaves
+on their schematics) gave the figures below on the schematic without its estimated wire
+loads and on the extraction of the layout drawn here.
 
 ======================================== ================ ================
 Figure (packet bench, tt)                schematic        extracted
 ======================================== ================ ================
-mu_error_counts, 0 °C / 105 °C           +0.157 / +0.002  +1.135 / −0.452
-mu_drift_counts                          0.155            1.587
-wrong_decisions, 0 °C / 105 °C           0 / 0            0 / 1
-ratio_mu_error_counts, 0 °C / 105 °C     +0.272 / +0.150  +1.809 / −0.708
-ratio_mu_drift_counts                    0.121            2.516
-ratio_wrong_decisions, 0 °C / 105 °C     0 / 0            0 / 0
+mu_error_counts, 0 °C / 105 °C           +0.157 / +0.002  +0.485 / +0.013
+mu_drift_counts                          0.155            0.471
+ratio_mu_error_counts, 0 °C              +0.272           +0.700
+ratio_mu_drift_counts                    0.121            0.513
 ======================================== ================ ================
+
+The rise comes from the couplings of out to the two plates of Cint, which leak a share of
+the integrator state in every cycle, and from the couplings among the bottom plates, the
+diode nodes and the switch terminals. The extraction gives 0.29 fF from out to nint and
+0.20 fF from out to inn. doc/failures/sc_extracted_packet_drift.rst gives the steps that
+brought the drift down from 1.59 and 2.52 counts.

@@ -54,12 +54,13 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 
 # device cells from the kit's own procedures
 
-proc device_cell {name kind width length} {
+proc device_cell {name kind width length {extra {}}} {
     load $name -silent
     box values 0 0 0 0
     set parameters [sky130::${kind}_defaults]
     dict set parameters w $width
     dict set parameters l $length
+    foreach {key value} $extra { dict set parameters $key $value }
     sky130::${kind}_draw $parameters
 }
 
@@ -85,21 +86,23 @@ mim_cell atitherm_sc_trim 1 1
 mim_cell atitherm_sc_cint 19.85 14.85
 
 # every switch as kind, w, l, drain, gate, source
-set kinds {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8 pl pfet_01v8_lvt}
+set kinds {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8 pl pfet_01v8_lvt nlb nfet_01v8_lvt plb pfet_01v8_lvt}
 
+# in each integrator segment the out terminals of the p1e and pout switches face each other
+# and share one stub, so that no out stub stands next to an inn or nint terminal
 set integrator_n {
-    MN3 nl 0.5 0.15 inn rst nint
-    MN2 nl 1.26 0.15 nint pout out
-    MN2d nl 0.63 0.15 nint poutb nint
-    MN1 nl 0.84 0.35 inn p1e out
     MN1d nl 0.42 0.35 inn p1eb inn
+    MN1 nlb 0.84 0.35 out p1e inn
+    MN2 nlb 1.26 0.15 nint pout out
+    MN2d nl 0.63 0.15 nint poutb nint
+    MN3 nl 0.5 0.15 inn rst nint
 }
 set integrator_p {
-    MP3 pl 0.5 0.35 nint rstb inn
-    MP2 pl 1.26 0.35 out poutb nint
-    MP2d pl 0.63 0.35 nint pout nint
-    MP1 pl 0.84 0.35 out p1eb inn
     MP1d pl 0.42 0.35 inn p1e inn
+    MP1 plb 0.84 0.35 out p1eb inn
+    MP2 plb 1.26 0.35 nint poutb out
+    MP2d pl 0.63 0.35 nint pout nint
+    MP3 pl 0.5 0.35 inn rstb nint
 }
 set switches_n {
     MN4 n 2 0.15 bv p1 vss
@@ -167,18 +170,40 @@ foreach {bit ref_a ref_b on off} $trim_bits {
 # channel tracks, drains and sources above the switch row and gates below it; nint floats
 # in phase 1, so its track lies next to the row, under vss and away from out, and its stubs
 # stay short
-set drain_nets {nint vss out vdda vbeh vbel bv bdr bdc hr rac rbc trimb0 trimb1 trimb2 trimb3 trimb4
-    bt0 bt1 bt2 bt3 bt4}
-foreach bit {0 1 2 3 4} { lappend drain_nets xtrim${bit}_ra xtrim${bit}_rb }
+# the diode nodes take the top of the channel, where no stub of another net crosses them,
+# with vbel, the slowest node, between vdda and vbeh; the plates of the array sit at twice
+# the pitch of the trim tracks, whose units are small
+set drain_nets {nint 0.8 vss 0.8 bv 1.6 bdr 1.6 bdc 1.6 hr 1.6 rac 1.6 rbc 1.6
+    trimb0 1.6 trimb1 0.8 trimb2 0.8 trimb3 0.8 trimb4 0.8 bt0 0.8 bt1 0.8 bt2 0.8 bt3 0.8 bt4 0.8}
+foreach bit {0 1 2 3 4} { lappend drain_nets xtrim${bit}_ra 0.8 xtrim${bit}_rb 0.8 }
+lappend drain_nets vdda 1.6 vbel 1.6 vbeh 1.6
 set gate_nets {rst rstb p1 p1b p1e p1eb p2d p2db p2v p2vb pout poutb trim0 trim1 trim2 trim3 trim4
     trimb0 trimb1 trimb2 trimb3 trimb4 ratio ratiob}
 set track {}
-set k 0
-foreach net $drain_nets { dict set track drain $net [expr {6 + 0.8 * $k}]; incr k }
+set y 5.2
+foreach {net pitch} $drain_nets {
+    set y [expr {$y + $pitch}]
+    dict set track drain $net $y
+}
 set k 0
 foreach net $gate_nets { dict set track gate $net [expr {-1.5 - 0.8 * $k}]; incr k }
-set inn_y 39.85
+set inn_y 48.25
 set reach {}
+
+# out leaves the integrator switches downwards, under the gate tracks, because a stub beside
+# the nint or inn stub of the same switch couples the OTA's output onto the floating plates
+# and Cint then leaks a share of the state in every cycle
+set out_y [expr {[dict get $track gate [lindex $gate_nets end]] - 1.6}]
+dict set track drain out $out_y
+
+proc out_stub {x y side} {
+    global out_y
+    set jog [expr {$x + $side * 0.855}]
+    hline metal2 $y $x $jog 0.28
+    vline metal2 $jog $y [expr {$out_y - 0.185}] 0.28
+    via2 $jog $out_y
+    tap drain out $jog
+}
 
 proc tap {side net x} {
     global reach
@@ -205,9 +230,13 @@ proc device_row {devices x rail} {
     global kinds track
     set start $x
     foreach {name kind width length drain gate source} $devices {
+        # the switches between out and a floating plate keep only local interconnect on their
+        # terminals, which halves the coupling across the channel
+        set bare [expr {[string index $kind end] eq "b"}]
         set cell atitherm_sc_${kind}_[string map {. p} $width]_[string map {. p} $length]
         if {[lsearch [cellname list allcells] $cell] < 0} {
-            device_cell $cell sky130_fd_pr__[dict get $kinds $kind] $width $length
+            device_cell $cell sky130_fd_pr__[dict get $kinds $kind] $width $length \
+                [expr {$bare ? {viasrc 0 viadrn 0} : {}}]
             load atitherm_sc -silent
         }
         set half [expr {$length / 2.0 + 0.8}]
@@ -224,8 +253,13 @@ proc device_row {devices x rail} {
         set offset [expr {$length / 2.0 + 0.145}]
         foreach {net side} [list $source -1 $drain 1] {
             set terminal [expr {$x + $side * $offset}]
+            if {$bare} { square mcon $terminal $y 0.17 }
             via1 $terminal $y
-            drain_stub $net $terminal $y
+            if {$net eq "out"} {
+                out_stub $terminal $y $side
+            } else {
+                drain_stub $net $terminal $y
+            }
         }
 
         rect metal1 [expr {$x - 0.215}] 0.36 [expr {$x + 0.215}] 0.625
@@ -278,7 +312,7 @@ foreach bit {0 1 2 3 4} {
 set pitch_x 13
 set pitch_y 11.75
 set array_x 6
-set array_y 38.625
+set array_y 47.025
 set top_offset -0.73
 proc unit_x {column} { return [expr {$::array_x + $column * $::pitch_x}] }
 proc unit_y {row} { return [expr {$::array_y + $row * $::pitch_y}] }
@@ -343,7 +377,7 @@ vline metal4 $spine_x [expr {$inn_y - 0.2}] [expr {[unit_y 3] + 0.5 * $pitch_y +
 
 # trim row: 31 units, symmetric about the centre unit, with a dummy at each end
 set trim_x 68
-set trim_y 38.6
+set trim_y 47.0
 set trim_pitch 4
 set trim_order {dummy 4 4 4 4 4 4 4 4 3 3 3 3 2 2 1 0 1 2 2 3 3 3 3 4 4 4 4 4 4 4 4 dummy}
 set k 0
@@ -363,7 +397,7 @@ foreach bit $trim_order {
 
 # cint over the end of the row, its nint line right of the last switch
 set cint_x [expr {$row_end + 2 - 9.85}]
-set cint_y 49
+set cint_y 57.4
 place atitherm_sc_cint $cint_x $cint_y
 via2 [expr {$cint_x + 9.85}] $cint_y
 drain_stub nint [expr {$cint_x + 9.85}] $cint_y
@@ -385,7 +419,7 @@ set ports {vdda vss vbeh vbel inn out nint rst rstb p1 p1b p1e p1eb p2d p2db p2v
 set index 1
 foreach name $ports {
     if {$name eq "inn"} {
-        port_label inn metal4 [expr {$spine_x - 0.3}] 60 [expr {$spine_x + 0.3}] 61 $index
+        port_label inn metal4 [expr {$spine_x - 0.3}] 68.4 [expr {$spine_x + 0.3}] 69.4 $index
     } else {
         set side [expr {[dict exists $track drain $name] ? "drain" : "gate"}]
         set y [dict get $track $side $name]
