@@ -13,18 +13,18 @@ The reference manual of the macro, with its pins, conversion sequence, trim proc
 
 ## Blocks
 
-| Cell | Source | Contents |
-|---|---|---|
-| atitherm_core | cells/atitherm_core.sch, layout/atitherm_core.tcl | 3×3 pnp_05v5_W3p40L3p40 array (QH centre at 16 µA, QL ring of eight at 2 µA), pfet_01v8 mirror units with a reference unit, pfet_01v8_lvt cascodes, a 2 pF MIM on each diode node, clamps that hold the diode nodes at vss in power-down; drawn in Magic (doc/core_layout.rst) |
-| atitherm_bias | cells/atitherm_bias.sch, slice atitherm_bias_vcmbuf | ibias reference diode, vpm and vcasp sinks with a fivefold boost, OTA bias current, vcm divider with a unity-gain buffer, power-down switches |
-| atitherm_ota | cells/atitherm_ota.sch | single-ended folded-cascode OTA with an NMOS input pair |
-| atitherm_sc | cells/atitherm_sc.sch, slice atitherm_sc_trimbit | Cu = 200 fF, α·Cu = 1 pF, 5-bit trim array of 1 × 1 µm MIM units, Cint = 600 fF, transmission-gate switches, correlated double sampling, integrator reset; nint brought out to the comparator; in the ratio balance three of the five ΔVBE units (CDR0 to CDR2) move in every cycle and the other two park on vss |
-| atitherm_comp | cells/atitherm_comp.sch | StrongARM comparator with an SR latch |
-| atitherm_clkgen | cells/atitherm_clkgen.sch, slices atitherm_clkgen_* | non-overlapping φ1 and φ2 with early phases, decision gating in φ2, comparator strobe, enable gating, interlocks on the switch gates |
-| atitherm_macro | spice/atitherm_macro.spice | the six leaves and the buffers of the digital pins |
-| atitherm_ctrl | rtl/atitherm_ctrl.sv | sequencer, ones counter, mode flop that holds the balance sampled at the start of a conversion, idle clock gate (sky130_fd_sc_hd__dlclkp_1); see doc/controller.rst |
+| Cell | Source | Configuration | Area | Contents |
+|---|---|---|---|---|
+| atitherm_core | cells/atitherm_core.sch, layout/atitherm_core.tcl | signoff/atitherm_core.toml | 19 476 µm² | 3×3 pnp_05v5_W3p40L3p40 array (QH centre at 16 µA, QL ring of eight at 2 µA), pfet_01v8 mirror units with a reference unit, pfet_01v8_lvt cascodes, a 2 pF MIM on each diode node, clamps that hold the diode nodes at vss in power-down (doc/core_layout.rst) |
+| atitherm_sc | cells/atitherm_sc.sch, slice atitherm_sc_trimbit, layout/atitherm_sc.tcl | signoff/atitherm_sc.toml | 56 384 µm² | Cu = 200 fF, α·Cu = 1 pF, 5-bit trim array of 1 × 1 µm MIM units, Cint = 600 fF, transmission-gate switches, correlated double sampling, integrator reset; nint brought out to the comparator; in the ratio balance three of the five ΔVBE units (CDR0 to CDR2) move in every cycle and the other two park on vss (doc/sc_layout.rst) |
+| atitherm_ota | cells/atitherm_ota.sch, layout/atitherm_ota.tcl | signoff/atitherm_ota.toml | 23 915 µm² | single-ended folded-cascode OTA with an NMOS input pair in common centroid (doc/ota_layout.rst) |
+| atitherm_comp | cells/atitherm_comp.sch, layout/atitherm_comp.tcl | signoff/atitherm_comp.toml | 1 793 µm² | StrongARM comparator with an SR latch, drawn mirror-symmetric (doc/comp_layout.rst) |
+| atitherm_bias | cells/atitherm_bias.sch, slice atitherm_bias_vcmbuf | schematic only | | ibias reference diode, vpm and vcasp sinks with a fivefold boost, OTA bias current, vcm divider with a unity-gain buffer, power-down switches |
+| atitherm_clkgen | cells/atitherm_clkgen.sch, slices atitherm_clkgen_* | schematic only | | non-overlapping φ1 and φ2 with early phases, decision gating in φ2, comparator strobe, enable gating, interlocks on the switch gates |
+| atitherm_macro | spice/atitherm_macro.spice | | | the six leaves and the buffers of the digital pins |
+| atitherm_ctrl | rtl/atitherm_ctrl.sv | | | sequencer, ones counter, mode flop that holds the balance sampled at the start of a conversion, idle clock gate (sky130_fd_sc_hd__dlclkp_1); see doc/controller.rst |
 
-The leaves are xschem schematics drawn by hand, netlisted by `make netlists` into build/cells, and the core's layout is drawn by `make layout` into build/layout. `make ctrl` takes the controller through the stock OpenROAD flow into build/ctrl/flow and writes the routed netlist of kit cells at transistor level, with the wire capacitance of its SPEF, into build/ctrl for the sleep and power benches (doc/controller.rst). The error-and-noise model, the trim procedure (model/trim.py) and the firmware map (model/firmware_map.py, written by model/fit_map.py) are in model/, and the measurements that the benches print are in measure/.
+The leaves are xschem schematics drawn by hand, netlisted by `make netlists` into build/cells. The core, the converter, the OTA and the comparator are drawn by short Magic scripts, which `make layout` runs into build/layout; the areas above are signoff's figures from the LVS of each leaf's own configuration. `make ctrl` takes the controller through the stock OpenROAD flow into build/ctrl/flow and writes the routed netlist of kit cells at transistor level, with the wire capacitance of its SPEF, into build/ctrl for the sleep and power benches (doc/controller.rst). The error-and-noise model, the trim procedure (model/trim.py) and the firmware map (model/firmware_map.py, written by model/fit_map.py) are in model/, and the measurements that the benches print are in measure/.
 
 In each cycle the converter samples every capacitor set in φ1 and moves the bottom plates that the decision selects in φ2. At the falling clock edge pout opens first, so Cint holds the integrator state while the plates are still driven. p1e closes right after it, the φ2 switches open, the comparator reads nint, Cint's own plate, and only then does p1 close. doc/failures/sc_switch_charge.rst gives the reasons for this order.
 
