@@ -383,3 +383,39 @@ their runs; scratch runs were made outside CI on the netlists named.
      - minor
      - The sleep bench drives the macro's balance pin low for five cycles and then high for five, and judges the worse of the two.
      - sleep bench, idd_macro_classic_ua and idd_macro_ratio_ua at every corner (README, results).
+
+Findings while drawing the converter
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by, result
+   * - D19
+     - On the first drawn converter the packet drift at tt was 1.59 counts (classic) and 2.52 (ratio) against 0.16 and 0.12 on the schematic. The couplings from out to nint (2.8 fF) and to inn (2.0 fF) leak a share of the integrator state in every cycle, and couplings among the plates, diode nodes and switch terminals load the diode nodes.
+     - out leaves the integrator switches downwards to its own track, the p1e and pout switches share one out stub with bare terminals, the diode nodes take the top of the track channel at twice the pitch (doc/failures/sc_extracted_packet_drift.rst, four recorded steps).
+     - Packet bench at tt on the drawn converter: drift 0.471 and 0.513 counts, with 0.29 fF from out to nint and 0.20 fF from out to inn. The rows at every corner are in the README's results.
+   * - D20
+     - The capacitor reading sorted the converter's MIMs by instance name, which the extraction renumbers, so the packet, model and system benches would stop on the drawn converter.
+     - Roles follow the bottom-plate net, shorted dummies are left out, and a MIM on an unknown net fails (doc/failures/sc_extracted_capacitor_roles.rst).
+     - tests/test_measure_packet.py, with an extracted netlist in tests/cases/sc_extracted_mims.spice.
+   * - D21
+     - The first converter array missed its own ratio row by an order of magnitude (−1.22 % for the five units), and its MIM spacing broke capm.11 in 1130 places.
+     - Dummies around the array, an inn strap in every inner row gap, no bottom-plate tap facing the next unit, the integrator segments at the end of the row, pitches of 13 µm and 4 µm (doc/failures/sc_ratio_coupling.rst, doc/failures/sc_mim_spacing.rst).
+     - signoff run signoff/atitherm_sc.toml: SIGNOFF PASS, five units −0.009 % and three units −0.008 % at tt, against ±0.1 %; the planted layout fault (a trim unit's bottom plate on its neighbour's net) fails LVS.
+   * - D22
+     - The first comparator layout put the strobe next to outn and bit next to outp, and on the extraction every positive decision at tt came out as 0.
+     - vdda and vss shield tracks on either side of the outn and outp pair (doc/failures/comp_layout_coupling.rst).
+     - signoff run signoff/atitherm_comp.toml: SIGNOFF PASS, no wrong decision for ±0.5 mV at any corner.
+   * - D23
+     - A parent's netlist kept an old copy of a changed slice, because the Makefile remade each netlist from its own schematic only.
+     - Every netlist depends on every schematic (doc/failures/make_slice_netlist.rst).
+     - make netlists after a change of atitherm_bias_vcmbuf.sch.
+   * - D24
+     - The comparator bench's switch left the held input 0.22 to 0.79 mV from vcm at the outer corners in place of 0.5 mV.
+     - A first run at a level of zero finds the switch's own offset, and the source is moved by it.
+     - comp bench: held input 0.495 to 0.508 mV at every corner.
