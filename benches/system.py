@@ -61,7 +61,7 @@ def packet_model_mu(values, folder, sets, temperature):
     temperature."""
     settings = model_bench.environment()
     gains = model_bench.ota_gain(settings, folder)
-    packets = model_bench.converter(settings, folder, sets, gains, values.mode)
+    packets = model_bench.converter(settings, folder, sets, gains)[values.mode]
     ends = list(model_bench.ENDS)
     error_up = sensor.between_ends([packets[end]["error_up"] for end in ends], temperature)
     error_down = sensor.between_ends([packets[end]["error_down"] for end in ends], temperature)
