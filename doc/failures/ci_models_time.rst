@@ -41,7 +41,17 @@ header and netlists, in scratch folders:
 A later run on a clean clone of fd5b073, with the same benches and figures, took 2006 s for
 the rows and 243 s for the faults, 37.5 minutes, the best so far.
 
-What would bring the run under 30 minutes takes accuracy from the model: fewer packets per
-converter transient, or one transient shared by both balances with half the packets of each.
-Neither was made. The item stays open in signoff/pending (ci_models_minutes) with the figure
-of the last run.
+4. One converter transient of 19.1 µs for both balances at each temperature, after one
+   operating point: the classic reset and six counted packets, then the ratio pin high, a
+   second reset and six more. The model bench prints the standard error of each packet
+   error (0.01 to 0.12 mV at the 2 ns step), which lies under the step's own error against
+   0.5 ns (up to 0.20 mV, doc/model.rst). The nominal model run at tt fell from 124 to 75 s
+   of CPU, and its figures moved by less than that uncertainty: trim_error_c 0.470 to
+   0.492 °C, ratio_trim_error_c 0.278 to 0.305 °C, the word and reading unchanged (scratch
+   runs on the netlists of e6e369d).
+
+Drawing the converter, the OTA and the comparator slowed every macro transient. At the
+same corners the packet bench took 720 to 734 s against 525 to 550 s, the clock bench 805 s
+at ff_hot against 444 s, the trim bench 602 s against 341 s and the sleep bench 201 s
+against 166 s (``signoff sim`` runs of 559d0dd, each alone at one corner or three). The
+run time of the models configuration with the three extractions is in the README.
