@@ -53,5 +53,5 @@ the rows and 243 s for the faults, 37.5 minutes, the best so far.
 Drawing the converter, the OTA and the comparator slowed every macro transient. At the
 same corners the packet bench took 720 to 734 s against 525 to 550 s, the clock bench 805 s
 at ff_hot against 444 s, the trim bench 602 s against 341 s and the sleep bench 201 s
-against 166 s (``signoff sim`` runs of 559d0dd, each alone at one corner or three). The
+against 166 s (``signoff sim`` runs of 559d0dd, several side by side on 8 cores, against the sign-off run of 88c9ca0). The
 run time of the models configuration with the three extractions is in the README.
