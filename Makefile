@@ -76,7 +76,7 @@ logic:
 
 # once, outside CI: the crossings of the supply, temperature and process ranges
 crossings: all
-	signoff run crossings/atitherm.toml
+	signoff run crossings/crossings.toml
 
 tests: all
 	python3 -m pytest -q tests

@@ -4,13 +4,13 @@ Crossings
 The corners of the sign-off run pair slow devices with low supply and cold, and fast devices
 with high supply and heat. The crossings below pair the extremes the other way, as the
 specification's ranges allow, and each block's shortest bench is run there once. The
-configuration is crossings/atitherm.toml, and ``make crossings`` runs it. CI does not run it.
+configuration is crossings/crossings.toml, and ``make crossings`` runs it. CI does not run it.
 
 The figures below come from ``make crossings`` on commit 37ac2b8, which ended
 ``SIGNOFF PASS crossings`` with all 9 rows met at all six crossings in 497 s on 8 cores. The core
 is the extracted layout (capacitance only), and bias, OTA, converter, comparator and clock
 generator are schematic netlists. The ota and vcmbuf rows come from runs of those two benches
-alone (``signoff sim crossings/atitherm.toml ota`` and ``vcmbuf``) on commit c6b82b7, which
+alone (``signoff sim crossings/crossings.toml ota`` and ``vcmbuf``) on commit c6b82b7, which
 holds the OTA's zero resistor, its mirrors in fingers of their references' width and the vcm
 buffer bench. The other rows were not run again.
 

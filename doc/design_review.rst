@@ -249,7 +249,7 @@ The findings below come from a run of 5d8e392 on a clean clone, short macro tran
    * - 21
      - CI did not print signoff/pending, so the log showed SIGNOFF PASS and not the open items, and the crossings configuration lay in signoff/, which CI skipped.
      - minor
-     - .ci/run runs every configuration in signoff/ and then prints signoff/pending. The crossings configuration is crossings/atitherm.toml, which ``make crossings`` runs.
+     - .ci/run runs every configuration in signoff/ and then prints signoff/pending. The crossings configuration is crossings/crossings.toml, which ``make crossings`` runs.
      - .ci/run log.
    * - 22
      - In the drawn core the mirror unit that feeds QL lay half a pitch (10.7 µm) from the centroid of the eight units that feed QH.
@@ -371,7 +371,7 @@ their runs; scratch runs were made outside CI on the netlists named.
    * - 39
      - The classic packet drift at ff 1.71 V 105 °C was 0.406 count of 0.5, and the ratio balance had never run at a crossing.
      - moderate
-     - crossings/atitherm.toml has a ratio_packet_drift row; the crossings were run again on the drawn converter (doc/crossings.rst).
+     - crossings/crossings.toml has a ratio_packet_drift row; the crossings were run again on the drawn converter (doc/crossings.rst).
      - See doc/crossings.rst for the run and the tightest margin.
    * - 40
      - The OTA's MN5 carried −7.5 / −15 / +4 % of its 1 µA and the vcm buffer's tail +17 / +23 / +12 % of its 8 µA at tt / ss_cold / ff_hot, because each sits in another width bin of the kit's models than its reference.

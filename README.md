@@ -35,7 +35,7 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
     sh tools/setup.sh && make system
     sh tools/setup.sh && make tests
 
-`make` builds the cell netlists, the core's layout and the controller for d_cosim. The project needs `signoff`, the sign-off command of this machine, to run its benches and judge them against the specification's limits: `signoff run signoff/atitherm.toml` runs every bench at every corner, `signoff run signoff/atitherm_core.toml` signs off the drawn core (DRC, LVS, extraction and its noise row), and `signoff sim signoff/atitherm.toml BENCH --corner tt` runs one bench. Only a verdict of SIGNOFF PASS is signed off. Until then open items are listed in signoff/pending, which .ci/run prints after the sign-off runs. `make crossings` runs crossings/atitherm.toml once, outside CI, and its figures are recorded in doc/crossings.rst.
+`make` builds the cell netlists, the layouts of the drawn leaves and the controller for d_cosim. The project needs `signoff`, the sign-off command of this machine, to run its benches and judge them against the specification's limits: `signoff run signoff/atitherm.toml` runs every bench at every corner, `signoff run signoff/atitherm_core.toml`, `signoff/atitherm_sc.toml`, `signoff/atitherm_ota.toml` and `signoff/atitherm_comp.toml` sign off each drawn leaf on its own (DRC, LVS, extraction and one row on the block alone), and `signoff sim signoff/atitherm.toml BENCH --corner tt` runs one bench. Only a verdict of SIGNOFF PASS is signed off. Until then open items are listed in signoff/pending, which .ci/run prints after the sign-off runs. `make crossings` runs crossings/crossings.toml once, outside CI, and its figures are recorded in doc/crossings.rst.
 
 ## Benches
 
@@ -56,6 +56,9 @@ On a fresh machine of the chip kind, the first command sets up and runs the main
 | logic | benches/logic.py | the controller's self-checking testbench and reset test in Icarus (tb/) |
 | flow | flow/run.py | the controller through the stock OpenROAD flow on sky130hd, routed, and timed at the slow and fast corners with a 5 % derate |
 | core | benches/core.sp | the extracted core alone with bench bias, noise on the QH diode node (signoff/atitherm_core.toml) |
+| sc | benches/sc.sp | the extracted converter alone with bench sources on every pin, the charge of the five ΔVBE units and of the three ratio units against the VBE unit at two steps each (signoff/atitherm_sc.toml) |
+| ota_loop | benches/ota_loop.sp | the extracted OTA alone, loop gain with kit capacitors for its switched-capacitor load in φ1, φ2 and the gap (signoff/atitherm_ota.toml) |
+| comp | benches/comp.sp | the extracted comparator alone, ten alternating decisions for ±0.5 mV with its input floating on a 600 fF kit capacitor (signoff/atitherm_comp.toml) |
 
 The packet_drift, trim_monotonic, trim_step_spread, clock_gap, ota_gap_margin, vcmbuf_phase_margin and model_agreement rows are the project's own and are not locked. They use the specification's limits where it gives one. So are the five rows of the ratio balance (ratio_trimmed_error, ratio_trimmed_error_mismatch, ratio_resolution, ratio_ones_typical and ratio_packet_drift), which take the specification's limits of the trimmed error, its stretch limit of 1.0 °C for nominal devices, resolution, the ones count at tt and the packet drift, with the trim word found in the classic balance.
 
@@ -174,6 +177,7 @@ ahead of every sign-off run. The results below were made with these:
 - doc/model.rst: the error-and-noise model in both balances, the trim procedure and the firmware map
 - doc/design_review.rst: faults found in the plan and in the review of the first landing, their fixes and the runs that cover them
 - doc/core_layout.rst: the drawn core, its floorplan, centroid orders and port labels
+- doc/sc_layout.rst, doc/ota_layout.rst, doc/comp_layout.rst: the drawn converter, OTA and comparator, with their floorplans, matching, ports and own rows
 - doc/crossings.rst: figures of every block's shortest bench at the crossings of the ranges
 - doc/controller.rst: the controller's pins, sequence, verification and physical design
 - doc/failures/: design failures met on the way, each with its cause and fix
