@@ -372,7 +372,7 @@ their runs; scratch runs were made outside CI on the netlists named.
      - The classic packet drift at ff 1.71 V 105 °C was 0.406 count of 0.5, and the ratio balance had never run at a crossing.
      - moderate
      - crossings/crossings.toml has a ratio_packet_drift row; the crossings were run again on the drawn converter (doc/crossings.rst).
-     - See doc/crossings.rst for the run and the tightest margin.
+     - make crossings on b298a1a with the drawn converter, OTA and comparator (doc/crossings.rst): the classic drift is 0.562 count at ff_hot_low_supply and 0.606 at fs_cold and fs_hot, and the ratio drift 0.696 at ff_hot_low_supply, over the 0.5 limit, which is the tightest case; both stay open in signoff/pending with the drift rows of the corners. The φ2 tail was not shortened, since its time constant is set by Iu and Cout.
    * - 40
      - The OTA's MN5 carried −7.5 / −15 / +4 % of its 1 µA and the vcm buffer's tail +17 / +23 / +12 % of its 8 µA at tt / ss_cold / ff_hot, because each sits in another width bin of the kit's models than its reference.
      - minor
