@@ -76,15 +76,17 @@ def converter(settings, folder, capacitor_sets, gains):
         vbe_high = float(own["v(xdut.vbeh)"][index])
         delta_vbe = vbe_high - float(own["v(xdut.vbel)"][index])
         keep = sensor.transfer_pole(values["cv"], values["cd"], values["ct"], values["cint"], gains[end])
-        for mode, window in WINDOWS.items():
-            table = measure.balance_window(run, *window)
+        tables = {mode: measure.balance_window(run, *window) for mode, window in WINDOWS.items()}
+        # both balances share Cint and the OTA, so one leak is fitted to all their packets
+        leak = measure.packet_leak_runs([(table, mode) for mode, table in tables.items()], vbe_high, delta_vbe, values)
+        for mode, table in tables.items():
             up, down, counts, left_out = measure.packet_errors(table, vbe_high, delta_vbe, values, keep, mode)
             spread_up, spread_down = measure.packet_spread(table, vbe_high, delta_vbe, values, keep, mode)
             results[mode][end] = {
                 "error_up": up, "error_down": down, "mu_error_counts": counts, "packets_left_out": left_out,
                 "spread_up": spread_up, "spread_down": spread_down,
                 "first_bit": measure.first_bit(table), "wrong_decisions": measure.wrong_decisions(table),
-                "leak": measure.packet_leak(table, vbe_high, delta_vbe, values, mode)}
+                "leak": leak}
     return results
 
 

@@ -61,9 +61,12 @@ Between 0 °C and 105 °C both packet errors are taken as straight lines.
 
 A packet that starts or ends more than 0.1 V outside the range of a loop that decides right
 is left out of the averages (doc/failures/model_trap_ringing.rst), and the bench prints how
-many were. As a check on the OTA's gain, the bench also fits the leak to the kept packets of
-each transient (packet_leak_ppm). Twelve packets give it only to a few hundred ppm, and at the
-nominal corners it lies between 200 and 1000 ppm against the 405 to 457 ppm of the DC gain.
+many were. As a check on the OTA's gain, the bench also fits one leak to the kept packets of
+both balances at each temperature (packet_leak_ppm, printed again as ratio_packet_leak_ppm),
+because both share Cint and the OTA and six packets of one balance can hold a packet type
+only once. The fit gives the leak only to a few hundred ppm; with twelve packets a balance
+it lay between 200 and 1000 ppm at the nominal corners, against the 405 to 457 ppm of the DC
+gain.
 A leak of 1000 ppm moves the count by about 0.1.
 
 Equations

@@ -77,19 +77,37 @@ def balance_window(table, start, stop):
 
 
 def packet_leak(table, vbe_high, delta_vbe, capacitors, mode=0):
-    """Share of the state lost in one transfer, fitted to the packets of a transient.
+    """Share of the state lost in one transfer, fitted to the packets of a transient."""
+    return packet_leak_runs([(table, mode)], vbe_high, delta_vbe, capacitors)
 
-    Each step is taken as its type's own step less the leak times the state before it.
+
+def packet_leak_runs(runs, vbe_high, delta_vbe, capacitors):
+    """One leak fitted to the packets of several runs of (table, mode), such as the two
+    balances of one transient, which share Cint and the OTA.
+
+    Each step is taken as its run and type's own step less the leak times the state before
+    it, so the fit needs both types in every run and, over all runs, one type taken from
+    different states.
     """
-    state, bits = packet_states(table, SKIP, STATES)
-    ideal_up, ideal_down, _ = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM, mode)
-    kept = in_range(state, ideal_up, ideal_down)
-    before, bits, steps = state[:-1][kept], bits[kept], np.diff(state)[kept]
-    if any(np.unique(before[bits == kind]).size < 2 for kind in (0, 1)):
-        raise MeasureError("the leak needs packets of each type taken from different states")
-    design = np.column_stack([bits == 0, bits == 1, -before]).astype(float)
-    solution, *_ = np.linalg.lstsq(design, steps, rcond=None)
-    return float(solution[2])
+    rows, steps = [], []
+    for index, (table, mode) in enumerate(runs):
+        state, bits = packet_states(table, SKIP, STATES)
+        ideal_up, ideal_down, _ = ideal_mu(capacitors, vbe_high, delta_vbe, TRIM, mode)
+        kept = in_range(state, ideal_up, ideal_down)
+        before, bits = state[:-1][kept], bits[kept]
+        if not (np.any(bits == 0) and np.any(bits == 1)):
+            raise MeasureError("the leak needs packets of each type in every run")
+        for state_before, bit in zip(before, bits):
+            row = np.zeros(2 * len(runs) + 1)
+            row[2 * index + bit] = 1.0
+            row[-1] = -state_before
+            rows.append(row)
+        steps.extend(np.diff(state)[kept])
+    design = np.array(rows)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasureError("the leak needs packets of one type taken from different states")
+    solution, *_ = np.linalg.lstsq(design, np.array(steps), rcond=None)
+    return float(solution[-1])
 
 
 def wrong_decisions(table):

@@ -240,3 +240,19 @@ def test_spread_of_ideal_packets_is_zero_and_of_scattered_ones_their_standard_er
         errors = scatter[bits == kind]
         assert found == pytest.approx(np.std(errors, ddof=1) / np.sqrt(errors.size), rel=1e-3)
         assert found > 1e-5
+
+
+@pytest.mark.parametrize("keep", [0.99, 0.995])
+def test_one_leak_fitted_to_both_balances(keep):
+    classic = converter_table(UP * 1.01, DOWN, keep=keep)
+    ratio = converter_table(RATIO_UP, RATIO_DOWN * 0.99, keep=keep)
+    leak = model.packet_leak_runs([(classic, 0), (ratio, 1)], VBE_HIGH, DELTA_VBE, CAPACITORS)
+    assert leak == pytest.approx(1 - keep, abs=1e-9)
+
+
+def test_leak_of_runs_with_one_type_missing_in_one_run_fails():
+    classic = converter_table(UP, DOWN, keep=0.99)
+    ratio = converter_table(RATIO_UP, RATIO_DOWN, keep=0.99)
+    ratio["v(bit)"] = np.zeros_like(ratio["time"])
+    with pytest.raises(MeasureError):
+        model.packet_leak_runs([(classic, 0), (ratio, 1)], VBE_HIGH, DELTA_VBE, CAPACITORS)
