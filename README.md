@@ -64,94 +64,85 @@ The packet_drift, trim_monotonic, trim_step_spread, clock_gap, ota_gap_margin, v
 
 ## Results
 
-The tables below are spec/table.md of the two sign-off runs that .ci/run made on a clean clone of commit 88c9ca0 on 2026-12-23, with an empty HOME. `signoff run signoff/atitherm.toml` ended SIGNOFF PASS with all 29 rows met and the four planted faults of that configuration caught, and `signoff run signoff/atitherm_core.toml` ended SIGNOFF PASS. The stretch row on resolution is missed in the classic balance, as the architecture's budget predicts, and gates nothing; the ratio balance meets the same limit of 0.2 °C in a row of its own. Every bench simulates the drawn core from its extracted layout (capacitance only) and the other leaves from their schematics, which is why signoff labels the rows "met on the schematic". The model rows are model figures on block values from those netlists. The logic rows are RTL simulations in Icarus, and the flow rows come from the routed controller. The rows from "ratio balance:" on and the design checks after them are the project's own. doc/datasheet.rst carries the same figures with their curves and a table of the two balances.
+The table below is spec/table.md of `signoff run signoff/atitherm.toml` in .ci/run on a clean clone of commit e0c6b10 on 2026-12-24, with an empty HOME. Every macro bench (wake, frontend, match, ota, vcmbuf, sleep, clock, packet, trim, system and system_ratio) simulates the core, the converter, the OTA and the comparator from their extracted layouts (capacitance only) and the bias, the vcm buffer and the clock generator from their schematics; signoff labels every such row "met on the schematic" because two leaves are still schematics. The model rows are model figures on block values from those same netlists. The logic rows are RTL simulations in Icarus, and the flow rows come from the routed controller. The rows from "ratio balance:" on and the design checks after them are the project's own.
+
+That run ended SIGNOFF FAIL, and .ci/run stopped there, before the leaf configurations:
+
+- 5 of the 60 mismatch runs of the model bench (tt sample 5, ff_hot samples 5, 10, 17 and 18) stopped in the fit of the leak, which with six packets a balance can find a packet type only once, so trimmed_error_mismatch and ratio_trimmed_error_mismatch were not measured. The same error kept the planted fault sc_ratio_unit_parked from failing its row. Commit abd02d9 fits one leak to both balances' packets; with it the five runs completed by hand on the CI run's own headers and netlists (trimmed error 0.468 °C at tt sample 5 and 0.670, 0.880, 0.927 and 0.954 °C at ff_hot samples 10, 5, 17 and 18, ratio balance 0.34 to 0.72 °C), and the planted fault read ratio_trimmed_error 73.6 °C at tt. .ci/run was not run again on abd02d9 in this session.
+- packet_drift and ratio_packet_drift are missed on the extracted converter, OTA and comparator at tt (0.643 and 0.681 count against 0.5) and stand in signoff/pending with their attempts (doc/failures/sc_extracted_packet_drift.rst).
+
+The leaf configurations were run one by one with `signoff run` on the same layouts: atitherm_core, atitherm_ota and atitherm_comp on e0c6b10 and atitherm_sc on the converter branch before its merge, with the same layout, all SIGNOFF PASS (README, Blocks, and each layout document).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.063461 | uV | ff_hot | 0.023514 | 0.063461 | met on the schematic |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 | 0.67955 | degC | ss_cold | 0.47045 | 0.67955 | met on the schematic |
-| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 | 1.0409 | degC | ss_cold sample 20 | 0.39189 | 1.0409 | met on the schematic |
-| integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.308 | uV | ff_hot | 34.031 | 46.308 | met on the schematic |
+| ΔVBE 10 µs after enable against its final value, core and bias from power-down (transistors) | at most 20 | 0.063693 | uV | ff_hot | 0.023664 | 0.063693 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, nominal devices) | at most 2.5 | 0.72955 | degC | ss_cold | 0.51952 | 0.72955 | met on the schematic |
+| largest error from 0 to 105 °C after the one-point trim at 65 °C (model, mismatch samples) | at most 2.5 |  | degC |  |  |  | not measured |
+| integrated noise on the QH diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 46.308 | uV | ff_hot | 34.032 | 46.308 | met on the schematic |
 | integrated noise on the QL diode node, 1 kHz to 1 GHz (transistors, an estimate from .noise) | at most 60 | 44.31 | uV | ff_hot | 33.034 | 44.31 | met on the schematic |
 | mirror-ratio error before trim, mean ± 3σ (transistors, mismatch run) | at least -1, at most 1 | 0.66967 | % | tt, 3sigma of 30 samples | -0.61108 | 0.66967 | met on the schematic |
-| average supply power while converting (transistors) | at most 180 | 98.632 | uW | tt | 98.632 | 98.632 | met on the schematic |
-| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.77481 | uA | ff_hot temp=105 | 0.27391 | 0.77481 | met on the schematic |
+| average supply power while converting (transistors) | at most 180 | 96.759 | uW | tt | 96.759 | 96.759 | met on the schematic |
+| supply current in power-down at 105 °C, bench reference excluded (transistors) | at most 2 | 0.77453 | uA | ff_hot temp=105 | 0.27385 | 0.77453 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 2 | 0 | count | tt | 0 | 0 | met on the schematic |
 | ones in 200 decisions of the whole circuit against the model (transistors and model) | at most 3 | 0 | count | tt | 0 | 0 | met on the schematic |
-| OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 79.383 | deg | ss_cold | 79.383 | 84.131 | met on the schematic |
+| OTA loop-gain phase margin with its switched-capacitor load, worse of the two phases (transistors) | at least 55 | 75.629 | deg | ss_cold | 75.629 | 79.416 | met |
 | rise of the mirror-gate to diode-node response above its low-frequency value, from the Cgd zero (transistors) | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | worst setup or hold slack of the routed controller at the slow corner with a 5% derate | at least 0 | 0.5379 | ns | tt | 0.5379 | 0.5379 | met |
 | worst setup or hold slack of the routed controller at the fast corner with a 5% derate | at least 0 | 0.1778 | ns | tt | 0.1778 | 0.1778 | met |
 | routing DRC violations of the controller after detailed routing | at most 0 | 0 | count | tt | 0 | 0 | met |
-| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.20676 | degC | ff_hot | 0.20663 | 0.20676 | missed on the schematic (stretch) |
-| largest error from 0 to 105 °C after trim (model) | at most 1 | 0.67955 | degC | ss_cold | 0.47045 | 0.67955 | met on the schematic (stretch) |
+| rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.20664 | degC | ss_cold | 0.20636 | 0.20664 | missed on the schematic (stretch) |
+| largest error from 0 to 105 °C after trim (model) | at most 1 | 0.72955 | degC | ss_cold | 0.51952 | 0.72955 | met on the schematic (stretch) |
 | ratio balance: ones in 200 decisions of the whole circuit against the model, with the refined count printed beside it (transistors and model) | at most 2 | 1 | count | tt | 1 | 1 | met on the schematic |
-| ratio balance: change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.2744 | count | ss_cold | 0.12898 | 0.2744 | met on the schematic |
-| ratio balance: largest error from 0 to 105 °C with the word of the one-point trim at 65 °C in the classic balance (model, nominal devices) | at most 1 | 0.53092 | degC | ss_cold | 0.27774 | 0.53092 | met on the schematic |
-| ratio balance: largest error from 0 to 105 °C with the word of the one-point trim at 65 °C in the classic balance (model, mismatch samples) | at most 2.5 | 0.86713 | degC | ss_cold sample 14 | 0.26278 | 0.86713 | met on the schematic |
-| ratio balance: rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.10401 | degC | ff_hot | 0.10361 | 0.10401 | met on the schematic |
-| least time between the clock phases in the running macro, each switch taken as open or closed at half supply on both of its gates (transistors) | at least 0.5 | 1.6807 | ns | ff_hot | 1.6807 | 2.942 | met on the schematic |
-| trim steps against the sense of the sweep over words 0, 15, 16, 17 and 31 (transistors) | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| largest departure of a trim step per word from the mean step of the sweep (transistors) | at most 30 | 9.8748 | % | tt | 9.8748 | 9.8748 | met on the schematic |
-| change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.18185 | count | ss_cold | 0.13478 | 0.18185 | met on the schematic |
-| whole circuit's ones count over 200 decisions, refined by the integrator state before the falling clock edges that open and close the count, against the model with the packet errors of the corner's converter transient (transistors against model) | at most 0.1 | 0.039421 | count | tt | 0.00049305 | 0.039421 | met on the schematic |
-| OTA loop-gain phase margin in the non-overlap gap before phase 2, with pout closed and the bottom plates floating (transistors) | at least 55 | 89.848 | deg | ff_hot | 89.848 | 98.263 | met on the schematic |
-| vcm buffer loop-gain phase margin with Cvcm, the comparator, the OTA and the converter as loads, worst of phase 1, phase 2 and the gap (transistors) | at least 55 | 87.328 | deg | ss_cold | 87.328 | 87.538 | met on the schematic |
+| ratio balance: change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.68133 | count | tt | 0.025627 | 0.68133 | missed on the schematic |
+| ratio balance: largest error from 0 to 105 °C with the word of the one-point trim at 65 °C in the classic balance (model, nominal devices) | at most 1 | 0.60581 | degC | ss_cold | 0.39493 | 0.60581 | met on the schematic |
+| ratio balance: largest error from 0 to 105 °C with the word of the one-point trim at 65 °C in the classic balance (model, mismatch samples) | at most 2.5 |  | degC |  |  |  | not measured |
+| ratio balance: rms error of single conversions about a smooth fit over a fine temperature sweep, quantisation and noise included (model) | at most 0.2 | 0.10383 | degC | tt | 0.10347 | 0.10383 | met on the schematic |
+| least time between the clock phases in the running macro, each switch taken as open or closed at half supply on both of its gates (transistors) | at least 0.5 | 1.782 | ns | ff_hot | 1.782 | 3.058 | met on the schematic |
+| trim steps against the sense of the sweep over words 0, 14, 16, 18 and 31 (transistors) | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| largest departure of a trim step per word from the mean step of the sweep, every step spanning two words or more (transistors) | at most 30 | 8.2335 | % | tt | 8.2335 | 8.2335 | met on the schematic |
+| change of the converter's μ error from 0 °C to 105 °C at the corner's process and supply, in counts of 1024, against the unloaded front end and the netlist's capacitor ratio (transistors) | at most 0.5 | 0.64337 | count | tt | 0.43282 | 0.64337 | missed on the schematic |
+| whole circuit's ones count over 200 decisions, refined by the integrator state before the falling clock edges that open and close the count, against the model with the packet errors of the corner's converter transient (transistors against model) | at most 0.1 | 0.039911 | count | ss_cold | 0.037541 | 0.039911 | met on the schematic |
+| OTA loop-gain phase margin in the non-overlap gap before phase 2, with pout closed and the bottom plates floating (transistors) | at least 55 | 80.168 | deg | ff_hot | 80.168 | 83.889 | met |
+| vcm buffer loop-gain phase margin with Cvcm, the comparator, the OTA and the converter as loads, worst of phase 1, phase 2 and the gap (transistors) | at least 55 | 87.322 | deg | ss_cold | 87.322 | 87.457 | met on the schematic |
 
-The drawn core on its own, with bench bias (DRC zero in KLayout's and Magic's rules, LVS matched, 19 476 µm²), met its noise row at 46.4 µV at ff_hot.
+### Rows moved by the extraction
 
-Figures per corner from the same run:
+The rows whose worst figure moved by more than a tenth of its margin from the sign-off run of 88c9ca0 (every leaf but the core on its schematic) to the run above. Between the two runs the OTA's and the vcm buffer's mirrors also moved to their references' width bins and the model's converter deck went to six packets a balance, so the model rows carry that change as well.
+
+| Row | 88c9ca0, schematic converter | e0c6b10, extracted converter | Margin before |
+|---|---|---|---|
+| OTA phase margin, worse of the two phases | 79.383 deg (ss_cold) | 75.629 deg (ss_cold) | 24.4 deg |
+| OTA phase margin in the gap before φ2 | 89.848 deg (ff_hot) | 80.168 deg (ff_hot) | 34.8 deg |
+| packet drift, classic | 0.18185 count (ss_cold) | 0.64337 count (tt), missed | 0.318 count |
+| packet drift, ratio | 0.2744 count (ss_cold) | 0.68133 count (tt), missed | 0.226 count |
+| largest error after trim (stretch) | 0.67955 degC (ss_cold) | 0.72955 degC (ss_cold) | 0.320 degC |
+| ratio balance: largest error after trim, nominal | 0.53092 degC (ss_cold) | 0.60581 degC (ss_cold) | 0.469 degC |
+
+The OTA's margins fall with the wiring of its single-row layout (doc/ota_layout.rst), and the packet drift rises with the couplings of the drawn converter (doc/sc_layout.rst). On the same commit the packet bench at tt read 0.155 and 0.121 count with the converter on its schematic and 0.471 and 0.513 with the converter alone extracted.
+
+### Figures per corner
+
+From the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wake.dvbe_error_uv (µV) | 0.024 | 0.036 | 0.063 |
-| frontend.vn_high_uv / vn_low_uv (µV rms, .noise estimate) | 37.9 / 36.7 | 34.0 / 33.0 | 46.3 / 44.3 |
-| ota.phase_margin_deg / pm_gap_deg | 84.1 / 96.4 | 79.4 / 98.3 | 84.0 / 89.8 |
-| ota.ota_current_ua (µA) | 20.7 | 20.7 | 20.7 |
+| wake.dvbe_error_uv (µV) | 0.024 | 0.036 | 0.064 |
+| ota.phase_margin_deg / pm_gap_deg | 79.4 / 83.9 | 75.6 / 83.0 | 78.5 / 80.2 |
 | vcmbuf.phase_margin_deg | 87.4 | 87.3 | 87.5 |
-| sleep.idd_ua at 105 °C, macro + routed controller (µA) | 0.094 + 0.252 | 0.046 + 0.228 | 0.400 + 0.375 |
-| packet.mu_error_counts at 0 °C / 105 °C | +0.15 / +0.00 | +0.12 / −0.06 | +0.20 / +0.06 |
-| packet.mu_drift_counts | 0.14 | 0.18 | 0.13 |
-| packet.wrong_decisions at 105 °C | 0 | 2 | 0 |
-| packet.ratio_mu_error_counts at 0 °C / 105 °C | +0.28 / +0.15 | +0.22 / +0.49 | +0.35 / +0.21 |
-| packet.ratio_mu_drift_counts | 0.13 | 0.27 | 0.13 |
-| clock.gap_min_ns, classic / ratio | 2.18 / 2.18 | 2.94 / 2.94 | 1.68 / 1.68 |
-| system.ones (transistors) / ones_model | 84 / 84 | 77 / 77 | 106 / 106 |
-| system.ones_fine_error, against the ideal model (count in 200) | 0.038 | 0.031 | 0.026 |
-| system.ones_fine_error_packet_model, with the packet errors (count in 200) | 0.039 | 0.023 | 0.000 |
-| system.active_uw, macro + routed controller (µW) | 96.95 + 1.68 | 91.16 + 1.45 | 104.27 + 2.23 |
-| system_ratio.ones / ones_model, refined count against the model with the ratio packet errors | 88 / 87, 87.474 / 87.444 | | |
-| system_ratio.active_macro_uw (µW) | 96.96 | | |
-| model.reading_65 / trim_word | 485 / 16 | 483 / 13 | 487 / 20 |
-| model.untrimmed_error_c / trim_error_c (°C), nominal | 0.47 / 0.47 | 1.85 / 0.68 | 2.00 / 0.54 |
-| model.trim_error_c over 20 mismatch samples (°C) | 0.41 to 0.93 | 0.51 to 1.04 | 0.39 to 0.93 |
-| model.resolution_c (°C rms, stretch) | 0.207 | 0.207 | 0.207 |
-| model.packet_mu_error_counts at 0 °C / 105 °C, nominal | +0.03 / −0.03 | +0.04 / −0.05 | +0.14 / +0.14 |
-| model.ratio_trim_error_c (°C), nominal / 20 mismatch samples | 0.28 / 0.26 to 0.77 | 0.53 / 0.36 to 0.87 | 0.40 / 0.30 to 0.73 |
-| model.ratio_resolution_c (°C rms) | 0.104 | 0.104 | 0.104 |
-| model.ratio_mu_cold / ratio_mu_hot, at the trim word | 0.375 / 0.673 | 0.376 / 0.674 | 0.375 / 0.672 |
-| model.ratio_counts_per_c | 2.90 | 2.91 | 2.90 |
-
-The flow bench gave a worst slack of 0.538 ns at the slow corner and 0.178 ns at the fast corner (5 % derate), no routing violation and 203 cells, with the mode flop. The logic bench gave no failure and no unknown output. The trim bench at tt gave steps of one word within 9.9 % of their mean and all in one sense, against 6.3 % before the ratio gating (not traced; doc/design_review.rst, D18). The active power holds the macro, the 1 µA bench reference and the controller's vccd power from its routed netlist of kit cells at transistor level with its wire capacitance, which benches/controller_power.sp runs beside the whole circuit, where the controller is RTL. The ratio run leaves that deck out, since it holds ratio low and counts a fixed pattern, and its macro power differs from the classic run's by 0.01 µW, so a conversion takes 102.2 nJ in both balances (1036 cycles at 98.6 µW). The worst classic mismatch sample after trim is ss_cold sample 20 at 1.041 °C, just over the stretch limit of 1.0 °C (listed in signoff/pending). The crossings of the ranges are in doc/crossings.rst and were not run again for the ratio balance.
+| sleep.idd_ua at 105 °C, macro and routed controller, worse balance (µA) | 0.346 | 0.274 | 0.775 |
+| packet.mu_drift_counts / ratio_mu_drift_counts | 0.643 / 0.681 | 0.477 / 0.026 | 0.433 / 0.497 |
+| system.ones / ones_model | 84 / 84 | 77 / 77 | 106 / 106 |
+| system.ones_fine_error_packet_model (count in 200) | 0.038 | 0.040 | 0.039 |
+| system.active_uw, macro and routed controller (µW) | 96.76 | 90.27 | 105.19 |
+| system_ratio.ones / ones_model, refined 87.559 / 87.408 | 88 / 87 | | |
+| trim.step_spread_pct, steps of two words or more | 8.2 | | |
+| clock.gap_min_ns | | | 1.78 |
 
 ### CPU time
 
-Wall time of each run folder of the same sign-off run, from its files' times, on 8 cores shared by all the runs. The whole .ci/run took 43 minutes 43 seconds, and `signoff run signoff/atitherm.toml` 42 minutes (2260 s for the rows and 261 s for the faults), over the aim of 30 minutes for that configuration (signoff/pending, ci_models_minutes; doc/failures/ci_models_time.rst). The run of 58c099f, with the same figures, took 40 minutes for that configuration, and its nominal model runs took 21 to 28 % less CPU. A last run on a clean clone of fd5b073, which only gathers the model bench's printing of both balances into one function, gave the same spec/table.md and took 39 minutes in all, 37.5 minutes (2006 s for the rows and 243 s for the faults) for that configuration. The sign-off run of 1804f24, before the ratio balance, took 26 minutes 33 seconds in all.
-
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| wake, frontend, ota, vcmbuf, match (30 samples at tt), logic | under 5 s each | | |
-| model, nominal, both balances | 149 s | 161 s | 171 s |
-| model, each of 20 mismatch samples | 131 to 167 s | 127 to 152 s | 123 to 163 s |
-| sleep at 105 °C | 173 s | 161 s | 166 s |
-| packet, both balances | 550 s | 548 s | 525 s |
-| clock, both balances | 560 s | 398 s | 444 s |
-| trim, five words at tt | 341 s | | |
-| system, whole circuit (CPU of its transient alone) | 743 s (512 s) | 742 s (524 s) | 703 s (492 s) |
-| system_ratio, whole circuit at tt (CPU of its transient alone) | 721 s (507 s) | | |
-| flow | 157 s | | |
+`signoff run signoff/atitherm.toml` took 3242 s for its rows and 396 s for its faults, about 61 minutes on 8 cores, and its first 15 minutes shared the cores with a crossings run, so the aim of 30 minutes stays open (signoff/pending, ci_models_minutes; doc/failures/ci_models_time.rst). The model runs took 114 to 279 s each, the packet bench 880 to 911 s, the clock bench 656 to 933 s, the trim bench 594 s and the sleep bench 301 to 336 s, by their run folders' file times. The extractions slow every macro transient, and the converter deck of both balances takes 40 % less CPU than the two decks it replaced (75 s against 124 s at tt, nominal). .ci/run prints the time of each configuration.
 
 ## Versions
 
