@@ -419,3 +419,7 @@ Findings while drawing the converter
      - The comparator bench's switch left the held input 0.22 to 0.79 mV from vcm at the outer corners in place of 0.5 mV.
      - A first run at a level of zero finds the switch's own offset, and the source is moved by it.
      - comp bench: held input 0.495 to 0.508 mV at every corner.
+   * - D25
+     - With six packets a balance, the leak fit of the model bench found a packet type only once in 5 of the 60 mismatch runs of the CI run of e0c6b10 and stopped them, so trimmed_error_mismatch was not measured, and the planted fault sc_ratio_unit_parked stopped the same way instead of failing its row.
+     - One leak is fitted to the packets of both balances at each temperature, which share Cint and the OTA; the fit needs both types in each balance and one type from different states.
+     - tests/test_model_measure.py (known leak over two balances, a balance with one type). By hand on the CI run's headers and netlists: tt sample 5 and ff_hot samples 5, 10, 17 and 18 completed (0.468 to 0.954 °C), and the planted fault read ratio_trimmed_error 73.6 °C at tt.
