@@ -76,11 +76,6 @@ def balance_window(table, start, stop):
     return {name: values[inside] for name, values in table.items()}
 
 
-def packet_leak(table, vbe_high, delta_vbe, capacitors, mode=0):
-    """Share of the state lost in one transfer, fitted to the packets of a transient."""
-    return packet_leak_runs([(table, mode)], vbe_high, delta_vbe, capacitors)
-
-
 def packet_leak_runs(runs, vbe_high, delta_vbe, capacitors):
     """One leak fitted to the packets of several runs of (table, mode), such as the two
     balances of one transient, which share Cint and the OTA.

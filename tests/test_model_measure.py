@@ -138,14 +138,14 @@ def test_resolution_of_a_coarse_or_garbled_sweep_fails(temperature, reading):
 @pytest.mark.parametrize("keep", [0.99, 0.98, 1.0])
 def test_leak_fitted_to_the_packets(keep):
     table = converter_table(UP * 1.01, DOWN, keep=keep)
-    assert model.packet_leak(table, VBE_HIGH, DELTA_VBE, CAPACITORS) == pytest.approx(1 - keep, abs=1e-9)
+    assert model.packet_leak_runs([(table, 0)], VBE_HIGH, DELTA_VBE, CAPACITORS) == pytest.approx(1 - keep, abs=1e-9)
 
 
 def test_leak_of_packets_of_one_type_fails():
     table = converter_table(UP, DOWN)
     table["v(bit)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
-        model.packet_leak(table, VBE_HIGH, DELTA_VBE, CAPACITORS)
+        model.packet_leak_runs([(table, 0)], VBE_HIGH, DELTA_VBE, CAPACITORS)
 
 
 def test_a_loop_that_follows_its_state_makes_no_wrong_decision():
@@ -179,7 +179,7 @@ def test_ideal_ratio_packets_read_no_error_in_the_ratio_mode():
     assert (up, down) == pytest.approx((0.0, 0.0), abs=1e-9)
     assert counts == pytest.approx(0.0, abs=1e-6)
     assert left_out == 0
-    assert model.packet_leak(table, VBE_HIGH, DELTA_VBE, CAPACITORS, mode=1) == pytest.approx(0.01, abs=1e-9)
+    assert model.packet_leak_runs([(table, 1)], VBE_HIGH, DELTA_VBE, CAPACITORS) == pytest.approx(0.01, abs=1e-9)
 
 
 def test_ratio_packets_read_against_the_classic_balance_are_far_off():
