@@ -115,8 +115,9 @@ N·3·ΔVBE, with VBE_H′ = VBE_H + (trim − 16)·Ct·ΔVBE/Cu, so
 The three units are CDR0 to CDR2 of ``atitherm_sc``, chosen so that their centroid is that of
 the five in the array that is drawn next. The trim units stay with the VBE packet, so the word
 found in the classic balance corrects the same VBE_H′ in both. The table below compares the
-balances; every locked row of the specification is judged in the classic balance, and the ratio
-balance has rows of the project's own with the specification's limits.
+balances with the figures of the sign-off run of 88c9ca0, which simulated the converter, OTA and
+comparator from their schematics; every locked row of the specification is judged in the classic
+balance, and the ratio balance has rows of the project's own with the specification's limits.
 
 .. include:: datasheet_modes.rst
 
@@ -168,7 +169,8 @@ ff_hot    ff      1.89 V 105 °C low
 ========= ======= ====== ====== ===================
 
 The table below is spec/table.md of the sign-off run of .ci/run on a clean clone of commit
-88c9ca0 on 2026-12-23, which ended SIGNOFF PASS. Worst is the figure furthest towards the
+e0c6b10 on 2026-12-24, which ended SIGNOFF FAIL; its two mismatch trimmed-error rows were not
+measured. Worst is the figure furthest towards the
 limit over the corners, or over the mismatch samples where Where says so. The resolution row
 is a stretch goal and is missed in the classic balance, by the quantisation of a first-order
 loop of 1024 cycles; the ratio balance meets the same limit in a row of its own. The rows after

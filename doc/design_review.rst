@@ -423,3 +423,7 @@ Findings while drawing the converter
      - With six packets a balance, the leak fit of the model bench found a packet type only once in 5 of the 60 mismatch runs of the CI run of e0c6b10 and stopped them, so trimmed_error_mismatch was not measured, and the planted fault sc_ratio_unit_parked stopped the same way instead of failing its row.
      - One leak is fitted to the packets of both balances at each temperature, which share Cint and the OTA; the fit needs both types in each balance and one type from different states.
      - tests/test_model_measure.py (known leak over two balances, a balance with one type). By hand on the CI run's headers and netlists: tt sample 5 and ff_hot samples 5, 10, 17 and 18 completed (0.468 to 0.954 °C), and the planted fault read ratio_trimmed_error 73.6 °C at tt.
+   * - D26
+     - The datasheet credited the characteristics of e0c6b10 to the passing run of 88c9ca0, and left unsaid that the modes table is from 88c9ca0 on the schematic converter.
+     - The sentence introducing each table names its run.
+     - doc/datasheet.rst, read against the README's Results.
